@@ -1,0 +1,36 @@
+CORNER ?= typ
+CODE ?= 16
+CONFIG = signoff/meaphase.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+
+.PHONY: sim corners mc test check layout model datasheet clean
+
+sim:
+	signoff sim $(CONFIG) osc --corner $(CORNER) --at code=$(CODE) -j 1
+
+corners:
+	signoff sim $(CONFIG) osc --corner typ,slow,fast,cold --at code=1,16,31 -j $(JOBS)
+
+# mismatch on the open chain at code 16, then the pin dc at codes 1, 8 and 31
+mc:
+	signoff sim $(CONFIG) chain_ac chain_op --samples 30 -j $(JOBS)
+	signoff sim $(CONFIG) chain_op --samples 30 --corner typ --at code=1,8,31 -j $(JOBS) --out build/signoff/mc_codes
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@test -n "$(CONFIGS)" || { echo "no signoff configuration"; exit 1; }
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) || exit 1; \
+	done
+	@echo "pending (signoff/pending):"; cat signoff/pending
+
+layout model datasheet:
+	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+clean:
+	rm -rf build

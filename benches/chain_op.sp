@@ -1,0 +1,83 @@
+* meaphase closed signal chain at its dc operating point
+.include ../cells/ccdu.sp
+.include ../cells/core.sp
+.include ../cells/iout.sp
+.include ../cells/bias.sp
+.include ../cells/dac5.sp
+.option method=gear reltol=1e-4
+
+* closed-loop iba at the typical corner, code 16
+.param iba = 4.2u
+
+vsup vdd 0 {vdd}
+vhalf half 0 {vdd / 2}
+iiref 0 iref 10u
+rsrc iref 0 10meg
+ven enx 0 {vdd}
+ren enx en 1k
+vc4 c4x 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vc3 c3x 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vc2 c2x 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vc1 c1x 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vc0 c0x 0 {vdd * (code - 2 * floor(code / 2))}
+rc4 c4x code4 1k
+rc3 c3x code3 1k
+rc2 c2x code2 1k
+rc1 c1x code1 1k
+rc0 c0x code0 1k
+
+xbias vdd 0 iref en code4 code3 code2 vy p1 p2 ena enb r16 r8 r4 r16b r8b r4b idac ibn1 ibn2 ibo1 ibo2 irect ibota iset imax bias
+xdac vdd 0 idac code0 code1 code2 code3 code4 ib1 ib2 dac5
+xcore vdd 0 vy ib1 ib2 ibn1 ibn2 iba1 iba2 r16 r8 r4 r16b r8b r4b p1 p2 pf2 pa rc1 rc2 o1 o2p o2n core
+xio1 vdd 0 vy ibo1 o1 nio1 io1p io1n r16 r8 r4 r16b r8b r4b iout
+xio2 vdd 0 vy ibo2 o2p o2n io2n io2p r16 r8 r4 r16b r8b r4b iout
+
+* iba from the bench, in place of the amplitude loop
+iiba1 iba1 0 {iba}
+iiba2 iba2 0 {iba}
+riba1 iba1 vdd 10meg
+riba2 iba2 vdd 10meg
+
+* signal loop closed as in the oscillator
+vmloop pf2 pa 0
+
+* rectifier inputs held at vy's level, loads as in the oscillator
+vrc1 rc1 half 0
+vrc2 rc2 half 0
+vmio1p io1p l1p 0
+vmio1n io1n l1n 0
+vmio2p io2p l2p 0
+vmio2n io2n l2n 0
+xrl1p l1p r1p 0 rppd w=4u l=15.2u
+xrl1n l1n r1n 0 rppd w=4u l=15.2u
+xrl2p l2p r2p 0 rppd w=4u l=15.2u
+xrl2n l2n r2n 0 rppd w=4u l=15.2u
+xcl1p l1p r1p cap_cmim w=81.6u l=81.6u
+xcl1n l1n r1n cap_cmim w=81.6u l=81.6u
+xcl2p l2p r2p cap_cmim w=81.6u l=81.6u
+xcl2n l2n r2n cap_cmim w=81.6u l=81.6u
+rr1p r1p half 100
+rr1n r1n half 100
+rr2p r2p half 100
+rr2n r2n half 100
+
+.control
+op
+let dc_io1p_ua = i(vmio1p) * 1e6
+let dc_io1n_ua = i(vmio1n) * 1e6
+let dc_io2p_ua = i(vmio2p) * 1e6
+let dc_io2n_ua = i(vmio2n) * 1e6
+let dc_inv_in_na = i(vmloop) * 1e9
+let dc_ra_na = (v(xcore.pa) - v(xcore.na)) / 20e3 * 1e9
+let iba_ua = i(iiba1) * 1e6
+let vy_v = v(vy)
+echo "dc_io1p_ua = $&dc_io1p_ua"
+echo "dc_io1n_ua = $&dc_io1n_ua"
+echo "dc_io2p_ua = $&dc_io2p_ua"
+echo "dc_io2n_ua = $&dc_io2n_ua"
+echo "dc_inv_in_na = $&dc_inv_in_na"
+echo "dc_ra_na = $&dc_ra_na"
+echo "iba_ua = $&iba_ua"
+echo "vy_v = $&vy_v"
+.endc
+.end

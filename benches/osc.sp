@@ -1,0 +1,63 @@
+* meaphase oscillator from the enable edge
+.include ../cells/ccdu.sp
+.include ../cells/core.sp
+.include ../cells/iout.sp
+.include ../cells/bias.sp
+.include ../cells/dac5.sp
+.include ../cells/rect.sp
+.include ../cells/ota5t.sp
+.include ../cells/meaphase.sp
+.option method=gear reltol=1e-4
+
+* run length from the expected tuning law, 150 cycles at 200 steps a cycle
+.param fguess = {45e3 * pow(code, 0.8)}
+.param tstep = {1 / (200 * fguess)}
+.param tstop = {2u + 150 / fguess}
+.csparam tstep = {tstep}
+.csparam tstop = {tstop}
+
+vsup vdd 0 {vdd}
+vhalf half 0 {vdd / 2}
+
+* reference current and digital inputs through real source impedances
+iiref 0 iref 10u
+rsrc iref 0 10meg
+ven enx 0 pulse(0 {vdd} 2u 10n 10n 1 2)
+ren enx en 1k
+vc4 c4x 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vc3 c3x 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vc2 c2x 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vc1 c1x 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vc0 c0x 0 {vdd * (code - 2 * floor(code / 2))}
+rc4 c4x code4 1k
+rc3 c3x code3 1k
+rc2 c2x code2 1k
+rc1 c1x code1 1k
+rc0 c0x code0 1k
+
+xdut vdd 0 iref en code4 code3 code2 code1 code0 io1p io1n io2p io2n meaphase
+
+* loads, 1 kohm parallel 10 pf returned to vdd/2 through 100 ohm
+vmio1p io1p l1p 0
+vmio1n io1n l1n 0
+vmio2p io2p l2p 0
+vmio2n io2n l2n 0
+xrl1p l1p r1p 0 rppd w=4u l=15.2u
+xrl1n l1n r1n 0 rppd w=4u l=15.2u
+xrl2p l2p r2p 0 rppd w=4u l=15.2u
+xrl2n l2n r2n 0 rppd w=4u l=15.2u
+xcl1p l1p r1p cap_cmim w=81.6u l=81.6u
+xcl1n l1n r1n cap_cmim w=81.6u l=81.6u
+xcl2p l2p r2p cap_cmim w=81.6u l=81.6u
+xcl2n l2n r2n cap_cmim w=81.6u l=81.6u
+rr1p r1p half 100
+rr1n r1n half 100
+rr2p r2p half 100
+rr2n r2n half 100
+
+.control
+save i(vmio1p) i(vmio1n) i(vmio2p) i(vmio2n) i(vsup) v(en)
+tran $&tstep $&tstop 0 $&tstep
+write osc.raw i(vmio1p) i(vmio1n) i(vmio2p) i(vmio2n) i(vsup) v(en)
+.endc
+.end

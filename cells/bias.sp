@@ -1,0 +1,249 @@
+.subckt bias vdd vss iref en code4 code3 code2 vy hold1 hold2 ena enb r16 r8 r4 r16b r8b r4b idac ibn1 ibn2 ibo1 ibo2 irect ibota iset imax
+
+* enable buffers
+xl_enbn enb en vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
+xl_enbp enb en vdd vdd sg13_hv_pmos w=2u l=0.5u $ twice n for mobility
+xl_enan ena enb vss vss sg13_hv_nmos w=2u l=0.5u $ drives switch gates in every block
+xl_enap ena enb vdd vdd sg13_hv_pmos w=4u l=0.5u $ twice n for mobility
+
+* range thermometer
+xl_r16bn r16b code4 vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
+xl_r16bp r16b code4 vdd vdd sg13_hv_pmos w=2u l=0.5u $ twice n for mobility
+xl_r16n r16 r16b vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
+xl_r16p r16 r16b vdd vdd sg13_hv_pmos w=2u l=0.5u $ twice n for mobility
+
+xl_r8bn1 r8b code4 vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
+xl_r8bn2 r8b code3 vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
+xl_r8bp1 nor8 code4 vdd vdd sg13_hv_pmos w=4u l=0.5u $ series pair, twice the inverter
+xl_r8bp2 r8b code3 nor8 vdd sg13_hv_pmos w=4u l=0.5u $ series pair, twice the inverter
+xl_r8n r8 r8b vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
+xl_r8p r8 r8b vdd vdd sg13_hv_pmos w=2u l=0.5u $ twice n for mobility
+
+xl_r4bn1 r4b r8 vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
+xl_r4bn2 r4b code2 vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
+xl_r4bp1 nor4 r8 vdd vdd sg13_hv_pmos w=4u l=0.5u $ series pair, twice the inverter
+xl_r4bp2 r4b code2 nor4 vdd sg13_hv_pmos w=4u l=0.5u $ series pair, twice the inverter
+xl_r4n r4 r4b vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
+xl_r4p r4 r4b vdd vdd sg13_hv_pmos w=2u l=0.5u $ twice n for mobility
+
+xw_nor8 nor8 vss cparasitic c=2f $ wire
+xw_nor4 nor4 vss cparasitic c=2f $ wire
+
+* nmos reference, 32 units of 0.3125 uA
+* the cascode diode is stacked on the mirror diode, so the iref pin is also the cascode gate line
+xm_ref ngate ngate vss vss sg13_hv_nmos w=48u l=24u ng=32 $ 1150 um2, reference side of every pair under 0.13 %
+xc_ref iref iref ngate vss sg13_hv_nmos w=64u l=2u ng=32 $ unit cascodes, moderate inversion for headroom
+xw_ngate ngate vss cparasitic c=40f $ wire
+
+xs_irefoff iref enb vss vss sg13_hv_nmos w=2u l=0.5u $ sinks the bench current while disabled
+xs_ngateoff ngate enb vss vss sg13_hv_nmos w=1u l=0.5u $ minimum switch
+
+* nmos cascode gates of the range groups
+xt_ncasc4n iref r4 ncasc4 vss sg13_hv_nmos w=1u l=0.5u $ gate charge only
+xt_ncasc4p iref r4b ncasc4 vdd sg13_hv_pmos w=1u l=0.5u $ gate charge only
+xt_ncasc4off ncasc4 r4b vss vss sg13_hv_nmos w=1u l=0.5u $ minimum switch
+xt_ncasc8n iref r8 ncasc8 vss sg13_hv_nmos w=1u l=0.5u $ gate charge only
+xt_ncasc8p iref r8b ncasc8 vdd sg13_hv_pmos w=1u l=0.5u $ gate charge only
+xt_ncasc8off ncasc8 r8b vss vss sg13_hv_nmos w=1u l=0.5u $ minimum switch
+xt_ncasc16n iref r16 ncasc16 vss sg13_hv_nmos w=1u l=0.5u $ gate charge only
+xt_ncasc16p iref r16b ncasc16 vdd sg13_hv_pmos w=1u l=0.5u $ gate charge only
+xt_ncasc16off ncasc16 r16b vss vss sg13_hv_nmos w=1u l=0.5u $ minimum switch
+xw_ncasc4 ncasc4 vss cparasitic c=20f $ wire
+xw_ncasc8 ncasc8 vss cparasitic c=20f $ wire
+xw_ncasc16 ncasc16 vss cparasitic c=20f $ wire
+
+* pmos reference leg, 0.625 uA
+xm_pref dpref ngate vss vss sg13_hv_nmos w=3u l=24u ng=2 $ 2 units
+xc_pref pcasc iref dpref vss sg13_hv_nmos w=4u l=2u ng=2 $ 2 units
+xp_ref pgate pgate vdd vdd sg13_hv_pmos w=2u l=8u $ gm/id near 5 at 0.625 uA, small leg for the supply budget
+xq_ref pcasc pcasc pgate vdd sg13_hv_pmos w=4u l=1u $ wide cascode, low vsg for source compliance
+xs_pgateoff pgate ena vdd vdd sg13_hv_pmos w=1u l=0.5u $ minimum switch
+xs_pcascoff pcasc ena vdd vdd sg13_hv_pmos w=1u l=0.5u $ minimum switch
+xw_dpref dpref vss cparasitic c=2f $ wire
+xw_pgate pgate vss cparasitic c=20f $ wire
+xw_pcasc pcasc vss cparasitic c=20f $ wire
+
+* pmos cascode gates of the range groups
+xt_pcasc4n pcasc r4 pcasc4 vss sg13_hv_nmos w=1u l=0.5u $ gate charge only
+xt_pcasc4p pcasc r4b pcasc4 vdd sg13_hv_pmos w=1u l=0.5u $ gate charge only
+xt_pcasc4off pcasc4 r4 vdd vdd sg13_hv_pmos w=1u l=0.5u $ minimum switch
+xt_pcasc8n pcasc r8 pcasc8 vss sg13_hv_nmos w=1u l=0.5u $ gate charge only
+xt_pcasc8p pcasc r8b pcasc8 vdd sg13_hv_pmos w=1u l=0.5u $ gate charge only
+xt_pcasc8off pcasc8 r8 vdd vdd sg13_hv_pmos w=1u l=0.5u $ minimum switch
+xt_pcasc16n pcasc r16 pcasc16 vss sg13_hv_nmos w=1u l=0.5u $ gate charge only
+xt_pcasc16p pcasc r16b pcasc16 vdd sg13_hv_pmos w=1u l=0.5u $ gate charge only
+xt_pcasc16off pcasc16 r16 vdd vdd sg13_hv_pmos w=1u l=0.5u $ minimum switch
+xw_pcasc4 pcasc4 vss cparasitic c=10f $ wire
+xw_pcasc8 pcasc8 vss cparasitic c=10f $ wire
+xw_pcasc16 pcasc16 vss cparasitic c=10f $ wire
+
+* idac, 10 uA source
+xp_idac didac pgate vdd vdd sg13_hv_pmos w=32u l=8u ng=16 $ 16 pmos units
+xq_idac idac pcasc didac vdd sg13_hv_pmos w=64u l=1u ng=16 $ 16 cascode units
+xs_idacoff idac enb vss vss sg13_hv_nmos w=1u l=0.5u $ holds the dac diode off while disabled
+xw_didac didac vss cparasitic c=5f $ wire
+
+* iset, 6.25 uA source, range scaled
+xp_iset_a diseta pgate vdd vdd sg13_hv_pmos w=2.5u l=8u $ 0.78 uA group, 1.25 pmos units
+xq_iset_a iset pcasc diseta vdd sg13_hv_pmos w=5u l=1u $ cascode at unit density
+xp_iset_b disetb pgate vdd vdd sg13_hv_pmos w=2.5u l=8u $ 1 group
+xq_iset_b iset pcasc4 disetb vdd sg13_hv_pmos w=5u l=1u $ 1 group
+xp_iset_c disetc pgate vdd vdd sg13_hv_pmos w=5u l=8u ng=2 $ 2 groups
+xq_iset_c iset pcasc8 disetc vdd sg13_hv_pmos w=10u l=1u ng=2 $ 2 groups
+xp_iset_d disetd pgate vdd vdd sg13_hv_pmos w=10u l=8u ng=4 $ 4 groups
+xq_iset_d iset pcasc16 disetd vdd sg13_hv_pmos w=20u l=1u ng=4 $ 4 groups
+xs_isetoff iset enb vss vss sg13_hv_nmos w=1u l=0.5u $ minimum switch
+xw_diseta diseta vss cparasitic c=2f $ wire
+xw_disetb disetb vss cparasitic c=2f $ wire
+xw_disetc disetc vss cparasitic c=2f $ wire
+xw_disetd disetd vss cparasitic c=2f $ wire
+
+* ibn1, 2.5 uA sink, range scaled
+* every 0.3125 uA unit of the four level biases is 36 um2, so a 2.5 uA side is 288 um2 with a pair error
+* near 0.27 % (7 nA) at range 1, and one unit still holds 0.75 % of its 0.31 uA at range 4
+xm_ibn1_a dibn1a ngate vss vss sg13_hv_nmos w=1.5u l=24u $ 1 unit, pair error sets the apf1 n-loop dc
+xc_ibn1_a ibn1 iref dibn1a vss sg13_hv_nmos w=2u l=2u $ 1 cascode unit
+xm_ibn1_b dibn1b ngate vss vss sg13_hv_nmos w=1.5u l=24u $ 1 unit, pair error sets the apf1 n-loop dc
+xc_ibn1_b ibn1 ncasc4 dibn1b vss sg13_hv_nmos w=2u l=2u $ 1 cascode unit
+xm_ibn1_c dibn1c ngate vss vss sg13_hv_nmos w=3u l=24u ng=2 $ 2 units, pair error sets the apf1 n-loop dc
+xc_ibn1_c ibn1 ncasc8 dibn1c vss sg13_hv_nmos w=4u l=2u ng=2 $ 2 cascode units
+xm_ibn1_d dibn1d ngate vss vss sg13_hv_nmos w=6u l=24u ng=4 $ 4 units, pair error sets the apf1 n-loop dc
+xc_ibn1_d ibn1 ncasc16 dibn1d vss sg13_hv_nmos w=8u l=2u ng=4 $ 4 cascode units
+xs_ibn1off ibn1 ena vdd vdd sg13_hv_pmos w=1u l=0.5u $ minimum switch
+xw_dibn1a dibn1a vss cparasitic c=2f $ wire
+xw_dibn1b dibn1b vss cparasitic c=2f $ wire
+xw_dibn1c dibn1c vss cparasitic c=2f $ wire
+xw_dibn1d dibn1d vss cparasitic c=2f $ wire
+
+* ibn2, 2.5 uA sink, range scaled
+xm_ibn2_a dibn2a ngate vss vss sg13_hv_nmos w=1.5u l=24u $ 1 unit, pair error sets the apf2 n-loop dc
+xc_ibn2_a ibn2 iref dibn2a vss sg13_hv_nmos w=2u l=2u $ 1 cascode unit
+xm_ibn2_b dibn2b ngate vss vss sg13_hv_nmos w=1.5u l=24u $ 1 unit, pair error sets the apf2 n-loop dc
+xc_ibn2_b ibn2 ncasc4 dibn2b vss sg13_hv_nmos w=2u l=2u $ 1 cascode unit
+xm_ibn2_c dibn2c ngate vss vss sg13_hv_nmos w=3u l=24u ng=2 $ 2 units, pair error sets the apf2 n-loop dc
+xc_ibn2_c ibn2 ncasc8 dibn2c vss sg13_hv_nmos w=4u l=2u ng=2 $ 2 cascode units
+xm_ibn2_d dibn2d ngate vss vss sg13_hv_nmos w=6u l=24u ng=4 $ 4 units, pair error sets the apf2 n-loop dc
+xc_ibn2_d ibn2 ncasc16 dibn2d vss sg13_hv_nmos w=8u l=2u ng=4 $ 4 cascode units
+xs_ibn2off ibn2 ena vdd vdd sg13_hv_pmos w=1u l=0.5u $ minimum switch
+xw_dibn2a dibn2a vss cparasitic c=2f $ wire
+xw_dibn2b dibn2b vss cparasitic c=2f $ wire
+xw_dibn2c dibn2c vss cparasitic c=2f $ wire
+xw_dibn2d dibn2d vss cparasitic c=2f $ wire
+
+* ibo1, 2.5 uA sink, range scaled
+xm_ibo1_a dibo1a ngate vss vss sg13_hv_nmos w=1.5u l=24u $ 1 unit, pair error sets the iout1 pin dc
+xc_ibo1_a ibo1 iref dibo1a vss sg13_hv_nmos w=2u l=2u $ 1 cascode unit
+xm_ibo1_b dibo1b ngate vss vss sg13_hv_nmos w=1.5u l=24u $ 1 unit, pair error sets the iout1 pin dc
+xc_ibo1_b ibo1 ncasc4 dibo1b vss sg13_hv_nmos w=2u l=2u $ 1 cascode unit
+xm_ibo1_c dibo1c ngate vss vss sg13_hv_nmos w=3u l=24u ng=2 $ 2 units, pair error sets the iout1 pin dc
+xc_ibo1_c ibo1 ncasc8 dibo1c vss sg13_hv_nmos w=4u l=2u ng=2 $ 2 cascode units
+xm_ibo1_d dibo1d ngate vss vss sg13_hv_nmos w=6u l=24u ng=4 $ 4 units, pair error sets the iout1 pin dc
+xc_ibo1_d ibo1 ncasc16 dibo1d vss sg13_hv_nmos w=8u l=2u ng=4 $ 4 cascode units
+xs_ibo1off ibo1 ena vdd vdd sg13_hv_pmos w=1u l=0.5u $ minimum switch
+xw_dibo1a dibo1a vss cparasitic c=2f $ wire
+xw_dibo1b dibo1b vss cparasitic c=2f $ wire
+xw_dibo1c dibo1c vss cparasitic c=2f $ wire
+xw_dibo1d dibo1d vss cparasitic c=2f $ wire
+
+* ibo2, 2.5 uA sink, range scaled
+xm_ibo2_a dibo2a ngate vss vss sg13_hv_nmos w=1.5u l=24u $ 1 unit, pair error sets the iout2 pin dc
+xc_ibo2_a ibo2 iref dibo2a vss sg13_hv_nmos w=2u l=2u $ 1 cascode unit
+xm_ibo2_b dibo2b ngate vss vss sg13_hv_nmos w=1.5u l=24u $ 1 unit, pair error sets the iout2 pin dc
+xc_ibo2_b ibo2 ncasc4 dibo2b vss sg13_hv_nmos w=2u l=2u $ 1 cascode unit
+xm_ibo2_c dibo2c ngate vss vss sg13_hv_nmos w=3u l=24u ng=2 $ 2 units, pair error sets the iout2 pin dc
+xc_ibo2_c ibo2 ncasc8 dibo2c vss sg13_hv_nmos w=4u l=2u ng=2 $ 2 cascode units
+xm_ibo2_d dibo2d ngate vss vss sg13_hv_nmos w=6u l=24u ng=4 $ 4 units, pair error sets the iout2 pin dc
+xc_ibo2_d ibo2 ncasc16 dibo2d vss sg13_hv_nmos w=8u l=2u ng=4 $ 4 cascode units
+xs_ibo2off ibo2 ena vdd vdd sg13_hv_pmos w=1u l=0.5u $ minimum switch
+xw_dibo2a dibo2a vss cparasitic c=2f $ wire
+xw_dibo2b dibo2b vss cparasitic c=2f $ wire
+xw_dibo2c dibo2c vss cparasitic c=2f $ wire
+xw_dibo2d dibo2d vss cparasitic c=2f $ wire
+
+* irect, 0.5 uA sink, range scaled
+* a fifth of the unit is made by five times the length at unit width, because a narrow device
+* misses the ratio by 15 % and drifts 8 % over corners
+xm_irect_a directa ngate vss vss sg13_hv_nmos w=1.5u l=120u $ 0.0625 uA group
+xc_irect_a irect iref directa vss sg13_hv_nmos w=0.4u l=2u $ cascode at unit density
+xm_irect_b directb ngate vss vss sg13_hv_nmos w=1.5u l=120u $ 1 group
+xc_irect_b irect ncasc4 directb vss sg13_hv_nmos w=0.4u l=2u $ 1 group
+xm_irect_c directc ngate vss vss sg13_hv_nmos w=3u l=120u ng=2 $ 2 groups
+xc_irect_c irect ncasc8 directc vss sg13_hv_nmos w=0.8u l=2u ng=2 $ 2 groups
+xm_irect_d directd ngate vss vss sg13_hv_nmos w=6u l=120u ng=4 $ 4 groups
+xc_irect_d irect ncasc16 directd vss sg13_hv_nmos w=1.6u l=2u ng=4 $ 4 groups
+xs_irectoff irect ena vdd vdd sg13_hv_pmos w=1u l=0.5u $ minimum switch
+xw_directa directa vss cparasitic c=2f $ wire
+xw_directb directb vss cparasitic c=2f $ wire
+xw_directc directc vss cparasitic c=2f $ wire
+xw_directd directd vss cparasitic c=2f $ wire
+
+* ibota, 2 uA sink
+xm_ibota dibota ngate vss vss sg13_hv_nmos w=12u l=30u ng=8 $ 6.4 units as 8 unit fingers at 1.25 times the length
+xc_ibota ibota iref dibota vss sg13_hv_nmos w=12.8u l=2u $ cascode at unit density
+xs_ibotaoff ibota ena vdd vdd sg13_hv_pmos w=1u l=0.5u $ minimum switch
+xw_dibota dibota vss cparasitic c=2f $ wire
+
+* imax, 12 uA sink, range scaled
+xm_imax_a dimaxa ngate vss vss sg13_hv_nmos w=7.5u l=25u ng=5 $ 1.5 uA group, 4.8 units as 5 unit fingers
+xc_imax_a imax iref dimaxa vss sg13_hv_nmos w=9.6u l=2u $ cascode at unit density
+xm_imax_b dimaxb ngate vss vss sg13_hv_nmos w=7.5u l=25u ng=5 $ 1 group
+xc_imax_b imax ncasc4 dimaxb vss sg13_hv_nmos w=9.6u l=2u $ 1 group
+xm_imax_c dimaxc ngate vss vss sg13_hv_nmos w=15u l=25u ng=10 $ 2 groups
+xc_imax_c imax ncasc8 dimaxc vss sg13_hv_nmos w=19.2u l=2u ng=2 $ 2 groups
+xm_imax_d dimaxd ngate vss vss sg13_hv_nmos w=30u l=25u ng=20 $ 4 groups
+xc_imax_d imax ncasc16 dimaxd vss sg13_hv_nmos w=38.4u l=2u ng=4 $ 4 groups
+xs_imaxoff imax ena vdd vdd sg13_hv_pmos w=1u l=0.5u $ minimum switch
+xw_dimaxa dimaxa vss cparasitic c=2f $ wire
+xw_dimaxb dimaxb vss cparasitic c=2f $ wire
+xw_dimaxc dimaxc vss cparasitic c=2f $ wire
+xw_dimaxd dimaxd vss cparasitic c=2f $ wire
+
+* vy divider
+* the string takes about 3.9 uA, what the supply budget leaves after iref, idac and the pmos leg
+* the string stays on while disabled, so the hold levels exist before the enable edge
+xr_top1 vdd dtop1 vss rppd w=0.5u l=20u b=9 $ 106 kohm segment, four a side
+xr_top2 dtop1 dtop2 vss rppd w=0.5u l=20u b=9 $ 106 kohm segment
+xr_top3 dtop2 dtop3 vss rppd w=0.5u l=20u b=9 $ 106 kohm segment
+xr_top4 dtop3 vyplus vss rppd w=0.5u l=20u b=9 $ 106 kohm segment
+xr_step vyplus vyd vss rppd w=0.5u l=10u $ 5.2 kohm for the 20 mv hold step
+xr_bot1 vyd dbot3 vss rppd w=0.5u l=20u b=9 $ 106 kohm segment
+xr_bot2 dbot3 dbot2 vss rppd w=0.5u l=20u b=9 $ 106 kohm segment
+xr_bot3 dbot2 dbot1 vss rppd w=0.5u l=20u b=9 $ 106 kohm segment
+xr_bot4 dbot1 dbot vss rppd w=0.5u l=20u b=9 $ 106 kohm segment
+xr_lift dbot vss vss rppd w=0.5u l=12.2u b=9 $ 40 kohm puts vy near 0.52 vdd, the p-loop sinks are tightest at ss and -20 c
+xc_vyd vyd vss cap_cmim w=40u l=40u $ 2.4 pf holds the divider against the hold switch charge
+xw_dtop1 dtop1 vss cparasitic c=5f $ wire
+xw_dtop2 dtop2 vss cparasitic c=5f $ wire
+xw_dtop3 dtop3 vss cparasitic c=5f $ wire
+xw_vyplus vyplus vss cparasitic c=10f $ wire
+xw_dbot3 dbot3 vss cparasitic c=5f $ wire
+xw_dbot2 dbot2 vss cparasitic c=5f $ wire
+xw_dbot1 dbot1 vss cparasitic c=5f $ wire
+xw_dbot dbot vss cparasitic c=2f $ wire
+
+* vy buffer, a class-ab follower pair on a translinear loop
+* every class-ab loop injects its followers' gate current into vy, so vy must be low impedance at the signal frequency
+xp_vyb dvyb pgate vdd vdd sg13_hv_pmos w=4u l=8u ng=2 $ 1.25 uA, 2 pmos units
+xq_vyb gvyn pcasc dvyb vdd sg13_hv_pmos w=8u l=1u ng=2
+xm_vyb dvybn ngate vss vss sg13_hv_nmos w=6u l=24u ng=4 $ 1.25 uA, 4 nmos units
+xc_vyb gvyp iref dvybn vss sg13_hv_nmos w=8u l=2u ng=4
+xm_vyn gvyn gvyn vyd vss sg13_hv_nmos w=5u l=2u
+xm_vyp gvyp gvyp vyd vdd sg13_hv_pmos w=25u l=2u
+xm_vyfn vdd gvyn vy vss sg13_hv_nmos w=20u l=2u $ followers at 4 x the loop, 5 uA idle, near 3 kohm out
+xm_vyfp vss gvyp vy vdd sg13_hv_pmos w=100u l=2u
+xc_vy vy vss cap_cmim w=80u l=80u $ 9.6 pf
+xs_vyboff gvyn enb vss vss sg13_hv_nmos w=1u l=0.5u $ minimum switch
+xs_vyboffp gvyp ena vdd vdd sg13_hv_pmos w=1u l=0.5u $ minimum switch
+xw_dvyb dvyb vss cparasitic c=2f $ wire
+xw_dvybn dvybn vss cparasitic c=2f $ wire
+xw_gvyn gvyn vss cparasitic c=5f $ wire
+xw_gvyp gvyp vss cparasitic c=5f $ wire
+
+* hold switches
+* both gates are the same size, so their charge and junction loads on the capacitor nodes match
+xs_hold1n hold1 enb vyplus vss sg13_hv_nmos w=1u l=0.5u $ small, loads the apf1 capacitor node
+xs_hold1p hold1 ena vyplus vdd sg13_hv_pmos w=1u l=0.5u $ small, loads the apf1 capacitor node
+xs_hold2n hold2 enb vyd vss sg13_hv_nmos w=1u l=0.5u $ same as hold1
+xs_hold2p hold2 ena vyd vdd sg13_hv_pmos w=1u l=0.5u $ same as hold1
+
+.ends bias

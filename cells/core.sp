@@ -1,0 +1,57 @@
+* oscillator core: apf1, apf2 and the inverting amplifier
+
+.subckt core vdd vss vy ib1 ib2 ibn1 ibn2 iba1 iba2 r16 r8 r4 r16b r8b r4b p1 p2 pf2 pa rc1 rc2 o1 o2p o2n
+
+* apf1: feeds apf2, the rectifier and iout1
+xapf1 vdd vss vy ib1 ibn1 p1 n1 n2 n2 p2 p2 rc1 rc1 o1 o1 o1 o1 vdd vss ccdu
+
+* apf2: feeds the inverter through pf2, the rectifier and iout2
+xapf2 vdd vss vy ib2 ibn2 p2 n2 vdd vss pf2 pf2 rc2 rc2 o2p o2p vdd vss vdd vss ccdu
+
+* inverting amplifier, fed at its p terminal so that every tap stays one mirror stage
+xinv vdd vss vy iba1 iba2 pa na n1 n1 p1 p1 vdd vss vdd vss vdd vss o2n o2n ccdu
+
+* c1 and c2, 8 units of 8.2 pf each, centred between f(31) at slow and f(1) at fast
+xc1a p1 vss cap_cmim w=74u l=74u
+xc1b p1 vss cap_cmim w=74u l=74u
+xc1c p1 vss cap_cmim w=74u l=74u
+xc1d p1 vss cap_cmim w=74u l=74u
+xc1e p1 vss cap_cmim w=74u l=74u
+xc1f p1 vss cap_cmim w=74u l=74u
+xc1g p1 vss cap_cmim w=74u l=74u
+xc1h p1 vss cap_cmim w=74u l=74u
+xc2a p2 vss cap_cmim w=74u l=74u
+xc2b p2 vss cap_cmim w=74u l=74u
+xc2c p2 vss cap_cmim w=74u l=74u
+xc2d p2 vss cap_cmim w=74u l=74u
+xc2e p2 vss cap_cmim w=74u l=74u
+xc2f p2 vss cap_cmim w=74u l=74u
+xc2g p2 vss cap_cmim w=74u l=74u
+xc2h p2 vss cap_cmim w=74u l=74u
+
+* ra from 20k units: 20k, 40k, 80k, 160k by range
+xra1 pa  ra1 vss rppd w=1u l=77.5u
+xra2 ra1 ra2 vss rppd w=1u l=77.5u
+xra3 ra2 ra3 vss rppd w=1u l=77.5u
+xra4 ra3 ra4 vss rppd w=1u l=77.5u
+xra5 ra4 ra5 vss rppd w=1u l=77.5u
+xra6 ra5 ra6 vss rppd w=1u l=77.5u
+xra7 ra6 ra7 vss rppd w=1u l=77.5u
+xra8 ra7 na  vss rppd w=1u l=77.5u
+
+* range bypass switches
+xsn1 ra1 r16 ra2 vss sg13_hv_nmos w=4u l=0.45u
+xsp1 ra1 r16b ra2 vdd sg13_hv_pmos w=8u l=0.4u
+xsn2 ra2 r8 ra4 vss sg13_hv_nmos w=4u l=0.45u
+xsp2 ra2 r8b ra4 vdd sg13_hv_pmos w=8u l=0.4u
+xsn3 ra4 r4 na vss sg13_hv_nmos w=4u l=0.45u
+xsp3 ra4 r4b na vdd sg13_hv_pmos w=8u l=0.4u
+
+* wire
+xw1 p1 vss cparasitic c=50f
+xw2 p2 vss cparasitic c=50f
+xw3 n1 vss cparasitic c=30f
+xw4 n2 vss cparasitic c=30f
+xw5 pa vss cparasitic c=30f
+xw6 na vss cparasitic c=30f
+.ends core
