@@ -28,9 +28,9 @@ rc0 c0x code0 1k
 
 xbias vdd 0 iref en code4 code3 code2 vy p1 p2 ena enb r16 r8 r4 r16b r8b r4b idac ibn1 ibn2 ibo1 ibo2 irect ibota iset imax bias
 xdac vdd 0 idac code0 code1 code2 code3 code4 ib1 ib2 dac5
-xcore vdd 0 vy ib1 ib2 ibn1 ibn2 iba1 iba2 r16 r8 r4 r16b r8b r4b p1 p2 pf2 pa rc1 rc2 o1 o2p o2n core
-xio1 vdd 0 vy ibo1 o1 nio1 io1p io1n r16 r8 r4 r16b r8b r4b iout
-xio2 vdd 0 vy ibo2 o2p o2n io2n io2p r16 r8 r4 r16b r8b r4b iout
+xcore vdd 0 vy ib1 ib2 ibn1 ibn2 iba1 iba2 r16 r8 r4 r16b r8b r4b p1 p2 pf2 pa rc1 rc2 o1 o2p o2n ena enb core
+xio1 vdd 0 vy ibo1 o1 nio1 io1p io1n r16 r8 r4 r16b r8b r4b ena enb iout
+xio2 vdd 0 vy ibo2 o2p o2n io2n io2p r16 r8 r4 r16b r8b r4b ena enb iout
 
 * iba from the bench, in place of the amplitude loop
 iiba1 iba1 0 {iba}
@@ -61,6 +61,7 @@ rr1n r1n half 100
 rr2p r2p half 100
 rr2n r2n half 100
 
+.csparam ibaset = {iba}
 .control
 op
 let dc_io1p_ua = i(vmio1p) * 1e6
@@ -68,8 +69,8 @@ let dc_io1n_ua = i(vmio1n) * 1e6
 let dc_io2p_ua = i(vmio2p) * 1e6
 let dc_io2n_ua = i(vmio2n) * 1e6
 let dc_inv_in_na = i(vmloop) * 1e9
-let dc_ra_na = (v(xcore.pa) - v(xcore.na)) / 20e3 * 1e9
-let iba_ua = i(iiba1) * 1e6
+let dc_ra_na = (v(pa) - v(xcore.na)) / 20e3 * 1e9
+let iba_ua = ibaset * 1e6
 let vy_v = v(vy)
 echo "dc_io1p_ua = $&dc_io1p_ua"
 echo "dc_io1n_ua = $&dc_io1n_ua"

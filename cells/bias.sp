@@ -234,16 +234,33 @@ xm_vyfp vss gvyp vy vdd sg13_hv_pmos w=100u l=2u
 xc_vy vy vss cap_cmim w=80u l=80u $ 9.6 pf
 xs_vyboff gvyn enb vss vss sg13_hv_nmos w=1u l=0.5u $ minimum switch
 xs_vyboffp gvyp ena vdd vdd sg13_hv_pmos w=1u l=0.5u $ minimum switch
+* while disabled vy rests on the divider, so the loops, and the capacitor nodes held at its level, start where they will run
+xs_vyrestn vy enb vyd vss sg13_hv_nmos w=2u l=0.5u
+xs_vyrestp vy ena vyd vdd sg13_hv_pmos w=4u l=0.5u
 xw_dvyb dvyb vss cparasitic c=2f $ wire
 xw_dvybn dvybn vss cparasitic c=2f $ wire
 xw_gvyn gvyn vss cparasitic c=5f $ wire
 xw_gvyp gvyp vss cparasitic c=5f $ wire
 
+* hold release, a few us after the bias is up
+* the holds stay on until the loops are biased, so the capacitor nodes leave vy and vy + 20 mV and not wherever the unbiased followers pulled them
+xp_dly ddly pgate vdd vdd sg13_hv_pmos w=2u l=8u $ 0.625 uA unit
+xq_dly cdly pcasc ddly vdd sg13_hv_pmos w=4u l=1u
+xc_dly cdly vss cap_cmim w=26u l=26u $ 1 pf, about 2.6 us to the inverter threshold
+xs_dly cdly enb vss vss sg13_hv_nmos w=1u l=0.5u $ minimum switch
+xl_dlybn holdb cdly vss vss sg13_hv_nmos w=1u l=2u $ long, the ramp is slow
+xl_dlybp holdb cdly vdd vdd sg13_hv_pmos w=2u l=2u
+xl_dlyn hold holdb vss vss sg13_hv_nmos w=1u l=0.5u
+xl_dlyp hold holdb vdd vdd sg13_hv_pmos w=2u l=0.5u
+xw_ddly ddly vss cparasitic c=2f $ wire
+xw_holdb holdb vss cparasitic c=5f $ wire
+xw_hold hold vss cparasitic c=10f $ wire
+
 * hold switches
 * both gates are the same size, so their charge and junction loads on the capacitor nodes match
-xs_hold1n hold1 enb vyplus vss sg13_hv_nmos w=1u l=0.5u $ small, loads the apf1 capacitor node
-xs_hold1p hold1 ena vyplus vdd sg13_hv_pmos w=1u l=0.5u $ small, loads the apf1 capacitor node
-xs_hold2n hold2 enb vyd vss sg13_hv_nmos w=1u l=0.5u $ same as hold1
-xs_hold2p hold2 ena vyd vdd sg13_hv_pmos w=1u l=0.5u $ same as hold1
+xs_hold1n hold1 holdb vy vss sg13_hv_nmos w=4u l=0.5u $ wide, the capacitor nodes charge to vy before the release
+xs_hold1p hold1 hold vy vdd sg13_hv_pmos w=8u l=0.5u
+xs_hold2n hold2 holdb vy vss sg13_hv_nmos w=4u l=0.5u $ same as hold1
+xs_hold2p hold2 hold vy vdd sg13_hv_pmos w=8u l=0.5u
 
 .ends bias

@@ -1,6 +1,6 @@
 * current-controlled current differencing unit
 
-.subckt ccdu vdd vss vy ib ibn p n tnfp tnfn tpfp tpfn trcp trcn tap tan tbp tbn tcp tcn
+.subckt ccdu vdd vss vy ib ibn p n tnfp tnfn tpfp tpfn trcp trcn tap tan tbp tbn tcp tcn ena enb
 
 * p-loop bias, ib pulled out by the dac
 xmib   ib   ib   vdd vdd sg13_hv_pmos w=32u l=1u   $ 32 um2, low vdsat for the loop stack
@@ -11,9 +11,9 @@ xmbn1  gpp  bnp  vss vss sg13_hv_nmos w=32u l=1u  $ lowest vdsat, the loop stack
 
 * p-terminal translinear loop
 xmn1   gnp  gnp  vy  vss sg13_hv_nmos w=20u l=2u  $ wide for headroom at ss, 3.0 v, -20 c
-xmp1   gpp  gpp  vy  vdd sg13_hv_pmos w=100u l=2u  $ sized with the nmos, rp near 5 k at 5 uA, weak inversion
+xmp1   gpp  gpp  vy  vdd sg13_hv_pmos w=55u l=2u  $ 55/20 balances the nmos and pmos curvature, least hd2 of v(p)
 xmn3   dtop gnp  p   vss sg13_hv_nmos w=20u l=2u
-xmp4   dbot gpp  p   vdd sg13_hv_pmos w=100u l=2u
+xmp4   dbot gpp  p   vdd sg13_hv_pmos w=55u l=2u
 
 * n-loop bias
 xmibn  ibn  ibn  vdd vdd sg13_hv_pmos w=32u l=1u
@@ -24,9 +24,9 @@ xmbn3  gpn  bnn  vss vss sg13_hv_nmos w=32u l=1u
 
 * n-terminal translinear loop, same devices as the p loop
 xmn1n  gnn  gnn  vy  vss sg13_hv_nmos w=20u l=2u
-xmp1n  gpn  gpn  vy  vdd sg13_hv_pmos w=100u l=2u
+xmp1n  gpn  gpn  vy  vdd sg13_hv_pmos w=55u l=2u
 xmn3n  dtn  gnn  n   vss sg13_hv_nmos w=20u l=2u
-xmp4n  dbn  gpn  n   vdd sg13_hv_pmos w=100u l=2u
+xmp4n  dbn  gpn  n   vdd sg13_hv_pmos w=55u l=2u
 
 * cascode gates of the wide-swing mirrors
 xmcbp  vcp  vcp  vdd vdd sg13_hv_pmos w=2u l=12u  $ weak diode sets every pmos mirror device near 0.3 v vds
@@ -83,6 +83,18 @@ xmcp5  scp  dtop vdd vdd sg13_hv_pmos w=12u l=3u
 xmccp  tcp  vcp  scp  vdd sg13_hv_pmos w=12u l=1u
 xmcn5  scn  dbot vss vss sg13_hv_nmos w=6u l=4u
 xmccn  tcn  vcn  scn  vss sg13_hv_nmos w=6u l=1u
+
+* followers and mirrors parked off while disabled, so the held capacitor nodes see no load
+xsgnp  gnp  enb  vss vss sg13_hv_nmos w=1u l=0.5u
+xsgpp  gpp  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsgnn  gnn  enb  vss vss sg13_hv_nmos w=1u l=0.5u
+xsgpn  gpn  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsdt   dtop ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsdtn  dtn  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsvcp  vcp  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsdb   dbot enb  vss vss sg13_hv_nmos w=1u l=0.5u
+xsdbn  dbn  enb  vss vss sg13_hv_nmos w=1u l=0.5u
+xsvcn  vcn  enb  vss vss sg13_hv_nmos w=1u l=0.5u
 
 * wire
 xw1 dtop vss cparasitic c=20f

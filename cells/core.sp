@@ -1,15 +1,15 @@
 * oscillator core: apf1, apf2 and the inverting amplifier
 
-.subckt core vdd vss vy ib1 ib2 ibn1 ibn2 iba1 iba2 r16 r8 r4 r16b r8b r4b p1 p2 pf2 pa rc1 rc2 o1 o2p o2n
+.subckt core vdd vss vy ib1 ib2 ibn1 ibn2 iba1 iba2 r16 r8 r4 r16b r8b r4b p1 p2 pf2 pa rc1 rc2 o1 o2p o2n ena enb
 
 * apf1: feeds apf2, the rectifier and iout1
-xapf1 vdd vss vy ib1 ibn1 p1 n1 n2 n2 p2 p2 rc1 rc1 o1 o1 o1 o1 vdd vss ccdu
+xapf1 vdd vss vy ib1 ibn1 p1 n1 n2 n2 p2 p2 rc1 rc1 o1 o1 o1 o1 vdd vss ena enb ccdu
 
 * apf2: feeds the inverter through pf2, the rectifier and iout2
-xapf2 vdd vss vy ib2 ibn2 p2 n2 vdd vss pf2 pf2 rc2 rc2 o2p o2p vdd vss vdd vss ccdu
+xapf2 vdd vss vy ib2 ibn2 p2 n2 vdd vss pf2 pf2 rc2 rc2 o2p o2p vdd vss vdd vss ena enb ccdu
 
 * inverting amplifier, fed at its p terminal so that every tap stays one mirror stage
-xinv vdd vss vy iba1 iba2 pa na n1 n1 p1 p1 vdd vss vdd vss vdd vss o2n o2n ccdu
+xinv vdd vss vy iba1 iba2 pa na n1 n1 p1 p1 vdd vss vdd vss vdd vss o2n o2n ena enb ccdu
 
 * c1 and c2, 8 units of 8.2 pf each, centred between f(31) at slow and f(1) at fast
 xc1a p1 vss cap_cmim w=74u l=74u

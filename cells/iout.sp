@@ -1,6 +1,6 @@
 * class-ab output buffer, op = r (ip - in), on = -r (ip - in), r = 2, 4, 8, 16 by range
 
-.subckt iout vdd vss vy ib p n op on r16 r8 r4 r16b r8b r4b
+.subckt iout vdd vss vy ib p n op on r16 r8 r4 r16b r8b r4b ena enb
 
 * loop bias from ib
 xmib   ib   ib   vdd vdd sg13_hv_pmos w=32u l=1u
@@ -13,17 +13,17 @@ xmbn2  gpn  bn   vss vss sg13_hv_nmos w=16u l=2u
 
 * translinear loops, each terminal drives a direct and a crossed follower pair at half the loop current
 xmn1   gnp  gnp  vy  vss sg13_hv_nmos w=20u l=2u
-xmp1   gpp  gpp  vy  vdd sg13_hv_pmos w=100u l=2u
+xmp1   gpp  gpp  vy  vdd sg13_hv_pmos w=55u l=2u
 xmn1n  gnn  gnn  vy  vss sg13_hv_nmos w=20u l=2u
-xmp1n  gpn  gpn  vy  vdd sg13_hv_pmos w=100u l=2u
+xmp1n  gpn  gpn  vy  vdd sg13_hv_pmos w=55u l=2u
 xmnpa  dta  gnp  p   vss sg13_hv_nmos w=10u l=2u
-xmppa  dba  gpp  p   vdd sg13_hv_pmos w=50u l=2u
+xmppa  dba  gpp  p   vdd sg13_hv_pmos w=27.5u l=2u
 xmnpb  xtp  gnp  p   vss sg13_hv_nmos w=10u l=2u
-xmppb  xbp  gpp  p   vdd sg13_hv_pmos w=50u l=2u
+xmppb  xbp  gpp  p   vdd sg13_hv_pmos w=27.5u l=2u
 xmnna  xtn  gnn  n   vss sg13_hv_nmos w=10u l=2u
-xmpna  xbn  gpn  n   vdd sg13_hv_pmos w=50u l=2u
+xmpna  xbn  gpn  n   vdd sg13_hv_pmos w=27.5u l=2u
 xmnnb  dtb  gnn  n   vss sg13_hv_nmos w=10u l=2u
-xmpnb  dbb  gpn  n   vdd sg13_hv_pmos w=50u l=2u
+xmpnb  dbb  gpn  n   vdd sg13_hv_pmos w=27.5u l=2u
 
 * crossing mirrors at the density of the diode units, cascoded like them
 * short, because their lag is the phase error between op and on
@@ -49,44 +49,44 @@ xmcxb2 dta  vcn  sxbn1 vss sg13_hv_nmos w=3u l=1u
 xdta0 sdta dta vdd vdd sg13_hv_pmos w=6u l=2u
 xdta1 udta1 dta vdd vdd sg13_hv_pmos w=6u l=2u
 xsdta1 udta1 r4b sdta vdd sg13_hv_pmos w=2u l=0.4u
-xdta2 udta2 dta vdd vdd sg13_hv_pmos w=6u l=2u m=2
+xdta2 udta2 dta vdd vdd sg13_hv_pmos w=12u l=2u ng=2
 xsdta2 udta2 r8b sdta vdd sg13_hv_pmos w=4u l=0.4u
-xdta3 udta3 dta vdd vdd sg13_hv_pmos w=6u l=2u m=4
+xdta3 udta3 dta vdd vdd sg13_hv_pmos w=24u l=2u ng=4
 xsdta3 udta3 r16b sdta vdd sg13_hv_pmos w=8u l=0.4u
 xcdta dta vcp sdta vdd sg13_hv_pmos w=6u l=1u
 xdba0 sdba dba vss vss sg13_hv_nmos w=3u l=2u
 xdba1 udba1 dba vss vss sg13_hv_nmos w=3u l=2u
 xsdba1 udba1 r4 sdba vss sg13_hv_nmos w=2u l=0.45u
-xdba2 udba2 dba vss vss sg13_hv_nmos w=3u l=2u m=2
+xdba2 udba2 dba vss vss sg13_hv_nmos w=6u l=2u ng=2
 xsdba2 udba2 r8 sdba vss sg13_hv_nmos w=4u l=0.45u
-xdba3 udba3 dba vss vss sg13_hv_nmos w=3u l=2u m=4
+xdba3 udba3 dba vss vss sg13_hv_nmos w=12u l=2u ng=4
 xsdba3 udba3 r16 sdba vss sg13_hv_nmos w=8u l=0.45u
 xcdba dba vcn sdba vss sg13_hv_nmos w=3u l=1u
 xdtb0 sdtb dtb vdd vdd sg13_hv_pmos w=6u l=2u
 xdtb1 udtb1 dtb vdd vdd sg13_hv_pmos w=6u l=2u
 xsdtb1 udtb1 r4b sdtb vdd sg13_hv_pmos w=2u l=0.4u
-xdtb2 udtb2 dtb vdd vdd sg13_hv_pmos w=6u l=2u m=2
+xdtb2 udtb2 dtb vdd vdd sg13_hv_pmos w=12u l=2u ng=2
 xsdtb2 udtb2 r8b sdtb vdd sg13_hv_pmos w=4u l=0.4u
-xdtb3 udtb3 dtb vdd vdd sg13_hv_pmos w=6u l=2u m=4
+xdtb3 udtb3 dtb vdd vdd sg13_hv_pmos w=24u l=2u ng=4
 xsdtb3 udtb3 r16b sdtb vdd sg13_hv_pmos w=8u l=0.4u
 xcdtb dtb vcp sdtb vdd sg13_hv_pmos w=6u l=1u
 xdbb0 sdbb dbb vss vss sg13_hv_nmos w=3u l=2u
 xdbb1 udbb1 dbb vss vss sg13_hv_nmos w=3u l=2u
 xsdbb1 udbb1 r4 sdbb vss sg13_hv_nmos w=2u l=0.45u
-xdbb2 udbb2 dbb vss vss sg13_hv_nmos w=3u l=2u m=2
+xdbb2 udbb2 dbb vss vss sg13_hv_nmos w=6u l=2u ng=2
 xsdbb2 udbb2 r8 sdbb vss sg13_hv_nmos w=4u l=0.45u
-xdbb3 udbb3 dbb vss vss sg13_hv_nmos w=3u l=2u m=4
+xdbb3 udbb3 dbb vss vss sg13_hv_nmos w=12u l=2u ng=4
 xsdbb3 udbb3 r16 sdbb vss sg13_hv_nmos w=8u l=0.45u
 xcdbb dbb vcn sdbb vss sg13_hv_nmos w=3u l=1u
 
 * outputs, 32 cascoded units against 8 diode units at range 1
-xmopt sopt dtb vdd vdd sg13_hv_pmos w=6u l=2u m=32
+xmopt sopt dtb vdd vdd sg13_hv_pmos w=192u l=2u ng=32
 xmcopt op  vcp sopt vdd sg13_hv_pmos w=48u l=1u
-xmopb sopb dbb vss vss sg13_hv_nmos w=3u l=2u m=32
+xmopb sopb dbb vss vss sg13_hv_nmos w=96u l=2u ng=32
 xmcopb op  vcn sopb vss sg13_hv_nmos w=24u l=1u
-xmont sont dta vdd vdd sg13_hv_pmos w=6u l=2u m=32
+xmont sont dta vdd vdd sg13_hv_pmos w=192u l=2u ng=32
 xmcont on  vcp sont vdd sg13_hv_pmos w=48u l=1u
-xmonb sonb dba vss vss sg13_hv_nmos w=3u l=2u m=32
+xmonb sonb dba vss vss sg13_hv_nmos w=96u l=2u ng=32
 xmconb on  vcn sonb vss sg13_hv_nmos w=24u l=1u
 
 * cascode gates
@@ -94,6 +94,22 @@ xmcbp vcp  vcp  vdd vdd sg13_hv_pmos w=1u l=3u  $ weak diode, every mirror unit 
 xmcbp1 vcp bn   vss vss sg13_hv_nmos w=16u l=2u
 xmcbn vcn  vcn  vss vss sg13_hv_nmos w=1u l=6u
 xmcbn1 vcn ib   vdd vdd sg13_hv_pmos w=32u l=1u
+
+* followers and mirrors parked off while disabled
+xsgnp  gnp  enb  vss vss sg13_hv_nmos w=1u l=0.5u
+xsgpp  gpp  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsgnn  gnn  enb  vss vss sg13_hv_nmos w=1u l=0.5u
+xsgpn  gpn  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsdta  dta  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsdtb  dtb  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsxtp  xtp  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsxtn  xtn  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsvcp  vcp  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsdba  dba  enb  vss vss sg13_hv_nmos w=1u l=0.5u
+xsdbb  dbb  enb  vss vss sg13_hv_nmos w=1u l=0.5u
+xsxbp  xbp  enb  vss vss sg13_hv_nmos w=1u l=0.5u
+xsxbn  xbn  enb  vss vss sg13_hv_nmos w=1u l=0.5u
+xsvcn  vcn  enb  vss vss sg13_hv_nmos w=1u l=0.5u
 
 * wire
 xw1 dta vss cparasitic c=30f

@@ -14,10 +14,10 @@ xrvytop vddtap vy 0 rppd w=0.5u l=20u b=9
 xrvybot vy 0 0 rppd w=0.5u l=20u b=9
 xcvy vy 0 cap_cmim w=80u l=80u
 
-* irect as a cascoded nmos sink fed through 10 mohm, so that its small scaled values arrive as set
-iirect vddtap sinkref {bias}
+* irect as a cascoded nmos sink at a tenth of its reference, so that the 10 mohm leak stays small
+iirect vddtap sinkref {10*bias}
 rirect sinkref 0 10meg
-xsd sinkref sinkref 0 0 sg13_hv_nmos w=2u l=20u
+xsd sinkref sinkref 0 0 sg13_hv_nmos w=2u l=20u m=10
 xso sinkout sinkref 0 0 sg13_hv_nmos w=2u l=20u
 vmsink irect sinkin 0
 xsc sinkin vcn sinkout 0 sg13_hv_nmos w=2u l=2u
@@ -58,11 +58,11 @@ irep 0 rep {amp*4/3.14159265}
 xrrep rep 0 0 rppd w=1u l=48u b=7
 
 .control
-set labels = ( 5ua 2p5ua 1p25ua 2p5ua_scaled 1p25ua_scaled )
+set cases = ( peak5ua peak2p5ua peak1p25ua scaled2p5ua scaled1p25ua )
 compose amps values 5u 2.5u 1.25u 2.5u 1.25u
 compose biases values 0.5u 0.5u 0.5u 0.25u 0.125u
 let index = 0
-foreach label $labels
+foreach case $cases
   let thisamp = amps[index]
   let thisbias = biases[index]
   alterparam amp = $&thisamp
@@ -75,15 +75,21 @@ foreach label $labels
   let vdet_mean = mean(v(vdet))
   let rdet = mean(v(rep)) / (thisamp * 4 / 3.14159265)
   let value = vdet_mean
-  echo "vdet_mean_v_$label = $&value"
+  echo "vdet_mean_v_$case = $&value"
   let value = (vecmax(v(vdet)) - vecmin(v(vdet))) / vdet_mean * 100
-  echo "ripple_pp_pct_$label = $&value"
+  echo "ripple_pp_pct_$case = $&value"
+  foreach harmonic 1 4
+    let cosine = mean(v(vdet) * cos(2 * pi * $harmonic * 400k * time))
+    let sine = mean(v(vdet) * sin(2 * pi * $harmonic * 400k * time))
+    let value = 2 * sqrt(cosine ^ 2 + sine ^ 2) / vdet_mean * 100
+    echo "ripple_{$harmonic}f0_pct_$case = $&value"
+  end
   let value = (vdet_mean / rdet / taps_mean - 1) * 100
-  echo "rect_error_pct_$label = $&value"
+  echo "rect_error_pct_$case = $&value"
   let value = -mean(i(vsupply)) * 1e6
-  echo "supply_ua_$label = $&value"
+  echo "supply_ua_$case = $&value"
   let value = mean(i(vmsink)) * 1e6
-  echo "irect_received_ua_$label = $&value"
+  echo "irect_received_ua_$case = $&value"
   let index = index + 1
 end
 .endc

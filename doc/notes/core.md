@@ -1,0 +1,31 @@
+# CCDU, core and iout design notes
+
+Each note gives the failure as it was seen in simulation, its cause and the fix now in the netlist.
+
+## A folded n path added instead of subtracting
+
+The first CCDU routed the n-terminal follower currents through folded cascodes into the same output diodes as the p terminal, to keep both paths at one mirror stage. The single-section AC bench gave a DC gain of 3 (2 + 1) instead of an all-pass with unit gain. A fold keeps the sign of a current, so each terminal reaches the output diodes with the same sign, and only a mirror stage can turn it. The n path now has its own diodes and one crossing mirror into the opposite output diode. Its lag then lowers the section gain at w0 rather than its phase, because the n feed enters the all-pass in quadrature with the error it causes.
+
+## Tap offsets from channel-length modulation
+
+With plain mirrors each unit tap carried 83 to 131 nA of offset at the typical corner with no mismatch, since the output diodes sit at about 1.1 V of drain voltage and the taps at vy. The diodes and every copy are now wide-swing cascode mirrors with a shared cascode gate per polarity. The same bench gives 6 nA a tap.
+
+## Loop stack out of saturation at ss and -20 C
+
+At the cold corner (ss, 3.0 V, -20 C) and the code-31 bias the p-loop NMOS sink went into triode (0.09 V across it) because the NMOS and PMOS loop devices needed 2.58 V between them. The loop and follower devices were widened into moderate and weak inversion (NMOS 20/2, PMOS 100/2), the bias mirrors given 32/1 and 16/2 shapes for low saturation voltage, and vy moved from vdd/2 to about 0.53 vdd, since the PMOS side needs more room. The saturation bench now shows every device in the CCDU at least 65 mV above its saturation voltage at typ, slow, fast and cold with 9.7 uA of p-loop bias. Rp at code 16 fell from 7.6 to 5.2 kOhm, so C1 and C2 grew to 8 units of 8.2 pF.
+
+## The output buffer's common-mode offset
+
+The first iout gave 1.45 uA, and after a rework 1.8 uA, of the same offset on both outputs, because the 32-unit output banks amplify any drain-voltage difference between the diode units and the outputs. The banks, the diode units and the crossing mirrors are now cascoded on one pair of cascode gates, with the crossing mirrors at the current density of the diode units so that one gate voltage fits all of them. The offset is 35 nA at each pin.
+
+## vy coupled the sections
+
+With vy taken straight from the rppd divider (212 kOhm with 9.6 pF), the open-chain AC bench showed APF1 and APF2 5 degrees apart for the same input currents, and a quadrature error of 2 degrees. Every translinear loop passes the gate current of its followers, driven by the terminal swing, into vy, about 1 % of the terminal current, and the shared node then carries it from one section into the next. An ideal source on vy removed the difference. vy now comes from a class-AB follower pair on its own translinear loop in the bias cell, about 4.5 kOhm at 400 kHz, and the quadrature error of the same bench is 0.01 degree.
+
+## Lag between the two outputs of iout
+
+One output of each iout reaches its diodes through a crossing mirror and the other directly, so the two outputs differ by that mirror's lag. With 24/2 and 12/2 devices it was 1.7 degrees at 420 kHz, above what phase_error_typ can take. The crossing mirrors are now 12/1 and 6/1, which gives 0.69 degree, at the cost of their matching.
+
+## Mirror banks drawn with m
+
+The iout banks were first written with m=32, m=4 and m=2. The DAC's mismatch run (see the bias notes) showed that the kit draws one mismatch sample for a multiplied device, so such a bank matches no better than one unit. The banks are now single devices of unit fingers (ng). In the 30-sample chain_ac run at code 16 the sigma of the amplitude mismatch went only from 3.97 % to 3.72 %, so the iout banks are not its main source.
