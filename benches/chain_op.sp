@@ -6,8 +6,8 @@
 .include ../cells/dac5.sp
 .option method=gear reltol=1e-4
 
-* closed-loop iba at the typical corner, code 16
-.param iba = 4.2u
+* closed-loop iba at the typical corner, where the open loop gain is 1 at code 16, scaled with the range as ra is
+.param iba = {2.5u * (1 + min(1, floor(code / 4)) + 2 * min(1, floor(code / 8)) + 4 * floor(code / 16)) / 8}
 
 vsup vdd 0 {vdd}
 vhalf half 0 {vdd / 2}

@@ -18,8 +18,20 @@ CORNERS = {
 BENCH = {}   # filled from TABLE below
 
 
-def k_of(iba, ratio, rng):
+# K of the transistor inverter at 400 kHz against IBa, range 1 (inv_gain.sp)
+INVERTER_IBA = [0.5, 1, 1.5, 2, 2.5, 3, 4, 5, 6, 8, 10, 12]
+INVERTER_K = {
+    "typ": [0.456, 0.699, 0.850, 0.956, 1.035, 1.098, 1.193, 1.261, 1.314, 1.392, 1.451, 1.504],
+    "slow": [0.439, 0.678, 0.830, 0.938, 1.019, 1.084, 1.180, 1.253, 1.316, 1.412, 1.446, 1.451],
+    "fast": [0.473, 0.716, 0.863, 0.966, 1.044, 1.105, 1.197, 1.264, 1.315, 1.392, 1.446, 1.487],
+    "cold": [0.508, 0.764, 0.918, 1.023, 1.101, 1.162, 1.253, 1.319, 1.372, 1.461, 1.504, 1.513],
+}
+
+
+def k_of(iba, ratio, rng, inverter=None):
     """Inverter gain, envelope growth pi (K - 1) neper a cycle."""
+    if inverter:
+        return float(np.interp(math.log(max(iba, 1e-9) * 1e6), np.log(INVERTER_IBA), INVERTER_K[inverter]))
     ra = 20e3 * 2 ** (rng - 1)
     rp = 9e3 * ratio * (5e-6 / max(iba, 1e-12)) ** 0.7
     return 2 * ra / (ra + 2 * rp)
@@ -55,7 +67,7 @@ def steering(s):
     return v[::-1], i[::-1]
 
 
-def simulate(corner, code, cycles=150):
+def simulate(corner, code, cycles=150, inverter=None):
     b = BENCH[corner]
     rng, f0 = CODES[code]
     d = 2 ** (rng - 1)
@@ -66,12 +78,12 @@ def simulate(corner, code, cycles=150):
     dt = 1 / f0 / spc
     x = math.log(KICK)
     vdet = vin = vc = vcap = 0.0
-    k0 = k_of(float(np.interp(0.0, vtab, itab)), CORNERS[corner]["ratio"], rng)
+    k0 = k_of(float(np.interp(0.0, vtab, itab)), CORNERS[corner]["ratio"], rng, inverter)
     keff = k0
     amps = np.empty(cycles)
     for step in range(cycles * spc):
         iba = float(np.interp(vc, vtab, itab))
-        k = k_of(iba, CORNERS[corner]["ratio"], rng)
+        k = k_of(iba, CORNERS[corner]["ratio"], rng, inverter)
         i = b["itail"] * math.tanh(b["gm"] * (vin - vref) / b["itail"])
         if (vc <= b["steer"][rng]["vlow"] and i < 0) or (vc >= b["steer"][rng]["vhigh"] and i > 0):
             i = 0.0
@@ -202,6 +214,13 @@ def main():
                   f"  fc {lin['fc'] / 1e3:6.1f} kHz = f0/{CODES[code][1] / lin['fc']:.1f}"
                   f"  margin {lin['margin']:4.0f} deg  K ripple {100 * lin['dk4']:.3f} % at 4 f0"
                   f" {100 * lin['dk1']:.3f} % at f0  thd {100 * math.hypot(lin['dk4'] * factor4, lin['dk1'] * factor1):.3f} %")
+
+    print("with K of the transistor inverter")
+    for corner in BENCH:
+        for code in (16, 31):
+            run = simulate(corner, code, inverter=corner)
+            print(f"{corner:5s} code {code:2d}: K0 {run['k0']:.3f}  overshoot {run['overshoot']:5.1f} %"
+                  f"  settling {run['settle']:3d} cycles  final {run['final']:.3f}")
 
     print("sensitivity to Ra'/Ra at the typical bench figures")
     for ratio in (0.8, 0.9, 1.1, 1.2):

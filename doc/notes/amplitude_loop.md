@@ -6,7 +6,7 @@ The amplitude loop is `rect` and `ota5t`. `rect` takes APF1's and APF2's rectifi
 
 ## Operation
 
-While en is low every bias is cut by the bias block, IBa is zero and Cint is shorted. At the enable edge vdet is near zero, so the OTA's full tail current flows through Rz and the proportional term alone lifts IBa from the preset (1.7 uA) to about 3.6 uA. The oscillation grows, and as vdet approaches vref the proportional term falls away, so the amplitude arrives from below. The integrator then moves IBa to the K = 1 point in a few tens of cycles. The preset is deliberately below the K = 1 point at every corner, which is what keeps the start-up free of overshoot while the proportional gain stays low enough for the ripple of K.
+While en is low every bias is cut by the bias block, IBa is zero and Cint is shorted. At the enable edge vdet is near zero, so the OTA's full tail current flows through Rz and the proportional term alone lifts IBa from the preset (1.7 uA) to about 3.6 uA. The oscillation grows, and as vdet approaches vref the proportional term falls away, so the amplitude arrives from below. The integrator then moves IBa to the K = 1 point in a few tens of cycles. The preset is deliberately below the K = 1 point at range 1 at every corner, which is what keeps the start-up free of overshoot while the proportional gain stays low enough for the ripple of K.
 
 ## Design numbers
 
@@ -48,6 +48,15 @@ At range 4 the preset is 0.218 uA and the clamp 1.09 uA, an eighth of the range-
 | cold | 1 | 1.03 | 46.1 % | 6 cycles | 0.91 % |
 | cold | 16 | 0.76 | 0.0 % | 24 cycles | 0.24 % |
 | cold | 31 | 0.76 | 0.0 % | 38 cycles | 0.14 % |
+
+The project's inverter bench (inv_gain.sp, K at 400 kHz against IBa at range 1) was run at the four corners, and the script repeats codes 16 and 31 with that K in place of the model. The inverter reaches K = 1 at 2.3 uA (typ), 2.4 uA (slow), 2.25 uA (fast) and 1.9 uA (cold), and K at the preset is 0.87 to 0.96.
+
+| corner | K at preset | overshoot, code 16 / 31 | settling, code 16 / 31 |
+|---|---|---|---|
+| typ | 0.90 | 0.0 / 0.0 % | 6 / 13 cycles |
+| slow | 0.87 | 0.0 / 0.0 % | 15 / 25 cycles |
+| fast | 0.93 | 0.0 / 0.0 % | 3 / 3 cycles |
+| cold | 0.96 | 1.8 / 7.9 % | 1 / 4 cycles |
 
 The result depends on Ra'/Ra. At the typical bench figures a factor of 0.8 or 0.9 leaves both codes without overshoot, 1.1 gives 8.9 % (code 16) and 5.2 % (code 31), and 1.2 gives 27 % and 25 % with settling in 52 and 74 cycles.
 
@@ -100,7 +109,7 @@ The project's osc bench was run at typical, codes 16 and 31, through a copy that
 | THD of Io1 (%) | 1.83 | 1.95 |
 | vc - vs at equilibrium (mV) | -34 | -62 |
 
-The settling agrees with the envelope simulation (19 and 34 cycles at typical). The overshoot figure does not come from the amplitude loop. In the first two cycles after enable the outputs swing to 150 to 190 uA and vdet reaches 2.4 V. The excursion starts within the first cycle, while vc is still at vs, so IBa is at its preset and K is below one. The loop then pulls the amplitude down to 12 uA (code 16) and brings it up to its final value from below without any overshoot of its own. The large excursion is the enable transient of the core and bias. The equilibrium shows that the real inverter reaches K = 1 near 2.1 uA (code 16), well below the 4.3 uA of the plant model, so the preset sits just below the K = 1 point in the real core as well. At code 16 the harmonics of Io1 are 0.98 % (second) and 1.53 % (third). The ripple of vc - vs (1.9 mV at f0, 2.2 mV at 4 f0) and the steering slope of about 12.5 uA/V give a K ripple near 0.4 % at each frequency with the plant model's dK/dln(IBa), so the amplitude loop accounts for about 0.2 to 0.3 % of the THD. That share is an estimate and was not separated by a run.
+The settling agrees with the envelope simulation (19 and 34 cycles at typical). The overshoot figure does not come from the amplitude loop. In the first two cycles after enable the outputs swing to 150 to 190 uA and vdet reaches 2.4 V. The excursion starts within the first cycle, while vc is still at vs, so IBa is at its preset and K is below one. The loop then pulls the amplitude down to 12 uA (code 16) and brings it up to its final value from below without any overshoot of its own. The large excursion is the enable transient of the core and bias. The equilibrium IBa is near 2.1 uA (code 16), in line with the inverter bench and well below the 4.3 uA of the plant model, so the preset sits below the K = 1 point in the real core as well. At code 16 the harmonics of Io1 are 0.98 % (second) and 1.53 % (third). The ripple of vc - vs (1.9 mV at f0, 2.2 mV at 4 f0) and the steering slope of about 12.5 uA/V give a K ripple near 0.4 % at each frequency with the plant model's dK/dln(IBa), so the amplitude loop accounts for about 0.2 to 0.3 % of the THD. That share is an estimate and was not separated by a run.
 
 ## Design failures
 
@@ -146,5 +155,5 @@ The 10 MOhm source resistance was first placed at the pins. At the 0.5 uA irect 
 - The osc bench's overshoot row (code 31) fails at 933 % because of the enable transient of the core and bias, not the amplitude loop. It is listed for the core.
 - The THD estimated from the ripple of K is 0.13 to 0.24 % at code 16, above the 0.1 % line of the THD budget. The f0 part, set by the rectifier's lag and the taps' offset, is the larger share.
 - The combined supply of rect and ota5t is 26.6 uA against the 25 uA allocation, because imax alone brings 12 uA through the OTA's diode.
-- The corner factors on Ra'/Ra are estimates from device gm and rppd, not from the inverter. Above 1.1 the overshoot grows (27 % at 1.2).
+- The corner factors on Ra'/Ra are estimates from device gm and rppd. Above 1.1 the overshoot with the model grows (27 % at 1.2). With the transistor inverter's K the worst case is 7.9 % (cold, code 31), but that K is small-signal at 400 kHz and range 1 only.
 - No mismatch run was made. The matching of iba1 and iba2 rests on 64 um2 devices, and the OTA offset on 20 um2 input devices.

@@ -1,0 +1,67 @@
+# meaphase
+
+meaphase is a quadrature sinusoidal current source for a wearable bioimpedance chip on IHP SG13G2. It delivers 20 uA peak at 0, 90, 180 and 270 degrees from a 3.0 to 3.6 V supply over -20 to 85 C, tunable from 100 to 400 kHz by a 5-bit code. Io1 (io1p, io1n) drives the electrodes and its quadrature copy Io2 (io2p, io2n) feeds the I/Q demodulator. The oscillator is two resistor-less current-mode all-pass sections, each a current-controlled current differencing unit (CCDU) with a grounded cap_cmim capacitor, closed by a CCDU current-inverting amplifier with an rppd resistor. An amplitude loop (full-wave current rectifier, five-transistor OTA) sets the inverter's bias. Every device is sg13_hv_nmos, sg13_hv_pmos, rppd or cap_cmim, and every figure is untrimmed.
+
+```
+ iref, en, code[4:0]
+        |
+   bias, dac5 ---- IB1 ------+---------------- IB2 ---+
+        |                    v                        v
+        |    +----------> APF1 ---- x1, x2 ------> APF2 ---- x2 ----> INV (p terminal) --+
+        |    |           ccdu, C1                 ccdu, C2           ccdu, Ra            |
+        |    |            |  |  |                  |  |                |                 |
+        |    |            |  |  +-- 2 x1 --> iout1 --> io1p, io1n      |                 |
+        |    |            |  |                     |  +-- x1 --> iout2 p                 |
+        |    |            |  |                     |        INV x1 --> iout2 n --> io2p, io2n
+        |    |            |  +-- x1 --+            +-- x1 --+                            |
+        |    |            |           +--> rect <-----------+--> ota5t, Cint -- IBa -----+
+        |    +------------------------------------ x1, x2 ------------------------------+
+        +--> vy, level biases, range thermometer, holds of C1 and C2
+```
+
+## Results
+
+All figures come from the schematic with estimated wire loads (no layout is drawn yet). They are from `signoff run signoff/meaphase.toml` (the CI run) unless another run is named.
+
+RESULTS_TABLE
+
+The specification's rows that are not met, and every part not built yet, are listed in `signoff/pending`, which `make check` prints.
+
+## Use
+
+```
+make sim CORNER=typ CODE=16    # the whole oscillator from enable: frequency, phases, amplitudes, DC and THD of Io1
+make check                     # what CI runs: pytest, then signoff run on each configuration in signoff/
+```
+
+`make corners` repeats the oscillator at every corner and at codes 1, 16 and 31, and `make mc` runs the open-chain benches under 30 fixed mismatch seeds at code 16, then the pin DC at codes 1, 8 and 31. `make layout`, `make model` and `make datasheet` are not built yet and say so.
+
+The project needs the `signoff` command, which runs the benches at every corner and under mismatch and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
+
+It also needs ngspice 45 with the OpenVAF-compiled PSP models of the kit, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy and scipy, and pytest. `.ci/run` installs the Python packages into `build/venv`.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V |
+| iref | input | 10 uA reference current into the pin |
+| en | input | enable, active high |
+| code4 .. code0 | input | frequency code, code 0 holds the oscillator stopped |
+| io1p, io1n | output | Io1 and -Io1, 20 uA peak into 1 kOhm parallel 10 pF at vdd/2 |
+| io2p, io2n | output | Io2, lagging Io1 by 90 degrees, and -Io2 |
+
+## Source tree
+
+| folder | contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block: ccdu, core, iout, bias, dac5, rect, ota5t and the top cell meaphase |
+| benches/ | the osc, chain_ac and chain_op decks with their Python post scripts, and block benches in benches/blocks/ |
+| meaphase/ | the waveform and AC measurement and the raw-file reader |
+| signoff/ | the configuration, the copied limits and the pending list |
+| tests/ | pytest, with tests/cases/ for the project's own inputs |
+| doc/ | the design review table, the amplitude-loop envelope model and design notes |
+
+## Run time
+
+RUNTIME
