@@ -7,9 +7,7 @@
 .include ../cells/rect.sp
 .include ../cells/ota5t.sp
 .include ../cells/meaphase.sp
-* reltol 1e-3 gave the same figures as 1e-4 at typ, code 16 (phase error 0.404 degree, thd 1.83 %) in under half the time
-* gmin 1e-10 carries the cold corner past a timestep failure on iref while the bias starts
-.option method=gear reltol=1e-3 gmin=1e-10
+.option method=gear reltol=1e-4
 
 * run length from the expected tuning law, 150 cycles at 200 steps a cycle
 .param fguess = {45e3 * pow(code, 0.8)}

@@ -34,6 +34,6 @@ The iout banks were first written with m=32, m=4 and m=2. The DAC's mismatch run
 
 The first oscillator runs from enable showed 250 to 300 uA at the pins a few microseconds after en rose, and the osc bench reported an overshoot of 918 % at code 16. While disabled, the unbiased followers and mirrors of the CCDUs pulled the capacitor nodes and vy down to about 0.5 V, and the hold switches on the divider could not hold them. At release the loops then drove C1 and C2 up by more than 1 V. Every CCDU and iout now parks its follower gates, output diodes and cascode gates while disabled, the holds tie C1 and C2 to the buffered vy, and a delay in the bias cell keeps them on for about 2.6 us after the bias is up. The start-up transient at typical, code 16, is now under 35 uA, and the overshoot 81 %.
 
-## Cold corner did not finish
+## Cold corner does not finish
 
-In the first signoff run every osc run at the cold corner stopped at its 20-minute limit, and a run with reltol 1e-3 stopped on a timestep failure on iref about 1.7 us after en, while the bias's PMOS leg was still starting. gmin of 1e-10 carries the run past it. The osc bench now sets reltol 1e-3 and gmin 1e-10, and gave the same figures as reltol 1e-4 at typical, code 16.
+In the signoff run every osc run at the cold corner (ss, 3.0 V, -20 C) stopped at its 20-minute limit. A run with reltol 1e-3 stopped instead on a timestep failure on iref about 1.7 us after en, while the bias's PMOS leg was still starting, and gmin of 1e-10 carried the cold run past it. The same options then made the code-1, code-4 and code-31 runs at the other corners stop on iref, and a 2 pF source capacitance on iref, with reltol 1e-3, did not help at code 1. The bench keeps reltol 1e-4 without gmin, and the cold corner stays open in signoff/pending. The cause is in the bias start-up at -20 C and has not been found.
