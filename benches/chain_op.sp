@@ -62,6 +62,8 @@ rr2p r2p half 100
 rr2n r2n half 100
 
 .csparam ibaset = {iba}
+* ra by range, 20k at range 1 and doubling each range down
+.csparam raset = {20e3 * 8 / (1 + min(1, floor(code / 4)) + 2 * min(1, floor(code / 8)) + 4 * floor(code / 16))}
 .control
 op
 let dc_io1p_ua = i(vmio1p) * 1e6
@@ -69,7 +71,7 @@ let dc_io1n_ua = i(vmio1n) * 1e6
 let dc_io2p_ua = i(vmio2p) * 1e6
 let dc_io2n_ua = i(vmio2n) * 1e6
 let dc_inv_in_na = i(vmloop) * 1e9
-let dc_ra_na = (v(pa) - v(xcore.na)) / 20e3 * 1e9
+let dc_ra_na = (v(pa) - v(xcore.na)) / raset * 1e9
 let iba_ua = ibaset * 1e6
 let vy_v = v(vy)
 echo "dc_io1p_ua = $&dc_io1p_ua"
