@@ -3,7 +3,7 @@ CODE ?= 16
 CONFIG = signoff/meaphase.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
-JOBS ?= $(shell nproc)
+JOBS ?= $(shell $(PYTHON) scripts/cores.py)
 
 .PHONY: sim corners mc test check layout model datasheet clean
 

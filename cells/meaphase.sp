@@ -9,7 +9,7 @@ xcore vdd vss vy ib1 ib2 ibn1 ibn2 iba1 iba2 r16 r8 r4 r16b r8b r4b p1 p2 pa pa 
 
 * amplitude loop
 xrect vdd vss vy rc1 rc2 irect vdet rect
-xota vdd vss vdet iset ibota imax ena enb iba1 iba2 ota5t
+xota vdd vss vdet iset ibota imax ena enb r16 r8 r4b iba1 iba2 ota5t
 
 * outputs, io2 from apf2 less the inverter, so that io2 lags io1
 xio1 vdd vss vy ibo1 o1 nio1 io1p io1n r16 r8 r4 r16b r8b r4b ena enb iout

@@ -1,6 +1,6 @@
 * amplitude loop amplifier: five-transistor ota integrating on cint, steering iba out of imax
 
-.subckt ota5t vdd vss vdet iset ibota imax ena enb iba1 iba2
+.subckt ota5t vdd vss vdet iset ibota imax ena enb r16 r8 r4b iba1 iba2
 
 * set point, iset pushed in by the bias block
 xrref  iset  vss   vss rppd w=1u l=48u b=7        $ the same device as rdet in rect
@@ -25,7 +25,16 @@ xml2   vc    d1    vss vss sg13_hv_nmos w=2u l=10u    $ as xml1
 
 * loop filter, returned to vs because the steering pair compares vc with vs
 * the ripple pole at vc is rz against its own body capacitance, about 0.3 us, so vc carries no capacitor
-xrz    vc    cz    vss rppd w=0.5u l=96u b=23     $ 1.2 mohm, proportional gain 0.31 at typical
+* rz is one unit in ranges 1 and 4, two in range 2 and four in range 3, by shorting segments: range 3
+* squegged with the range-1 damping, and four units in range 4 broke code 1
+xrz    vc    rz1   vss rppd w=0.5u l=96u b=23     $ 1.2 mohm, proportional gain 0.31 at typical
+xrz2   rz1   rz2   vss rppd w=0.5u l=96u b=23     $ copy of xrz, in for ranges 2 and 3
+xrz3a  rz2   rz3   vss rppd w=0.5u l=96u b=23     $ copy of xrz, in for range 3
+xrz3b  rz3   cz    vss rppd w=0.5u l=96u b=23     $ copy of xrz
+xsrz2  rz1   r16   rz2  vss sg13_hv_nmos w=1u l=0.5u  $ minimum, a few kohm against 1.2 mohm
+xsrz2b rz1   r4b   rz2  vss sg13_hv_nmos w=1u l=0.5u  $ minimum
+xsrz3  rz2   r8    cz   vss sg13_hv_nmos w=1u l=0.5u  $ minimum
+xsrz3b rz2   r4b   cz   vss sg13_hv_nmos w=1u l=0.5u  $ minimum
 xcint  cz    vs    cap_cmim w=128u l=128u         $ 24.6 pf, zero at 5.5 khz
 
 * preset, cint is shorted while en is low so that vc starts equal to vs
@@ -52,6 +61,9 @@ xw_d1 d1 vss cparasitic c=5f $ wire
 xw_vc vc vss cparasitic c=5f $ wire
 xw_vdetf vdetf vss cparasitic c=5f $ wire
 xw_cz cz vss cparasitic c=5f $ wire
+xw_rz1 rz1 vss cparasitic c=2f $ wire
+xw_rz2 rz2 vss cparasitic c=2f $ wire
+xw_rz3 rz3 vss cparasitic c=2f $ wire
 xw_vs vs vss cparasitic c=10f $ wire
 xw_s1 s1 vss cparasitic c=5f $ wire
 xw_s2 s2 vss cparasitic c=5f $ wire

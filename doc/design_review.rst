@@ -82,7 +82,7 @@ Cases of the second review
      - A crossover of f0/150 cannot stop the start-up growth from K = 1.1, and a stronger loop gives about 2 % HD3 through the 2f0 ripple of K from a single rectified tap.
      - serious
      - The rectifier takes APF1's and APF2's taps, which are in quadrature, so the ripple moves to 4f0. The proportional gain was raised (crossover f0/6.5 at code 16) and the preset put below the K = 1 point, so the amplitude arrives from below.
-     - ``doc/amplitude_loop.py`` (envelope): 0 to 1.9 % overshoot and 14 to 26 cycles at code 16. ``osc`` at typ, code 16: settling 19.7 cycles. The loop overshoots on the transistors at code 31 and squegs at code 4, which stays in signoff/pending.
+     - ``doc/amplitude_loop.py`` (envelope): 0 to 1.9 % overshoot and 14 to 26 cycles at code 16. ``osc`` at code 16: settling in 10.2 to 24.3 cycles at the four corners. On the transistors the first cycles after enable overshoot by 73 to 202 % at code 31, which stays in signoff/pending. Range 3 squegged with the range-1 damping; Rz is now two units in range 2 and four in range 3 (see the amplitude-loop notes).
    * - 12
      - The DC rows run only at code 16, while code 15 has half the signal on the same p-path mirrors.
      - serious
@@ -97,7 +97,7 @@ Cases of the second review
      - Codes 4 to 15 are never run on the whole circuit, so a miswired range switch passes every row.
      - serious
      - Rows amplitude_code1, amplitude_code4, amplitude_code8 and overshoot_code1_4_8 of the project's configuration.
-     - ``osc`` at typ: 18.9 uA at code 8, 5.5 uA at code 4 and 14.5 uA at code 1. Codes 1 and 4 are unmet and listed in signoff/pending.
+     - ``osc`` at typ: 18.9 uA at code 8, 18.3 uA at code 4 and 14.5 uA at code 1, with overshoots of 144 to 224 %. Code 1 and the overshoot row are unmet and listed in signoff/pending, as are code 4 at the cold corner and range 4 off the typical corner, which were run but hold no row.
 
 Changes to the plan made during design
 --------------------------------------

@@ -50,7 +50,12 @@ vstep detsource detfollow ac 1 pwl(0 {start} 10u {start} 40u {start} 40.01u {sta
 xrdet detsource vdet 0 rppd w=1u l=48u b=7
 xcdet vdet 0 cap_cmim w=40u l=40u
 
-xota vdd 0 vdet iset ibota imax ena enb iba1 iba2 ota5t
+* range lines as the bias block's thermometer gives them for the scale of the run
+vr16 r16 0 {scale > 0.75 ? vdd : 0}
+vr8 r8 0 {scale > 0.375 ? vdd : 0}
+vr4b r4b 0 {scale < 0.1875 ? vdd : 0}
+
+xota vdd 0 vdet iset ibota imax ena enb r16 r8 r4b iba1 iba2 ota5t
 
 * inverter bias inputs, pmos diodes as in the ccdu
 vmba1 iba1load iba1 0

@@ -21,22 +21,25 @@ meaphase is a quadrature sinusoidal current source for a wearable bioimpedance c
 
 ## Results
 
-All figures come from the schematic with estimated wire loads, since no layout is drawn yet. They are from one `signoff run signoff/meaphase.toml` of this tree, the command that CI runs, unless another run is named. At the cold corner every osc run stopped at its 20-minute limit, so that corner has no oscillator figures.
+All figures come from the schematic with estimated wire loads, since no layout is drawn yet. They are from one `signoff run signoff/meaphase.toml` of this tree, the command that CI runs, unless another run is named.
 
 | figure | limit | typ | slow | fast | cold |
 |---|---|---|---|---|---|
-| frequency at code 1 (kHz) | at most 100 | 52.3 | 41.0 | 66.4 | run did not finish |
-| frequency at code 16 (kHz) | | 386.7 | 310.3 | 478.4 | run did not finish |
-| frequency at code 31 (kHz) | at least 400 | 571.9 | 455.3 | 703.9 | run did not finish |
-| phase error at code 16 (deg) | at most 1.5 at typ | 0.40 | 0.40 | 0.47 | |
-| amplitude of Io1 at code 16 (uA) | 18 to 22 | 19.07 | 19.06 | 19.06 | run did not finish |
-| THD of Io1 at code 16 (%) | at most 1 | 1.83 | 1.92 | 1.78 | run did not finish |
-| settling at code 16 (cycles) | at most 100 | 19.7 | 9.2 | 14.2 | run did not finish |
-| overshoot at code 31 (%) | at most 20 | 153 | 47 | 52 | run did not finish |
-| supply current at code 16 (uA) | at most 500 at typ | 364 | 357 | 373 | |
-| DC of the worst pin at code 16, nominal (uA) | | -0.061 | -0.065 | -0.059 | |
+| frequency at code 1 (kHz) | at most 100 | 52.3 | 37.2 | 66.4 | 49.2 |
+| frequency at code 16 (kHz) | | 386.7 | 310.3 | 478.4 | 365.7 |
+| frequency at code 31 (kHz) | at least 400 | 571.9 | 455.3 | 703.9 | 533.7 |
+| phase error at code 16 (deg) | at most 1.5 at typ | 0.40 | | | |
+| amplitude of Io1 at code 16 (uA) | 18 to 22 | 19.07 | 19.06 | 19.06 | 18.97 |
+| THD of Io1 at code 16 (%) | at most 1 | 1.83 | 1.92 | 1.78 | 2.76 |
+| settling at code 16 (cycles) | at most 100 | 20.7 | 24.3 | 10.2 | 22.6 |
+| overshoot at code 31 (%) | at most 20 | 202 | 119 | 73 | 126 |
+| supply current at code 16 (uA) | at most 500 at typ | 364 | 357 | 373 | 341 |
+| DC of the worst pin at code 16, nominal (uA) | | -0.060 | -0.065 | -0.059 | -0.120 |
+| amplitude of Io1 at code 1 (uA) | 18 to 22, typ | 14.53 | 1.25 | 15.06 | 14.12 |
 
-Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op), the quadrature error is 2.14 degrees at mean plus three sigma (limit 3), the amplitude mismatch of Io2 against Io1 10.9 % (limit 3 %) and the DC of the pins 2.0 to 2.6 uA (limit 1 uA). The open-chain quadrature error is 0.15 degree nominal (chain_ac at typical, run by hand).
+At the typical corner Io1 is 18.32 uA at code 4 and 18.90 uA at code 8, with overshoots of 212 and 224 % (144 % at code 1). At code 1 off the typical corner range 4 does not hold its amplitude: the slow run gives 1.25 uA with 65 % THD, and the cold run has not settled after 164 cycles. These and every other miss are listed in `signoff/pending`.
+
+Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op), the quadrature error is 2.14 degrees at mean plus three sigma (limit 3), the amplitude mismatch of Io2 against Io1 10.9 % (limit 3 %) and the DC of the pins 2.0 to 2.6 uA (limit 1 uA). At codes 3, 7, 15 and 31 the pin DC reaches 5.4 uA at mean plus three sigma, at code 3. The open-chain quadrature error is 0.15 degree nominal (chain_ac at typical, run by hand).
 
 The specification's rows that are not met, and every part not built yet, are listed in `signoff/pending`, which `make check` prints.
 
@@ -77,4 +80,4 @@ It also needs ngspice 45 with the OpenVAF-compiled PSP models of the kit, the IH
 
 ## Run time
 
-One osc run at typical, code 16, is about 30,600 time steps and took 8 minutes on one core with nothing else running (reltol 1e-4), against a target of 6 minutes. The `signoff run` of the whole configuration took about 28 minutes on 8 cores, most of it the 14 osc runs, of which the three at the cold corner end at their 20-minute limit. pytest takes under 2 seconds. Both misses are listed in signoff/pending.
+One osc run at typical, code 16, is about 30,500 time steps and took 5.1 minutes (the whole `signoff sim` of it, by hand) on one core with nothing else running (reltol 1e-4, the KLU solver), against a target of 6 minutes. The `signoff run` of the whole configuration took 12 minutes on 8 cores: 14 osc runs of 5.1 to 6.5 minutes each and 180 chain runs, 93 core-minutes in all, from which about 47 minutes on 2 cores is estimated (not run). pytest takes under 3 seconds.

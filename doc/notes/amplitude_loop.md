@@ -16,7 +16,7 @@ While en is low every bias is cut by the bias block, IBa is zero and Cint is sho
 | Rf, Cf | 101 kOhm, 1.6 pF | 0.13 to 0.20 us |
 | OTA tail, gm | 0.125 uA, 0.38 uS | gm 0.34 to 0.42 uS |
 | OTA dc gain, systematic offset | 255, -0.18 mV | 238 to 266, -0.17 to -0.20 mV |
-| Rz | 1.18 MOhm | 1.05 to 1.31 MOhm |
+| Rz | 1.18 MOhm (two units in range 2, four in range 3) | 1.05 to 1.31 MOhm |
 | Cint | 24.6 pF (zero at 5.5 kHz) | plus or minus 10 % |
 | vc pole (Rz against its own body capacitance) | 0.32 us | |
 | preset IBa (vc = vs) | 1.71 uA | 1.68 to 1.74 uA |
@@ -144,6 +144,16 @@ With 96 um2 mirror devices for the negative halves, rect_transfer with ideal, of
 ### Bias sink at the edge of saturation
 
 At ss, 3.0 V, -20 C the PMOS diodes of the input loops sit 1.3 V below vy (their wells are at vdd), which leaves the NMOS bias sinks 0.19 V of drain voltage. The sinks were widened from 2 to 8 um at 8 um length to lower their saturation voltage.
+
+### Range 3 squegged
+
+In the signoff run the cycle amplitude of Io1 at code 4 (range 3, typical) swung between about 2 and 31 uA and never settled. Each attempt below was one osc run per code at typical unless a corner is named.
+
+1. Rz of 1, 2, 4 and 8 units in ranges 1 to 4: code 4 settled at 18.3 uA and code 8 held, but code 1 stopped oscillating cleanly. The vc pole, Rz against its own body capacitance, grows as the square of Rz, which is the likely cause at range 4; it was not separated by a run.
+2. The OTA's tail grown per range (1, 1.5, 2.5 and 3.5 units), to keep the loop gain as vref halves per range: code 4 came out at 2.1 uA with 18.5 % THD, not settled after 172 cycles. More gm raises the integral term with the proportional one, and the loop needs damping, not gain.
+3. Rz of 1, 2, 4 and 4 units: code 4 at 18.3 uA (settled in 39 cycles) and code 8 in 12 cycles, but code 1 at 88.5 kHz with 6.7 uA and 28 % THD.
+
+Rz is now one unit in ranges 1 and 4, two in range 2 and four in range 3, by shorting rppd segments with NMOS switches. At typical code 1 is unchanged (52.3 kHz, 14.5 uA), code 4 gives 18.3 uA and code 16 is unchanged; code 4 also gives 18.4 uA at the fast corner. At the cold corner code 4 still squegs (2.0 uA, 43 % THD), and at typical code 3 (range 4, 109 kHz) gives 12.3 uA without settling in 119 cycles; both stay open in signoff/pending. The segments' body capacitance at cz lifts the preset at range 1 from 1.77 to 1.91 uA and IBa 2 us after enable from 3.65 to 3.98 uA (ota5t_loop at typical; the other corners of the table above are from the netlist before the segments).
 
 ### Testbench sources
 

@@ -34,6 +34,14 @@ The iout banks were first written with m=32, m=4 and m=2. The DAC's mismatch run
 
 The first oscillator runs from enable showed 250 to 300 uA at the pins a few microseconds after en rose, and the osc bench reported an overshoot of 918 % at code 16. While disabled, the unbiased followers and mirrors of the CCDUs pulled the capacitor nodes and vy down to about 0.5 V, and the hold switches on the divider could not hold them. At release the loops then drove C1 and C2 up by more than 1 V. Every CCDU and iout now parks its follower gates, output diodes and cascode gates while disabled, the holds tie C1 and C2 to the buffered vy, and a delay in the bias cell keeps them on for about 2.6 us after the bias is up. The start-up transient at typical, code 16, is now under 35 uA, and the overshoot 81 %.
 
+## A longer hold delay
+
+After enable vy dips by about 0.18 V as the loops turn on and recovers by about 12 us, so a release of the holds at 2.6 us lets C1 and C2 leave a moving level. The hold delay was lengthened to about 8 us (3 pF). Both runs of it also had the rshunt of the next note. At typical the overshoot at code 31 fell from 153 to 26 %, but in the signoff run the cold code-31 run overshot by 332 %, code 4 came out at 0.7 uA and code 8 overshot by 250 %. The delay is back at 2.6 us; the enable transient stays open with the overshoot rows.
+
 ## Cold corner does not finish
 
-In the signoff run every osc run at the cold corner (ss, 3.0 V, -20 C) stopped at its 20-minute limit. A run with reltol 1e-3 stopped instead on a timestep failure on iref about 1.7 us after en, while the bias's PMOS leg was still starting, and gmin of 1e-10 carried the cold run past it. The same options then made the code-1, code-4 and code-31 runs at the other corners stop on iref, and a 2 pF source capacitance on iref, with reltol 1e-3, did not help at code 1. The bench keeps reltol 1e-4 without gmin, and the cold corner stays open in signoff/pending. The cause is in the bias start-up at -20 C and has not been found.
+In the signoff run every osc run at the cold corner (ss, 3.0 V, -20 C) stopped at its 20-minute limit. A run with reltol 1e-3 stopped instead on a timestep failure on iref about 1.7 us after en, while the bias's PMOS leg was still starting, and gmin of 1e-10 carried the cold run past it. The same options then made the code-1, code-4 and code-31 runs at the other corners stop on iref, and a 2 pF source capacitance on iref, with reltol 1e-3, did not help at code 1.
+
+The bench now uses the KLU sparse solver. One osc run at typical, code 16, went from 8 minutes to about 5 minutes on one core, and the cold runs finish in 5 to 7 minutes (the signoff run of this tree).
+
+The log also showed that the operating point with en low did not converge, and ngspice fell back to its transient operating point. An rshunt of 1e12 Ohm on every node let it converge, which points to parked nodes between two switched-off devices, such as the sources of the cascoded tap and crossing mirrors and the tap nodes between them, that have no DC path: an operating point at the slow corner with rshunt of 1e10 and of 1e12 Ohm moved 101 nodes by more than 0.1 V, 63 of them by more than 2 V. With that rshunt the runs at typical, code 31 and fast, code 1 stopped on a timestep failure on iref 1.6 and 2.5 us after en, while those nodes swung from near 0.1 V, where the operating point had left them, to 2.6 V as the loops started. Without it, the fallback itself failed at slow, code 16, once the amplitude loop's Rz had been segmented. The osc bench now powers the circuit up: every source starts at zero and ramps to its value in 1 us, and the transient starts from that consistent all-zero state (uic) without an operating point, as a chip does at power-up. The six runs that had failed one way or another (slow code 16, typical codes 4, 16 and 31, fast and cold code 1) then finished, with figures within 0.1 % of the earlier runs for frequency and amplitude. Giving every parked node a defined level in the cells is still open.
