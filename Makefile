@@ -8,7 +8,7 @@ JOBS ?= $(shell $(PYTHON) scripts/cores.py)
 .PHONY: sim corners mc test check layout model datasheet clean
 
 sim:
-	signoff sim $(CONFIG) osc --corner $(CORNER) --at code=$(CODE) -j 1
+	$(PYTHON) scripts/sim.py --config $(CONFIG) --corner $(CORNER) --code $(CODE)
 
 corners:
 	signoff sim $(CONFIG) osc --corner typ,slow,fast,cold --at code=1,16,31 -j $(JOBS)
