@@ -263,4 +263,41 @@ xs_hold1p hold1 hold vy vdd sg13_hv_pmos w=8u l=0.5u
 xs_hold2n hold2 holdb vy vss sg13_hv_nmos w=4u l=0.5u $ same as hold1
 xs_hold2p hold2 hold vy vdd sg13_hv_pmos w=8u l=0.5u
 
+* middle nodes of the cascoded sinks and sources, parked while disabled
+* both devices of each stack are off then, so without these the nodes float and the disabled operating point has no solution
+xs_dpref dpref enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dibn1a dibn1a enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dibn1b dibn1b enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dibn1c dibn1c enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dibn1d dibn1d enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dibn2a dibn2a enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dibn2b dibn2b enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dibn2c dibn2c enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dibn2d dibn2d enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dibo1a dibo1a enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dibo1b dibo1b enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dibo1c dibo1c enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dibo1d dibo1d enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dibo2a dibo2a enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dibo2b dibo2b enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dibo2c dibo2c enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dibo2d dibo2d enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_directa directa enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_directb directb enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_directc directc enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_directd directd enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dimaxa dimaxa enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dimaxb dimaxb enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dimaxc dimaxc enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dimaxd dimaxd enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dibota dibota enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_dvybn dvybn enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_didac didac ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xs_diseta diseta ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xs_disetb disetb ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xs_disetc disetc ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xs_disetd disetd ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xs_dvyb dvyb ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xs_ddly ddly ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+
 .ends bias

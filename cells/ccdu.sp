@@ -96,6 +96,35 @@ xsdb   dbot enb  vss vss sg13_hv_nmos w=1u l=0.5u
 xsdbn  dbn  enb  vss vss sg13_hv_nmos w=1u l=0.5u
 xsvcn  vcn  enb  vss vss sg13_hv_nmos w=1u l=0.5u
 
+* middle nodes of the cascoded mirrors, bias inputs and terminals, parked while disabled
+* the mirror and its cascode are both off then, so without these the nodes float
+xssdt sdt ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xssnfp snfp ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsspfp1 spfp1 ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsspfp2 spfp2 ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xssrcp srcp ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xssap sap ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xssbp sbp ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsscp scp ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsstn stn ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xssxp sxp ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xssdb sdb enb vss vss sg13_hv_nmos w=1u l=0.5u
+xssnfn snfn enb vss vss sg13_hv_nmos w=1u l=0.5u
+xsspfn1 spfn1 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xsspfn2 spfn2 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xssrcn srcn enb vss vss sg13_hv_nmos w=1u l=0.5u
+xssan san enb vss vss sg13_hv_nmos w=1u l=0.5u
+xssbn4 sbn4 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xsscn scn enb vss vss sg13_hv_nmos w=1u l=0.5u
+xssbn sbn enb vss vss sg13_hv_nmos w=1u l=0.5u
+xssxn sxn enb vss vss sg13_hv_nmos w=1u l=0.5u
+xsib   ib   ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsibn  ibn  ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsbnp  bnp  enb vss vss sg13_hv_nmos w=1u l=0.5u
+xsbnn  bnn  enb vss vss sg13_hv_nmos w=1u l=0.5u
+xsp    p    enb vy  vss sg13_hv_nmos w=1u l=0.5u
+xsn    n    enb vy  vss sg13_hv_nmos w=1u l=0.5u
+
 * wire
 xw1 dtop vss cparasitic c=20f
 xw2 dbot vss cparasitic c=20f

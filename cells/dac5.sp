@@ -1,4 +1,4 @@
-.subckt dac5 vdd vss idac code0 code1 code2 code3 code4 ib1 ib2
+.subckt dac5 vdd vss idac code0 code1 code2 code3 code4 ib1 ib2 enb
 
 * reference, 32 units of 0.3125 uA
 * the resistor lifts the cascode gate line above the mirror gate, so the idac pin sits near 1.3 v and the
@@ -92,5 +92,18 @@ xw_d3_1 d3_1 vss cparasitic c=5f $ wire
 xw_d3_2 d3_2 vss cparasitic c=5f $ wire
 xw_d4_1 d4_1 vss cparasitic c=8f $ wire
 xw_d4_2 d4_2 vss cparasitic c=8f $ wire
+
+* middle nodes parked while disabled, when idac and both gate lines are at vss
+xs_dref dref enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_d0_1 d0_1 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_d0_2 d0_2 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_d1_1 d1_1 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_d1_2 d1_2 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_d2_1 d2_1 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_d2_2 d2_2 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_d3_1 d3_1 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_d3_2 d3_2 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_d4_1 d4_1 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xs_d4_2 d4_2 enb vss vss sg13_hv_nmos w=1u l=0.5u
 
 .ends dac5

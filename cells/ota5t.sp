@@ -56,6 +56,11 @@ xmo1   iba1  dba   vss vss sg13_hv_nmos w=16u l=4u    $ 64 um2 each, ib and ibn 
 xmo2   iba2  dba   vss vss sg13_hv_nmos w=16u l=4u    $ as xmo1
 xsbo2  dba   enb   vss vss sg13_hv_nmos w=1u l=0.5u   $ minimum switch
 
+* tail and steering sources parked at vss while disabled, which keeps both pairs off
+xstail tail  enb   vss  vss sg13_hv_nmos w=1u l=0.5u
+xss1   s1    enb   vss  vss sg13_hv_nmos w=1u l=0.5u
+xss2   s2    enb   vss  vss sg13_hv_nmos w=1u l=0.5u
+
 xw_tail tail vss cparasitic c=5f $ wire
 xw_d1 d1 vss cparasitic c=5f $ wire
 xw_vc vc vss cparasitic c=5f $ wire

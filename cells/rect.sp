@@ -1,6 +1,6 @@
 * full-wave current rectifier of two quadrature taps into crect parallel rdet
 
-.subckt rect vdd vss vy in1 in2 irect vdet
+.subckt rect vdd vss vy in1 in2 irect vdet ena enb
 
 * loop bias, irect pulled out by the bias block
 xmb    irect irect vdd vdd sg13_hv_pmos w=4u l=8u   $ long, 0.5 ua copies within 1 %
@@ -34,6 +34,17 @@ xmo2   vdet  dn2   vdd vdd sg13_hv_pmos w=12u l=2u  $ copy of xmd2
 * detector
 xrdet  vdet  vss   vss rppd w=1u l=48u b=7  $ 100 kohm, the same device as rref in ota5t
 xcrect vdet  vss   cap_cmim w=40u l=40u     $ 2.4 pf, 0.25 us with rdet
+
+* parked while disabled, inputs at vy and every loop device off
+xsin1  in1   enb   vy    vss sg13_hv_nmos w=1u l=0.5u
+xsin2  in2   enb   vy    vss sg13_hv_nmos w=1u l=0.5u
+xsgn1  gn1   enb   vss   vss sg13_hv_nmos w=1u l=0.5u
+xsgn2  gn2   enb   vss   vss sg13_hv_nmos w=1u l=0.5u
+xsbn   bn    enb   vss   vss sg13_hv_nmos w=1u l=0.5u
+xsgp1  gp1   ena   vdd   vdd sg13_hv_pmos w=1u l=0.5u
+xsgp2  gp2   ena   vdd   vdd sg13_hv_pmos w=1u l=0.5u
+xsdn1  dn1   ena   vdd   vdd sg13_hv_pmos w=1u l=0.5u
+xsdn2  dn2   ena   vdd   vdd sg13_hv_pmos w=1u l=0.5u
 
 xw_gn1 gn1 vss cparasitic c=5f $ wire
 xw_gn2 gn2 vss cparasitic c=5f $ wire

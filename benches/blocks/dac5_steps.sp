@@ -19,7 +19,7 @@ rcode3 code3source code3 1k
 vcode4 code4source 0 dc 0
 rcode4 code4source code4 1k
 
-xdac vdd 0 idac code0 code1 code2 code3 code4 ib1 ib2 dac5
+xdac vdd 0 idac code0 code1 code2 code3 code4 ib1 ib2 0 dac5
 
 * ccdu bias inputs, pmos diodes
 vmib1 ib1load ib1 0

@@ -48,7 +48,7 @@ xon2 sn2 dn2 0 0 sg13_hv_nmos w=6u l=4u
 xcn2 tap2 vcn sn2 0 sg13_hv_nmos w=6u l=1u
 vm2 tap2 in2 0
 
-xrect vdd 0 vy in1 in2 irect vdet rect
+xrect vdd 0 vy in1 in2 irect vdet vdd 0 rect
 
 * the ota input gate that receives vdet
 xload vddtap vdet vddtap vddtap sg13_hv_pmos w=4u l=8u

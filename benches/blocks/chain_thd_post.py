@@ -1,0 +1,52 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from meaphase import rawfile, waveform
+
+CYCLES = 20
+PROBES = {
+    "apf1": "i(vmo1)",
+    "apf2": "i(vmo2p)",
+    "inv": "i(vmo2n)",
+    "apf2x2": "i(vmloop)",
+    "io1p": "i(vmio1p)",
+    "io1n": "i(vmio1n)",
+    "io2p": "i(vmio2p)",
+    "io2n": "i(vmio2n)",
+}
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    plot = rawfile.read(folder / "chain_thd.raw")
+    time, *vectors = plot.require("time", *PROBES.values())
+    time = np.asarray(time, dtype=float)
+    log = (folder / "run.log").read_text()
+    f0 = float(log.split("f0_khz =")[1].split()[0])
+    period = 1 / f0
+    stop = time[-1]
+    start = stop - CYCLES * period
+    if start < time[0] + 10 * period:
+        print("chain_thd_post: run too short for 20 settled cycles", file=sys.stderr)
+        return 1
+
+    for name, vector in zip(PROBES, vectors):
+        values = waveform.spectrum(time, np.asarray(vector, dtype=float), start, stop, CYCLES)
+        fundamental = abs(values[CYCLES])
+        hd2 = 100 * abs(values[2 * CYCLES]) / fundamental
+        hd3 = 100 * abs(values[3 * CYCLES]) / fundamental
+        thd = 100 * np.sqrt(sum(abs(values[k * CYCLES]) ** 2 for k in waveform.HARMONICS)) / fundamental
+        print(f"{name}_amp_ua = {2 * fundamental * 1e6:.4f}")
+        print(f"{name}_hd2_pct = {hd2:.4f}")
+        print(f"{name}_hd3_pct = {hd3:.4f}")
+        print(f"{name}_thd_pct = {thd:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
