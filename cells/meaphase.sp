@@ -11,9 +11,10 @@ xcore vdd vss vy ib1 ib2 ibn1 ibn2 iba1 iba2 r16 r8 r4 r16b r8b r4b p1 p2 pa pa 
 xrect vdd vss vy rc1 rc2 irect vdet ena enb rect
 xota vdd vss vdet iset ibota imax ena enb r16 r8 r4b iba1 iba2 ota5t
 
-* outputs, io2 from apf2 less the inverter, so that io2 lags io1
+* outputs, io2 from the inverter less apf2, so that io2 lags io1
+* io1p and io2p come from the two-node paths, io1n and io2n from the three-node paths
 xio1 vdd vss vy ibo1 o1 nio1 io1p io1n r16 r8 r4 r16b r8b r4b ena enb iout
-xio2 vdd vss vy ibo2 o2p o2n io2n io2p r16 r8 r4 r16b r8b r4b ena enb iout
+xio2 vdd vss vy ibo2 o2n o2p io2p io2n r16 r8 r4 r16b r8b r4b ena enb iout
 
 * wire
 xw1 vy   vss cparasitic c=100f

@@ -31,7 +31,7 @@ xbias vdd 0 iref en code4 code3 code2 vy p1 p2 ena enb r16 r8 r4 r16b r8b r4b id
 xdac vdd 0 idac code0 code1 code2 code3 code4 ib1 ib2 enb dac5
 xcore vdd 0 vy ib1 ib2 ibn1 ibn2 iba1 iba2 r16 r8 r4 r16b r8b r4b p1 p2 pf2 pa rc1 rc2 o1c o2pc o2nc ena enb core
 xio1 vdd 0 vy ibo1 o1 nio1 io1p io1n r16 r8 r4 r16b r8b r4b ena enb iout
-xio2 vdd 0 vy ibo2 o2p o2n io2n io2p r16 r8 r4 r16b r8b r4b ena enb iout
+xio2 vdd 0 vy ibo2 o2n o2p io2p io2n r16 r8 r4 r16b r8b r4b ena enb iout
 
 * section outputs measured where they leave the core
 vmo1 o1c o1 0
