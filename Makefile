@@ -5,7 +5,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 JOBS ?= $(shell $(PYTHON) scripts/cores.py)
 
-.PHONY: sim corners mc test check layout model datasheet clean
+.PHONY: sim corners mc code-step test check layout model datasheet clean
 
 sim:
 	$(PYTHON) scripts/sim.py --config $(CONFIG) --corner $(CORNER) --code $(CODE)
@@ -17,6 +17,15 @@ corners:
 mc:
 	signoff sim $(CONFIG) chain_ac chain_op --samples 30 -j $(JOBS)
 	signoff sim $(CONFIG) chain_op --samples 30 --corner typ --at code=1,8,31 -j $(JOBS) --out build/signoff/mc_codes
+
+# the code stepped while running, 16 to 15, 15 to 16 and 31 to 1, outside ci
+code-step:
+	@mkdir -p build
+	@for step in 16:15 15:16 31:1; do \
+	  a=$${step%:*}; b=$${step#*:}; \
+	  signoff sim benches/blocks/blocks.toml osc_step --corner $(CORNER) --at codea=$$a --at codeb=$$b \
+	    -j 1 --out build/code_step/$${a}_to_$$b > build/code_step_$${a}_to_$$b.log 2>&1 & \
+	done; wait; grep -h "osc_step" build/code_step_*.log
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -6,8 +6,8 @@
 .include ../cells/dac5.sp
 .option method=gear reltol=1e-4
 
-* closed-loop iba at the typical corner, where the open loop gain is 1 at code 16, scaled with the range as ra is
-.param iba = {2.5u * (1 + min(1, floor(code / 4)) + 2 * min(1, floor(code / 8)) + 4 * floor(code / 16)) / 8}
+* iba where the inverter gives k = 1 at the typical corner in each range (inv_gain)
+.param iba = {(2.4u * floor(code / 16) + 0.92u * (min(1, floor(code / 8)) - floor(code / 16)) + 0.42u * (min(1, floor(code / 4)) - min(1, floor(code / 8))) + 0.18u * (1 - min(1, floor(code / 4))))}
 
 vsup vdd 0 {vdd}
 vhalf half 0 {vdd / 2}
@@ -26,7 +26,7 @@ rc2 c2x code2 1k
 rc1 c1x code1 1k
 rc0 c0x code0 1k
 
-xbias vdd 0 iref en code4 code3 code2 vy p1 p2 ena enb r16 r8 r4 r16b r8b r4b idac ibn1 ibn2 ibo1 ibo2 irect ibota iset imax bias
+xbias vdd 0 iref en code4 code3 code2 code1 code0 vy p1 p2 ena enb r16 r8 r4 r16b r8b r4b idac ibn1 ibn2 ibo1 ibo2 irect ibota iset imax bias
 xdac vdd 0 idac code0 code1 code2 code3 code4 ib1 ib2 enb dac5
 xcore vdd 0 vy ib1 ib2 ibn1 ibn2 iba1 iba2 r16 r8 r4 r16b r8b r4b p1 p2 pf2 pa rc1 rc2 o1 o2p o2n ena enb core
 xio1 vdd 0 vy ibo1 o1 nio1 io1p io1n r16 r8 r4 r16b r8b r4b ena enb iout
@@ -41,7 +41,7 @@ riba2 iba2 vdd 10meg
 * loop opened at pa: apf2 drives a replica of the inverter input, the bench drives pa
 vmloop pf2 pr 0
 xrep vdd 0 vy iba3 iba4 pr nr vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 ena enb ccdu
-xrra pr nr 0 rppd w=1u l=77.5u
+xrra pr nr 0 rppd w=1u l=108.5u
 iiba3 iba3 0 {iba}
 iiba4 iba4 0 {iba}
 riba3 iba3 vdd 10meg

@@ -17,21 +17,20 @@
 .csparam tstep = {tstep}
 .csparam tstop = {tstop}
 
-* power-up: every source starts at zero and ramps in 1 us, so the run starts from a consistent
-* all-zero state without an operating point, and en rises 1 us after the supply is up
-vsup vdd 0 pwl(0 0 1u {vdd})
-vhalf half 0 pwl(0 0 1u {vdd / 2})
+* the run starts from the operating point with en low, as a chip that was powered up disabled
+vsup vdd 0 {vdd}
+vhalf half 0 {vdd / 2}
 
 * reference current and digital inputs through real source impedances
-iiref 0 iref pwl(0 0 1u 10u)
+iiref 0 iref 10u
 rsrc iref 0 10meg
 ven enx 0 pulse(0 {vdd} 2u 10n 10n 1 2)
 ren enx en 1k
-vc4 c4x 0 pwl(0 0 1u {vdd * (floor(code / 16) - 2 * floor(code / 32))})
-vc3 c3x 0 pwl(0 0 1u {vdd * (floor(code / 8) - 2 * floor(code / 16))})
-vc2 c2x 0 pwl(0 0 1u {vdd * (floor(code / 4) - 2 * floor(code / 8))})
-vc1 c1x 0 pwl(0 0 1u {vdd * (floor(code / 2) - 2 * floor(code / 4))})
-vc0 c0x 0 pwl(0 0 1u {vdd * (code - 2 * floor(code / 2))})
+vc4 c4x 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vc3 c3x 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vc2 c2x 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vc1 c1x 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vc0 c0x 0 {vdd * (code - 2 * floor(code / 2))}
 rc4 c4x code4 1k
 rc3 c3x code3 1k
 rc2 c2x code2 1k
@@ -59,8 +58,31 @@ rr2p r2p half 100
 rr2n r2n half 100
 
 .control
+* pin currents while disabled, from the operating point that the transient starts from
+op
+let disabled_io1p_na = i(vmio1p) * 1e9
+let disabled_io1n_na = i(vmio1n) * 1e9
+let disabled_io2p_na = i(vmio2p) * 1e9
+let disabled_io2n_na = i(vmio2n) * 1e9
+let disabled_idd_ua = -i(vsup) * 1e6
+echo "disabled_io1p_na = $&disabled_io1p_na"
+echo "disabled_io1n_na = $&disabled_io1n_na"
+echo "disabled_io2p_na = $&disabled_io2p_na"
+echo "disabled_io2n_na = $&disabled_io2n_na"
+echo "disabled_idd_ua = $&disabled_idd_ua"
+let disabled_worst_na = abs(disabled_io1p_na)
+if abs(disabled_io1n_na) > disabled_worst_na
+  let disabled_worst_na = abs(disabled_io1n_na)
+end
+if abs(disabled_io2p_na) > disabled_worst_na
+  let disabled_worst_na = abs(disabled_io2p_na)
+end
+if abs(disabled_io2n_na) > disabled_worst_na
+  let disabled_worst_na = abs(disabled_io2n_na)
+end
+echo "disabled_worst_na = $&disabled_worst_na"
 save i(vmio1p) i(vmio1n) i(vmio2p) i(vmio2n) i(vsup) v(en)
-tran $&tstep $&tstop 0 $&tstep uic
+tran $&tstep $&tstop 0 $&tstep
 write osc.raw i(vmio1p) i(vmio1n) i(vmio2p) i(vmio2n) i(vsup) v(en)
 .endc
 .end

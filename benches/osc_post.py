@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meaphase import rawfile, waveform
 
 
-def main():
+def main(edge="v(en)"):
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("osc_post: SIGNOFF_DIR is not set and no run folder was given", file=sys.stderr)
@@ -17,7 +17,7 @@ def main():
     try:
         plot = rawfile.read(Path(folder) / "osc.raw")
         time, io1p, io1n, io2p, io2n, supply, enable = plot.require(
-            "time", "i(vmio1p)", "i(vmio1n)", "i(vmio2p)", "i(vmio2n)", "i(vsup)", "v(en)")
+            "time", "i(vmio1p)", "i(vmio1n)", "i(vmio2p)", "i(vmio2n)", "i(vsup)", edge)
         result = waveform.measure(time, io1p, io1n, io2p, io2n, supply, enable)
     except (rawfile.RawFileError, waveform.MeasurementError) as error:
         print(f"osc_post: {error}", file=sys.stderr)

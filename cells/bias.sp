@@ -1,10 +1,83 @@
-.subckt bias vdd vss iref en code4 code3 code2 vy hold1 hold2 ena enb r16 r8 r4 r16b r8b r4b idac ibn1 ibn2 ibo1 ibo2 irect ibota iset imax
+.subckt bias vdd vss iref en code4 code3 code2 code1 code0 vy hold1 hold2 ena enb r16 r8 r4 r16b r8b r4b idac ibn1 ibn2 ibo1 ibo2 irect ibota iset imax
 
-* enable buffers
-xl_enbn enb en vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
-xl_enbp enb en vdd vdd sg13_hv_pmos w=2u l=0.5u $ twice n for mobility
+* internal enable: en, a non-zero code and no range change in the last few us
+* a range change or a code leaving 0 then restarts the core as the enable edge does, with the
+* outputs muted, c1 and c2 held and cint preset, so the new range starts from its own preset
+xl_enbn1 enb en vss1 vss sg13_hv_nmos w=2u l=0.5u $ three in series, twice the inverter
+xl_enbn2 vss1 steady vss2 vss sg13_hv_nmos w=2u l=0.5u
+xl_enbn3 vss2 nonzero vss vss sg13_hv_nmos w=2u l=0.5u
+xl_enbp1 enb en vdd vdd sg13_hv_pmos w=2u l=0.5u $ twice n for mobility
+xl_enbp2 enb steady vdd vdd sg13_hv_pmos w=2u l=0.5u
+xl_enbp3 enb nonzero vdd vdd sg13_hv_pmos w=2u l=0.5u
 xl_enan ena enb vss vss sg13_hv_nmos w=2u l=0.5u $ drives switch gates in every block
 xl_enap ena enb vdd vdd sg13_hv_pmos w=4u l=0.5u $ twice n for mobility
+
+* code 0 detector
+xl_zn0 zero code0 vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
+xl_zn1 zero code1 vss vss sg13_hv_nmos w=1u l=0.5u
+xl_zn2 zero code2 vss vss sg13_hv_nmos w=1u l=0.5u
+xl_zn3 zero code3 vss vss sg13_hv_nmos w=1u l=0.5u
+xl_zn4 zero code4 vss vss sg13_hv_nmos w=1u l=0.5u
+xl_zp4 zs4 code4 vdd vdd sg13_hv_pmos w=4u l=0.5u $ five in series, wide enough to beat the leakage of five nmos
+xl_zp3 zs3 code3 zs4 vdd sg13_hv_pmos w=4u l=0.5u
+xl_zp2 zs2 code2 zs3 vdd sg13_hv_pmos w=4u l=0.5u
+xl_zp1 zs1 code1 zs2 vdd sg13_hv_pmos w=4u l=0.5u
+xl_zp0 zero code0 zs1 vdd sg13_hv_pmos w=4u l=0.5u
+xl_nzn nonzero zero vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
+xl_nzp nonzero zero vdd vdd sg13_hv_pmos w=2u l=0.5u
+xw_zs4 zs4 vss cparasitic c=1f $ wire
+xw_zs3 zs3 vss cparasitic c=1f $ wire
+xw_zs2 zs2 vss cparasitic c=1f $ wire
+xw_zs1 zs1 vss cparasitic c=1f $ wire
+
+* range change detector: each range line against a copy delayed by about 4 us
+* the rhigh and cap_cmim delay runs without bias, because its pulse turns the bias off
+xr_d16 r16 d16a vss rhigh w=0.5u l=460u $ 1.5 mohm
+xc_d16 d16a vss cap_cmim w=44.7u l=44.7u $ 3 pf
+xl_d16bn d16b d16a vss vss sg13_hv_nmos w=1u l=2u $ long, the input ramps slowly
+xl_d16bp d16b d16a vdd vdd sg13_hv_pmos w=2u l=2u
+xl_d16n d16 d16b vss vss sg13_hv_nmos w=1u l=0.5u
+xl_d16p d16 d16b vdd vdd sg13_hv_pmos w=2u l=0.5u
+xt_x16a x16 r16b d16 vss sg13_hv_nmos w=1u l=0.5u $ x16 = r16 xor d16
+xt_x16b x16 r16 d16 vdd sg13_hv_pmos w=2u l=0.5u
+xt_x16c x16 r16 d16b vss sg13_hv_nmos w=1u l=0.5u
+xt_x16d x16 r16b d16b vdd sg13_hv_pmos w=2u l=0.5u
+
+xr_d8 r8 d8a vss rhigh w=0.5u l=460u $ as r16
+xc_d8 d8a vss cap_cmim w=44.7u l=44.7u
+xl_d8bn d8b d8a vss vss sg13_hv_nmos w=1u l=2u
+xl_d8bp d8b d8a vdd vdd sg13_hv_pmos w=2u l=2u
+xl_d8n d8 d8b vss vss sg13_hv_nmos w=1u l=0.5u
+xl_d8p d8 d8b vdd vdd sg13_hv_pmos w=2u l=0.5u
+xt_x8a x8 r8b d8 vss sg13_hv_nmos w=1u l=0.5u
+xt_x8b x8 r8 d8 vdd sg13_hv_pmos w=2u l=0.5u
+xt_x8c x8 r8 d8b vss sg13_hv_nmos w=1u l=0.5u
+xt_x8d x8 r8b d8b vdd sg13_hv_pmos w=2u l=0.5u
+
+xr_d4 r4 d4a vss rhigh w=0.5u l=460u $ as r16
+xc_d4 d4a vss cap_cmim w=44.7u l=44.7u
+xl_d4bn d4b d4a vss vss sg13_hv_nmos w=1u l=2u
+xl_d4bp d4b d4a vdd vdd sg13_hv_pmos w=2u l=2u
+xl_d4n d4 d4b vss vss sg13_hv_nmos w=1u l=0.5u
+xl_d4p d4 d4b vdd vdd sg13_hv_pmos w=2u l=0.5u
+xt_x4a x4 r4b d4 vss sg13_hv_nmos w=1u l=0.5u
+xt_x4b x4 r4 d4 vdd sg13_hv_pmos w=2u l=0.5u
+xt_x4c x4 r4 d4b vss sg13_hv_nmos w=1u l=0.5u
+xt_x4d x4 r4b d4b vdd sg13_hv_pmos w=2u l=0.5u
+
+xl_stn16 steady x16 vss vss sg13_hv_nmos w=1u l=0.5u $ nor of the three changes
+xl_stn8 steady x8 vss vss sg13_hv_nmos w=1u l=0.5u
+xl_stn4 steady x4 vss vss sg13_hv_nmos w=1u l=0.5u
+xl_stp16 sts16 x16 vdd vdd sg13_hv_pmos w=4u l=0.5u $ three in series
+xl_stp8 sts8 x8 sts16 vdd sg13_hv_pmos w=4u l=0.5u
+xl_stp4 steady x4 sts8 vdd sg13_hv_pmos w=4u l=0.5u
+xw_x16 x16 vss cparasitic c=2f $ wire
+xw_x8 x8 vss cparasitic c=2f $ wire
+xw_x4 x4 vss cparasitic c=2f $ wire
+xw_sts16 sts16 vss cparasitic c=1f $ wire
+xw_sts8 sts8 vss cparasitic c=1f $ wire
+xw_vss1 vss1 vss cparasitic c=1f $ wire
+xw_vss2 vss2 vss cparasitic c=1f $ wire
 
 * range thermometer
 xl_r16bn r16b code4 vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
@@ -201,7 +274,8 @@ xw_dimaxd dimaxd vss cparasitic c=2f $ wire
 * vy divider
 * the string takes about 3.9 uA, what the supply budget leaves after iref, idac and the pmos leg
 * the string stays on while disabled, so the hold levels exist before the enable edge
-xr_top1 vdd dtop1 vss rppd w=0.5u l=20u b=9 $ 106 kohm segment, four a side
+xr_lift vdd dtop0 vss rppd w=0.5u l=15u b=9 $ 49 kohm on top puts vy near 0.47 vdd, the nmos side of the loops is the tighter one
+xr_top1 dtop0 dtop1 vss rppd w=0.5u l=20u b=9 $ 106 kohm segment, four a side
 xr_top2 dtop1 dtop2 vss rppd w=0.5u l=20u b=9 $ 106 kohm segment
 xr_top3 dtop2 dtop3 vss rppd w=0.5u l=20u b=9 $ 106 kohm segment
 xr_top4 dtop3 vyplus vss rppd w=0.5u l=20u b=9 $ 106 kohm segment
@@ -209,8 +283,7 @@ xr_step vyplus vyd vss rppd w=0.5u l=10u $ 5.2 kohm for the 20 mv hold step
 xr_bot1 vyd dbot3 vss rppd w=0.5u l=20u b=9 $ 106 kohm segment
 xr_bot2 dbot3 dbot2 vss rppd w=0.5u l=20u b=9 $ 106 kohm segment
 xr_bot3 dbot2 dbot1 vss rppd w=0.5u l=20u b=9 $ 106 kohm segment
-xr_bot4 dbot1 dbot vss rppd w=0.5u l=20u b=9 $ 106 kohm segment
-xr_lift dbot vss vss rppd w=0.5u l=12.2u b=9 $ 40 kohm puts vy near 0.52 vdd, the p-loop sinks are tightest at ss and -20 c
+xr_bot4 dbot1 vss vss rppd w=0.5u l=20u b=9 $ 106 kohm segment
 xc_vyd vyd vss cap_cmim w=40u l=40u $ 2.4 pf holds the divider against the hold switch charge
 xw_dtop1 dtop1 vss cparasitic c=5f $ wire
 xw_dtop2 dtop2 vss cparasitic c=5f $ wire
@@ -219,7 +292,7 @@ xw_vyplus vyplus vss cparasitic c=10f $ wire
 xw_dbot3 dbot3 vss cparasitic c=5f $ wire
 xw_dbot2 dbot2 vss cparasitic c=5f $ wire
 xw_dbot1 dbot1 vss cparasitic c=5f $ wire
-xw_dbot dbot vss cparasitic c=2f $ wire
+xw_dtop0 dtop0 vss cparasitic c=2f $ wire
 
 * vy buffer, a class-ab follower pair on a translinear loop
 * every class-ab loop injects its followers' gate current into vy, so vy must be low impedance at the signal frequency
@@ -228,12 +301,12 @@ xq_vyb gvyn pcasc dvyb vdd sg13_hv_pmos w=8u l=1u ng=2
 xm_vyb dvybn ngate vss vss sg13_hv_nmos w=6u l=24u ng=4 $ 1.25 uA, 4 nmos units
 xc_vyb gvyp iref dvybn vss sg13_hv_nmos w=8u l=2u ng=4
 xm_vyn gvyn gvyn vyd vss sg13_hv_nmos w=5u l=2u
-xm_vyp gvyp gvyp vyd vdd sg13_hv_pmos w=25u l=2u
+xm_vyp gvyp gvyp vyd vyd sg13_hv_pmos w=25u l=2u
 xm_vyfn vdd gvyn vy vss sg13_hv_nmos w=20u l=2u $ followers at 4 x the loop, 5 uA idle, near 3 kohm out
-xm_vyfp vss gvyp vy vdd sg13_hv_pmos w=100u l=2u
+xm_vyfp vss gvyp vy vy sg13_hv_pmos w=100u l=2u $ wells on their sources, like the ccdu loops
 xc_vy vy vss cap_cmim w=80u l=80u $ 9.6 pf
 xs_vyboff gvyn enb vss vss sg13_hv_nmos w=1u l=0.5u $ minimum switch
-xs_vyboffp gvyp ena vdd vdd sg13_hv_pmos w=1u l=0.5u $ minimum switch
+xs_vyboffp gvyp enb vyd vss sg13_hv_nmos w=1u l=0.5u $ to the well level, since a pmos gate and drain at vdd would forward-bias the well at vyd
 * while disabled vy rests on the divider, so the loops, and the capacitor nodes held at its level, start where they will run
 xs_vyrestn vy enb vyd vss sg13_hv_nmos w=2u l=0.5u
 xs_vyrestp vy ena vyd vdd sg13_hv_pmos w=4u l=0.5u

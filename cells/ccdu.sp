@@ -3,30 +3,30 @@
 .subckt ccdu vdd vss vy ib ibn p n tnfp tnfn tpfp tpfn trcp trcn tap tan tbp tbn tcp tcn ena enb
 
 * p-loop bias, ib pulled out by the dac
-xmib   ib   ib   vdd vdd sg13_hv_pmos w=32u l=1u   $ 32 um2, low vdsat for the loop stack
-xmbp1  gnp  ib   vdd vdd sg13_hv_pmos w=32u l=1u
-xmbp2  bnp  ib   vdd vdd sg13_hv_pmos w=32u l=1u
-xmbn   bnp  bnp  vss vss sg13_hv_nmos w=32u l=1u   $ 32 um2, low vdsat
-xmbn1  gpp  bnp  vss vss sg13_hv_nmos w=32u l=1u  $ lowest vdsat, the loop stack is tightest at ss and -20 c
+xmib   ib   ib   vdd vdd sg13_hv_pmos w=128u l=4u   $ 512 um2, the iq copies set rp and so the quadrature error
+xmbp1  gnp  ib   vdd vdd sg13_hv_pmos w=128u l=4u
+xmbp2  bnp  ib   vdd vdd sg13_hv_pmos w=128u l=4u
+xmbn   bnp  bnp  vss vss sg13_hv_nmos w=128u l=4u   $ 512 um2 at the first build's w/l, low vdsat
+xmbn1  gpp  bnp  vss vss sg13_hv_nmos w=128u l=4u  $ lowest vdsat, the loop stack is tightest at ss and -20 c
 
 * p-terminal translinear loop
-xmn1   gnp  gnp  vy  vss sg13_hv_nmos w=20u l=2u  $ wide for headroom at ss, 3.0 v, -20 c
-xmp1   gpp  gpp  vy  vdd sg13_hv_pmos w=55u l=2u  $ 55/20 balances the nmos and pmos curvature, least hd2 of v(p)
-xmn3   dtop gnp  p   vss sg13_hv_nmos w=20u l=2u
-xmp4   dbot gpp  p   vdd sg13_hv_pmos w=55u l=2u
+xmn1   gnp  gnp  vy  vss sg13_hv_nmos w=8u l=4u  $ near gm/id 9 at code 16, where rp stays linear over the swing
+xmp1   gpp  gpp  vy  vy  sg13_hv_pmos w=40u l=4u  $ well on its source: at vdd the body effect took 0.55 v of the stack
+xmn3   dtop gnp  p   vss sg13_hv_nmos w=8u l=4u
+xmp4   dbot gpp  p   p   sg13_hv_pmos w=40u l=4u  $ well on the terminal; at vy the hd3 of the section rose tenfold
 
 * n-loop bias
-xmibn  ibn  ibn  vdd vdd sg13_hv_pmos w=32u l=1u
-xmbp3  gnn  ibn  vdd vdd sg13_hv_pmos w=32u l=1u
-xmbp4  bnn  ibn  vdd vdd sg13_hv_pmos w=32u l=1u
-xmbn2  bnn  bnn  vss vss sg13_hv_nmos w=32u l=1u
-xmbn3  gpn  bnn  vss vss sg13_hv_nmos w=32u l=1u
+xmibn  ibn  ibn  vdd vdd sg13_hv_pmos w=128u l=4u
+xmbp3  gnn  ibn  vdd vdd sg13_hv_pmos w=128u l=4u
+xmbp4  bnn  ibn  vdd vdd sg13_hv_pmos w=128u l=4u
+xmbn2  bnn  bnn  vss vss sg13_hv_nmos w=128u l=4u
+xmbn3  gpn  bnn  vss vss sg13_hv_nmos w=128u l=4u
 
 * n-terminal translinear loop, same devices as the p loop
-xmn1n  gnn  gnn  vy  vss sg13_hv_nmos w=20u l=2u
-xmp1n  gpn  gpn  vy  vdd sg13_hv_pmos w=55u l=2u
-xmn3n  dtn  gnn  n   vss sg13_hv_nmos w=20u l=2u
-xmp4n  dbn  gpn  n   vdd sg13_hv_pmos w=55u l=2u
+xmn1n  gnn  gnn  vy  vss sg13_hv_nmos w=8u l=4u
+xmp1n  gpn  gpn  vy  vy  sg13_hv_pmos w=40u l=4u
+xmn3n  dtn  gnn  n   vss sg13_hv_nmos w=8u l=4u
+xmp4n  dbn  gpn  n   n   sg13_hv_pmos w=40u l=4u
 
 * cascode gates of the wide-swing mirrors
 xmcbp  vcp  vcp  vdd vdd sg13_hv_pmos w=2u l=12u  $ weak diode sets every pmos mirror device near 0.3 v vds
@@ -39,56 +39,56 @@ xcvcn  vcn  vss  cap_cmim w=20u l=20u
 
 * n path crosses to the opposite output diode through one more mirror
 * this stage puts its lag on the section gain at w0, not on its phase
-xmdtn  stn  dtn  vdd vdd sg13_hv_pmos w=6u l=4.5u  $ current density of the output diodes, so vcp fits both
+xmdtn  stn  dtn  vdd vdd sg13_hv_pmos w=12u l=4.5u  $ current density of the output diodes, so vcp fits both
 xmctn  dtn  vcp  stn vdd sg13_hv_pmos w=4u l=1u
-xmxp   sxp  dtn  vdd vdd sg13_hv_pmos w=6u l=4.5u
+xmxp   sxp  dtn  vdd vdd sg13_hv_pmos w=12u l=4.5u
 xmcxp  dbot vcp  sxp vdd sg13_hv_pmos w=4u l=1u
-xmdbn  sbn  dbn  vss vss sg13_hv_nmos w=3u l=6u
+xmdbn  sbn  dbn  vss vss sg13_hv_nmos w=6u l=6u
 xmcbn2 dbn  vcn  sbn vss sg13_hv_nmos w=2u l=1u
-xmxn   sxn  dbn  vss vss sg13_hv_nmos w=3u l=6u
+xmxn   sxn  dbn  vss vss sg13_hv_nmos w=6u l=6u
 xmcxn  dtop vcn  sxn vss sg13_hv_nmos w=2u l=1u
 
 * output diodes, cascoded so that every copy sees the diode's own vds
-xmdt   sdt  dtop vdd vdd sg13_hv_pmos w=12u l=3u  $ 36 um2 at 7.5 uA idle, the tap pole near 15 mhz
+xmdt   sdt  dtop vdd vdd sg13_hv_pmos w=24u l=3u  $ twice the first build's width, 0.15 v less for the follower above it
 xmcdt  dtop vcp  sdt vdd sg13_hv_pmos w=12u l=1u
-xmdb   sdb  dbot vss vss sg13_hv_nmos w=6u l=4u   $ 24 um2, kept small for the mirror pole
+xmdb   sdb  dbot vss vss sg13_hv_nmos w=12u l=4u   $ as xmdt, and its pole near 6 mhz at slow
 xmcdb  dbot vcn  sdb vss sg13_hv_nmos w=6u l=1u
 
 * taps, each a cascoded copy of both diodes
-xmnfp  snfp dtop vdd vdd sg13_hv_pmos w=12u l=3u
+xmnfp  snfp dtop vdd vdd sg13_hv_pmos w=24u l=3u
 xmcnfp tnfp vcp  snfp vdd sg13_hv_pmos w=12u l=1u
-xmnfn  snfn dbot vss vss sg13_hv_nmos w=6u l=4u
+xmnfn  snfn dbot vss vss sg13_hv_nmos w=12u l=4u
 xmcnfn tnfn vcn  snfn vss sg13_hv_nmos w=6u l=1u
-xmpfp1 spfp1 dtop vdd vdd sg13_hv_pmos w=12u l=3u
+xmpfp1 spfp1 dtop vdd vdd sg13_hv_pmos w=24u l=3u
 xmcpp1 tpfp vcp  spfp1 vdd sg13_hv_pmos w=12u l=1u
-xmpfn1 spfn1 dbot vss vss sg13_hv_nmos w=6u l=4u
+xmpfn1 spfn1 dbot vss vss sg13_hv_nmos w=12u l=4u
 xmcpn1 tpfn vcn  spfn1 vss sg13_hv_nmos w=6u l=1u
-xmpfp2 spfp2 dtop vdd vdd sg13_hv_pmos w=12u l=3u
+xmpfp2 spfp2 dtop vdd vdd sg13_hv_pmos w=24u l=3u
 xmcpp2 tpfp vcp  spfp2 vdd sg13_hv_pmos w=12u l=1u
-xmpfn2 spfn2 dbot vss vss sg13_hv_nmos w=6u l=4u
+xmpfn2 spfn2 dbot vss vss sg13_hv_nmos w=12u l=4u
 xmcpn2 tpfn vcn  spfn2 vss sg13_hv_nmos w=6u l=1u
-xmrcp  srcp dtop vdd vdd sg13_hv_pmos w=12u l=3u
+xmrcp  srcp dtop vdd vdd sg13_hv_pmos w=24u l=3u
 xmcrcp trcp vcp  srcp vdd sg13_hv_pmos w=12u l=1u
-xmrcn  srcn dbot vss vss sg13_hv_nmos w=6u l=4u
+xmrcn  srcn dbot vss vss sg13_hv_nmos w=12u l=4u
 xmcrcn trcn vcn  srcn vss sg13_hv_nmos w=6u l=1u
-xmap   sap  dtop vdd vdd sg13_hv_pmos w=12u l=3u
+xmap   sap  dtop vdd vdd sg13_hv_pmos w=24u l=3u
 xmcap  tap  vcp  sap  vdd sg13_hv_pmos w=12u l=1u
-xman   san  dbot vss vss sg13_hv_nmos w=6u l=4u
+xman   san  dbot vss vss sg13_hv_nmos w=12u l=4u
 xmcan  tan  vcn  san  vss sg13_hv_nmos w=6u l=1u
-xmbp   sbp  dtop vdd vdd sg13_hv_pmos w=12u l=3u
+xmbp   sbp  dtop vdd vdd sg13_hv_pmos w=24u l=3u
 xmcbp2 tbp  vcp  sbp  vdd sg13_hv_pmos w=12u l=1u
-xmbn4  sbn4 dbot vss vss sg13_hv_nmos w=6u l=4u
+xmbn4  sbn4 dbot vss vss sg13_hv_nmos w=12u l=4u
 xmcbn4 tbn  vcn  sbn4 vss sg13_hv_nmos w=6u l=1u
-xmcp5  scp  dtop vdd vdd sg13_hv_pmos w=12u l=3u
+xmcp5  scp  dtop vdd vdd sg13_hv_pmos w=24u l=3u
 xmccp  tcp  vcp  scp  vdd sg13_hv_pmos w=12u l=1u
-xmcn5  scn  dbot vss vss sg13_hv_nmos w=6u l=4u
+xmcn5  scn  dbot vss vss sg13_hv_nmos w=12u l=4u
 xmccn  tcn  vcn  scn  vss sg13_hv_nmos w=6u l=1u
 
 * followers and mirrors parked off while disabled, so the held capacitor nodes see no load
 xsgnp  gnp  enb  vss vss sg13_hv_nmos w=1u l=0.5u
-xsgpp  gpp  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsgpp  gpp  enb  vy  vss sg13_hv_nmos w=1u l=0.5u
 xsgnn  gnn  enb  vss vss sg13_hv_nmos w=1u l=0.5u
-xsgpn  gpn  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsgpn  gpn  enb  vy  vss sg13_hv_nmos w=1u l=0.5u
 xsdt   dtop ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
 xsdtn  dtn  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
 xsvcp  vcp  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u

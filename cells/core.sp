@@ -12,32 +12,33 @@ xapf2 vdd vss vy ib2 ibn2 p2 n2 vdd vss pf2 pf2 rc2 rc2 o2p o2p vdd vss vdd vss 
 xinv vdd vss vy iba1 iba2 pa na n1 n1 p1 p1 vdd vss vdd vss vdd vss o2n o2n ena enb ccdu
 
 * c1 and c2, 8 units of 8.2 pf each, centred between f(31) at slow and f(1) at fast
-xc1a p1 vss cap_cmim w=74u l=74u
-xc1b p1 vss cap_cmim w=74u l=74u
-xc1c p1 vss cap_cmim w=74u l=74u
-xc1d p1 vss cap_cmim w=74u l=74u
-xc1e p1 vss cap_cmim w=74u l=74u
-xc1f p1 vss cap_cmim w=74u l=74u
-xc1g p1 vss cap_cmim w=74u l=74u
-xc1h p1 vss cap_cmim w=74u l=74u
-xc2a p2 vss cap_cmim w=74u l=74u
-xc2b p2 vss cap_cmim w=74u l=74u
-xc2c p2 vss cap_cmim w=74u l=74u
-xc2d p2 vss cap_cmim w=74u l=74u
-xc2e p2 vss cap_cmim w=74u l=74u
-xc2f p2 vss cap_cmim w=74u l=74u
-xc2g p2 vss cap_cmim w=74u l=74u
-xc2h p2 vss cap_cmim w=74u l=74u
+xc1a p1 vss cap_cmim w=53.4u l=53.4u
+xc1b p1 vss cap_cmim w=53.4u l=53.4u
+xc1c p1 vss cap_cmim w=53.4u l=53.4u
+xc1d p1 vss cap_cmim w=53.4u l=53.4u
+xc1e p1 vss cap_cmim w=53.4u l=53.4u
+xc1f p1 vss cap_cmim w=53.4u l=53.4u
+xc1g p1 vss cap_cmim w=53.4u l=53.4u
+xc1h p1 vss cap_cmim w=53.4u l=53.4u
+xc2a p2 vss cap_cmim w=53.4u l=53.4u
+xc2b p2 vss cap_cmim w=53.4u l=53.4u
+xc2c p2 vss cap_cmim w=53.4u l=53.4u
+xc2d p2 vss cap_cmim w=53.4u l=53.4u
+xc2e p2 vss cap_cmim w=53.4u l=53.4u
+xc2f p2 vss cap_cmim w=53.4u l=53.4u
+xc2g p2 vss cap_cmim w=53.4u l=53.4u
+xc2h p2 vss cap_cmim w=53.4u l=53.4u
 
-* ra from 20k units: 20k, 40k, 80k, 160k by range
-xra1 pa  ra1 vss rppd w=1u l=77.5u
-xra2 ra1 ra2 vss rppd w=1u l=77.5u
-xra3 ra2 ra3 vss rppd w=1u l=77.5u
-xra4 ra3 ra4 vss rppd w=1u l=77.5u
-xra5 ra4 ra5 vss rppd w=1u l=77.5u
-xra6 ra5 ra6 vss rppd w=1u l=77.5u
-xra7 ra6 ra7 vss rppd w=1u l=77.5u
-xra8 ra7 na  vss rppd w=1u l=77.5u
+* ra of 28k, 56k and 112k in ranges 1 to 3, and 320k in range 4, where the amplitude loop's preset
+* must sit at k near 1 to start
+xra1 pa  ra1 vss rppd w=1u l=108.5u
+xra2 ra1 ra2 vss rppd w=1u l=108.5u
+xra3 ra2 ra3 vss rppd w=1u l=108.5u
+xra4 ra3 ra4 vss rppd w=1u l=108.5u
+xra5 ra4 ra5 vss rppd w=1u l=201.5u
+xra6 ra5 ra6 vss rppd w=1u l=201.5u
+xra7 ra6 ra7 vss rppd w=1u l=201.5u
+xra8 ra7 na  vss rppd w=1u l=201.5u
 
 * range bypass switches
 xsn1 ra1 r16 ra2 vss sg13_hv_nmos w=4u l=0.45u

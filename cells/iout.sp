@@ -12,18 +12,19 @@ xmbp3  gnn  ib   vdd vdd sg13_hv_pmos w=32u l=1u
 xmbn2  gpn  bn   vss vss sg13_hv_nmos w=16u l=2u
 
 * translinear loops, each terminal drives a direct and a crossed follower pair at half the loop current
+* pmos wells on their own sources, as in the ccdu, for headroom at vy near 0.46 vdd
 xmn1   gnp  gnp  vy  vss sg13_hv_nmos w=20u l=2u
-xmp1   gpp  gpp  vy  vdd sg13_hv_pmos w=55u l=2u
+xmp1   gpp  gpp  vy  vy  sg13_hv_pmos w=55u l=2u
 xmn1n  gnn  gnn  vy  vss sg13_hv_nmos w=20u l=2u
-xmp1n  gpn  gpn  vy  vdd sg13_hv_pmos w=55u l=2u
+xmp1n  gpn  gpn  vy  vy  sg13_hv_pmos w=55u l=2u
 xmnpa  dta  gnp  p   vss sg13_hv_nmos w=10u l=2u
-xmppa  dba  gpp  p   vdd sg13_hv_pmos w=27.5u l=2u
+xmppa  dba  gpp  p   p   sg13_hv_pmos w=27.5u l=2u
 xmnpb  xtp  gnp  p   vss sg13_hv_nmos w=10u l=2u
-xmppb  xbp  gpp  p   vdd sg13_hv_pmos w=27.5u l=2u
+xmppb  xbp  gpp  p   p   sg13_hv_pmos w=27.5u l=2u
 xmnna  xtn  gnn  n   vss sg13_hv_nmos w=10u l=2u
-xmpna  xbn  gpn  n   vdd sg13_hv_pmos w=27.5u l=2u
+xmpna  xbn  gpn  n   n   sg13_hv_pmos w=27.5u l=2u
 xmnnb  dtb  gnn  n   vss sg13_hv_nmos w=10u l=2u
-xmpnb  dbb  gpn  n   vdd sg13_hv_pmos w=27.5u l=2u
+xmpnb  dbb  gpn  n   n   sg13_hv_pmos w=27.5u l=2u
 
 * crossing mirrors at the density of the diode units, cascoded like them
 * short, because their lag is the phase error between op and on
@@ -97,9 +98,9 @@ xmcbn1 vcn ib   vdd vdd sg13_hv_pmos w=32u l=1u
 
 * followers and mirrors parked off while disabled
 xsgnp  gnp  enb  vss vss sg13_hv_nmos w=1u l=0.5u
-xsgpp  gpp  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsgpp  gpp  enb  vy  vss sg13_hv_nmos w=1u l=0.5u
 xsgnn  gnn  enb  vss vss sg13_hv_nmos w=1u l=0.5u
-xsgpn  gpn  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsgpn  gpn  enb  vy  vss sg13_hv_nmos w=1u l=0.5u
 xsdta  dta  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
 xsdtb  dtb  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
 xsxtp  xtp  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
@@ -110,6 +111,41 @@ xsdbb  dbb  enb  vss vss sg13_hv_nmos w=1u l=0.5u
 xsxbp  xbp  enb  vss vss sg13_hv_nmos w=1u l=0.5u
 xsxbn  xbn  enb  vss vss sg13_hv_nmos w=1u l=0.5u
 xsvcn  vcn  enb  vss vss sg13_hv_nmos w=1u l=0.5u
+
+* middle nodes, bias input and terminals, parked while disabled; the pins are left alone, since
+* they drive 1 kohm to vdd/2
+xssdta sdta ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xssdtb sdtb ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsudta1 udta1 ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsudta2 udta2 ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsudta3 udta3 ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsudtb1 udtb1 ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsudtb2 udtb2 ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsudtb3 udtb3 ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xssxtp sxtp ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xssxtp1 sxtp1 ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xssxtn sxtn ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xssxtn1 sxtn1 ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xssopt sopt ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xssont sont ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xssdba sdba enb vss vss sg13_hv_nmos w=1u l=0.5u
+xssdbb sdbb enb vss vss sg13_hv_nmos w=1u l=0.5u
+xsudba1 udba1 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xsudba2 udba2 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xsudba3 udba3 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xsudbb1 udbb1 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xsudbb2 udbb2 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xsudbb3 udbb3 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xssxbp sxbp enb vss vss sg13_hv_nmos w=1u l=0.5u
+xssxbp1 sxbp1 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xssxbn sxbn enb vss vss sg13_hv_nmos w=1u l=0.5u
+xssxbn1 sxbn1 enb vss vss sg13_hv_nmos w=1u l=0.5u
+xssopb sopb enb vss vss sg13_hv_nmos w=1u l=0.5u
+xssonb sonb enb vss vss sg13_hv_nmos w=1u l=0.5u
+xsbn bn enb vss vss sg13_hv_nmos w=1u l=0.5u
+xsib   ib   ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsp    p    enb vy  vss sg13_hv_nmos w=1u l=0.5u
+xsn    n    enb vy  vss sg13_hv_nmos w=1u l=0.5u
 
 * wire
 xw1 dta vss cparasitic c=30f

@@ -2,7 +2,7 @@
 
 .subckt meaphase vdd vss iref en code4 code3 code2 code1 code0 io1p io1n io2p io2n
 
-xbias vdd vss iref en code4 code3 code2 vy p1 p2 ena enb r16 r8 r4 r16b r8b r4b idac ibn1 ibn2 ibo1 ibo2 irect ibota iset imax bias
+xbias vdd vss iref en code4 code3 code2 code1 code0 vy p1 p2 ena enb r16 r8 r4 r16b r8b r4b idac ibn1 ibn2 ibo1 ibo2 irect ibota iset imax bias
 xdac vdd vss idac code0 code1 code2 code3 code4 ib1 ib2 enb dac5
 * the loop closes at pa, which the chain benches open
 xcore vdd vss vy ib1 ib2 ibn1 ibn2 iba1 iba2 r16 r8 r4 r16b r8b r4b p1 p2 pa pa rc1 rc2 o1 o2p o2n ena enb core

@@ -13,15 +13,15 @@ xmbp2  gp2   bn    vss vss sg13_hv_nmos w=8u l=8u   $ copy of xmbd
 
 * input 1 translinear loop, the sources of both pairs sit at vy, so they see the same body bias
 xmn1a  gn1   gn1   vy    vss sg13_hv_nmos w=16u l=2u  $ wide, gn1 stays 0.48 v under vdd at ss, 3.0 v, -20 c
-xmp1a  gp1   gp1   vy    vdd sg13_hv_pmos w=48u l=2u  $ three times the nmos for the weaker pmos
+xmp1a  gp1   gp1   vy    vy  sg13_hv_pmos w=48u l=2u  $ three times the nmos for the weaker pmos
 xmn1b  dn1   gn1   in1   vss sg13_hv_nmos w=8u l=2u   $ half the diode, idle 0.25 ua keeps the crossover error small
-xmp1b  vdet  gp1   in1   vdd sg13_hv_pmos w=24u l=2u  $ half the diode, the positive half goes straight into the detector
+xmp1b  vdet  gp1   in1   in1 sg13_hv_pmos w=24u l=2u  $ half the diode, the positive half goes straight into the detector
 
 * input 2, the same loop
 xmn2a  gn2   gn2   vy    vss sg13_hv_nmos w=16u l=2u  $ as xmn1a
-xmp2a  gp2   gp2   vy    vdd sg13_hv_pmos w=48u l=2u  $ as xmp1a
+xmp2a  gp2   gp2   vy    vy  sg13_hv_pmos w=48u l=2u  $ as xmp1a
 xmn2b  dn2   gn2   in2   vss sg13_hv_nmos w=8u l=2u   $ as xmn1b
-xmp2b  vdet  gp2   in2   vdd sg13_hv_pmos w=24u l=2u  $ as xmp1b
+xmp2b  vdet  gp2   in2   in2 sg13_hv_pmos w=24u l=2u  $ as xmp1b
 
 * negative halves turned around into the detector
 * the mirror is kept small, because its lag behind the direct positive half puts an f0 ripple
@@ -41,8 +41,8 @@ xsin2  in2   enb   vy    vss sg13_hv_nmos w=1u l=0.5u
 xsgn1  gn1   enb   vss   vss sg13_hv_nmos w=1u l=0.5u
 xsgn2  gn2   enb   vss   vss sg13_hv_nmos w=1u l=0.5u
 xsbn   bn    enb   vss   vss sg13_hv_nmos w=1u l=0.5u
-xsgp1  gp1   ena   vdd   vdd sg13_hv_pmos w=1u l=0.5u
-xsgp2  gp2   ena   vdd   vdd sg13_hv_pmos w=1u l=0.5u
+xsgp1  gp1   enb   vy    vss sg13_hv_nmos w=1u l=0.5u
+xsgp2  gp2   enb   vy    vss sg13_hv_nmos w=1u l=0.5u
 xsdn1  dn1   ena   vdd   vdd sg13_hv_pmos w=1u l=0.5u
 xsdn2  dn2   ena   vdd   vdd sg13_hv_pmos w=1u l=0.5u
 

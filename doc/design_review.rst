@@ -132,3 +132,163 @@ These changes were made while the first circuits were built. They were checked b
      - The holds of C1 and C2 hold both nodes at vy and release a few microseconds after the bias is up, and every CCDU and iout parks its followers and mirrors while disabled.
      - Holding to the divider left the nodes wherever the unbiased followers pulled them, and the release then gave a 300 uA kick.
      - ``osc`` overshoot and settling at code 16.
+
+Matching and linearity after the first build
+--------------------------------------------
+
+The first complete netlist missed the DC, amplitude-mismatch, THD and overshoot rows. Cases 15 to 18 come from measuring it, and cases 19 to 23 from a review, by reading and arithmetic, of the plan section that answered them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 15
+     - The output buffer splits each input current between a direct and a crossed follower pair at gm/ID 16 to 19, so every gain carries the threshold match of two 20 um2 followers. The two buffers alone gave 4.0 % one sigma of amplitude mismatch and 0.50 to 0.62 uA of DC at a pin (30 seeds a block).
+     - serious
+     - A mirror-ratio buffer in strong inversion was built and run (doc/notes/iout.md). It brought the amplitude mismatch to 2.59 % and the pin DC to 1.20 to 1.72 uA at mean plus three sigma, but the class-AB legs through 3 MHz mirror poles gave 2.3 % HD3 at 390 kHz and a large-signal lag that broke quadrature_error (3.77 degrees) and phase_error_typ (2.67 degrees), so it was not taken. The first-build buffer stays, with its PMOS wells on their sources and its nodes parked.
+     - ``chain_ac`` and ``chain_op`` under 30 seeds, ``make mc-blocks``. amplitude_mismatch and the DC rows stay open in signoff/pending.
+   * - 16
+     - The CCDU loop devices at gm/ID 14 to 15 make Rp follow the signal and move it 1.5 % per millivolt of threshold mismatch. Each section added 1 to 1.3 % of third harmonic in the open chain, and the CCDUs gave 0.9 degree one sigma of quadrature error.
+     - serious
+     - PMOS loop devices in wells on their own sources, vy at 0.46 vdd, output diodes and taps twice as wide, loop devices at NMOS 8/4 and PMOS 40/4, bias mirrors at 512 um2, C1 and C2 re-centred (doc/redesign_plan.md, section CCDU input loop).
+     - ``benches/blocks/ccdu_headroom.sp``, ``benches/blocks/chain_thd.sp``, ``osc`` thd at every corner, ``chain_ac`` under 30 seeds.
+   * - 17
+     - The core and bias transient at the enable edge kicked the oscillation to two or three times its final amplitude before the amplitude loop acted: 73 to 202 % at code 31.
+     - serious
+     - Every parked node has a defined level, the osc run starts from the operating point with en low, and Ra is set per range so that the preset IBa sits near the K = 1 point of its range (28, 56 and 112 kOhm, and 320 kOhm in range 4).
+     - ``osc`` overshoot at code 31 at every corner and at codes 1, 4 and 8 at every corner.
+   * - 18
+     - About 100 parked nodes had no DC path while en was low, so the operating point with en low needed rshunt or ngspice's transient fallback.
+     - serious
+     - Every middle node of a cascoded stack, every diode node and every class-AB terminal has its own switch to a defined level. A PMOS gate or drain in a well at vy is parked at vy, never at vdd, since that would forward-bias the well. The pins are never pulled.
+     - The operating point with en low at slow, code 16, converges with gmin stepping and no rshunt. ``osc`` prints the pin currents with en low, held by the project's row disabled_current (10 nA) at every corner.
+   * - 19
+     - The DC shares of 0.2 uA one sigma for the CCDUs and for the buffers add to 1.05 uA with the mean at code 16, and at code 15 the CCDU share grows 1.6 times.
+     - serious
+     - Budgets at code 15: CCDUs 0.19 uA, buffers 0.15 uA, mean 0.15 uA, 0.88 uA at mean plus three sigma.
+     - ``chain_op`` rows at codes 3, 7, 15, 16 and 31. ``make mc-blocks`` at codes 15 and 16.
+   * - 20
+     - A buffer sized for 0.3 % a pair at gm/ID of 8 with the old range switching puts 24 units of 700 um2 on a diode node, a pole near 61 kHz.
+     - serious
+     - Size for the ratio, keep switched-off units off the diode node, set each mirror's current from its pole.
+     - The mirror-ratio buffer of case 15 (iout_gain at typ and slow, codes 16, 15 and 3): poles near 3 MHz, supply 63 uA a buffer.
+   * - 21
+     - Moving the loop devices from gm/ID of 15 to 8 adds about 0.34 V to a loop branch that already lacked room at ss and -20 C.
+     - serious
+     - The body effect of the PMOS loop devices was the missing room: with their wells on their sources the stack gains about 0.55 V (case 16).
+     - ``benches/blocks/ccdu_headroom.sp`` at slow and cold, code-31 peak.
+   * - 22
+     - A per-block table from 30 seeds a block cannot be a decomposition, because switching instances off changes the draws of the rest.
+     - serious
+     - ``make mc-blocks`` runs 100 seeds a set and checks that the block variances add up to the whole within their sampling error.
+     - ``make mc-blocks``, recorded in doc/notes/mismatch_blocks.md.
+   * - 23
+     - A buffer at 0.5 % and CCDUs at 0.35 % one sigma with 1 % systematic error give 2.83 % at mean plus three sigma, which a 30-sample estimate exceeds in a quarter of runs.
+     - moderate
+     - Buffer 0.35 % one sigma, systematic at most 0.7 %.
+     - amplitude_mismatch, open.
+
+Review of the output buffer plan
+--------------------------------
+
+One reviewer with no part in the plan, given only the specification and the plan, reviewed the output-buffer section by reading and arithmetic before the buffer was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 24
+     - Read against the architecture's -x1 inverter tap, iout2 as planned cancels its own signal, and APF2's half of Io2 passes the n crossing, which Io1 never sees (0.45 degree at f(16) and 0.5 % of amplitude at 25 MHz and 1 % a pair).
+     - serious
+     - Every CCDU tap of this design carries the inverted difference, so the buffer's difference of its inputs is the one the signal path needs. The crossing was budgeted at 40 MHz.
+     - Built: the crossing reached 18 MHz at the kit's smallest width and gave -0.66 degree of nominal quadrature error (case 15).
+   * - 25
+     - The three-node path with two light pairs on io1p and io2p gives 0.91 % of amplitude mismatch between them, so the row reaches 3.6 %.
+     - serious
+     - io1p and io2p from the two-node paths, the light stage only on the complements.
+     - Built: 2.59 % at mean plus three sigma (case 15).
+   * - 26
+     - Unswitched diodes and crossings run at an eighth of their current at range 4, at gm/ID near 14, which gives 0.47 uA one sigma at code 3.
+     - serious
+     - Every diode, crossing and copy in range groups of 1, 1, 2 and 4 units.
+     - Built: 10 nA of nominal DC at code 3; not run under seeds at code 3.
+   * - 27
+     - Unequal C/gm of the top and bottom nodes puts the class-AB loop's even-order content on the pins, 3.4 % HD2.
+     - serious
+     - Equal C/gm on each NMOS node and its PMOS counterpart.
+     - Built: HD2 0.07 %, but HD3 2.3 % from the current-dependent poles themselves (case 15).
+   * - 28
+     - The supply count missed the follower, bias and crossing branches: 65 uA a buffer idle, 452 uA in all.
+     - moderate
+     - Budget 65 uA a buffer.
+     - Built: 63.2 uA a buffer at range 1.
+   * - 29
+     - Parking the output devices' drains pulls a pin to a rail against 1 kOhm to vdd/2, 1.5 mA.
+     - serious
+     - Outputs off at their gates, only internal nodes parked.
+     - Both buffers: pins under 1 pA with en low in iout_gain; the product's buffer is parked the same way (case 18).
+   * - 30
+     - NMOS 10/4 and PMOS 28/4 run at gm/ID near 8, not 10, and add 0.17 and 0.19 V at the code-31 peak.
+     - moderate
+     - Candidate sizes corrected; the loop devices became 8/4 and 40/4 after the wells moved (case 16).
+     - ``benches/blocks/ccdu_headroom.sp``.
+   * - 31
+     - A preset K below 1 removes the start at the slow corner, where the corner spread of Rp moves K by about 0.1 at a fixed IBa.
+     - moderate
+     - Ra set per range so that the preset sits near K = 1 at every corner (inv_gain: K = 1 at 0.17 to 0.19 uA in range 4 against a preset of 0.22 uA).
+     - ``osc`` at codes 1, 4, 8, 16 and 31 at every corner.
+
+Review of the CCDU input change
+-------------------------------
+
+A second reviewer with no part in the plan, given only the specification and the plan, reviewed the CCDU section by reading and arithmetic after the first device runs and before the sizes were fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 32
+     - With vy at 0.47 vdd, the buffers' and rectifier's PMOS loop devices with their wells at vdd need 1.50 V at ss and -20 C, which leaves their bias sinks no room.
+     - serious
+     - Their PMOS loop devices get wells on their own sources too.
+     - ``benches/blocks/rect_transfer.sp`` at the crossings; ``osc`` at the cold and slow corners.
+   * - 33
+     - With the follower's well on the terminal the loop is asymmetric (the NMOS follower's source conductance is n gm, the PMOS one's gm), an estimated 0.8 % HD2 per section at code 16.
+     - serious
+     - The follower's well was moved to vy as proposed. The osc run then gave 9.7 % THD at typical and 10.7 % at cold, code 16, so the well went back to the terminal. The harmonics are taken from the runs, not from the estimate.
+     - ``osc`` thd at every corner.
+   * - 34
+     - Doubling the width of the output diodes and taps at a fixed current and length does not lower their pair error, because the threshold term depends on L only there.
+     - serious
+     - The doubling is credited with headroom only. The DC of the taps needs a lower idle in the output diodes, which is the next step.
+     - ``chain_op`` under 30 seeds; the DC rows stay open.
+   * - 35
+     - The CCDU's share of quadrature error is 0.36 degree against 0.3, with the bias mirrors at 128 um2 the largest term.
+     - moderate
+     - Bias mirrors at 512 um2.
+     - ``chain_ac`` under 30 seeds.
+   * - 36
+     - The inverter's Ra share of DC rises with NMOS 8/4 loop devices, to about 0.13 uA.
+     - moderate
+     - Ra doubled from 20 to 28 kOhm at range 1 lowers the current per millivolt by 1.4 times.
+     - ``chain_op`` prints dc_ra_na for every sample.
+   * - 37
+     - A hold level of C1 and C2 taken from the divider would start 0.2 V off vy at 3.3 V.
+     - moderate
+     - No change: the holds tie C1 and C2 to the buffered vy itself, and while en is low vy rests on the divider that the buffer follows.
+     - ``osc`` from the operating point with en low.

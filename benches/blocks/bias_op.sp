@@ -16,8 +16,13 @@ vcode3 code3source 0 dc 0
 rcode3 code3source code3 1k
 vcode2 code2source 0 dc 0
 rcode2 code2source code2 1k
+* code 1 and 0 stay high, so no code of the sweep is 0
+vcode1 code1source 0 {vdd}
+rcode1 code1source code1 1k
+vcode0 code0source 0 {vdd}
+rcode0 code0source code0 1k
 
-xbias vdd 0 iref en code4 code3 code2 vy hold1 hold2 ena enb r16 r8 r4 r16b r8b r4b
+xbias vdd 0 iref en code4 code3 code2 code1 code0 vy hold1 hold2 ena enb r16 r8 r4 r16b r8b r4b
 + idac ibn1 ibn2 ibo1 ibo2 irect ibota iset imax bias
 
 * capacitor nodes of apf1 and apf2

@@ -3,11 +3,13 @@
 .include ../../cells/ccdu.sp
 .param ipeak = 0
 vsup vdd 0 {vdd}
-vyr vy 0 {0.533 * vdd}
+* vy as the bias cell makes it, 0.455 vdd at typ
+.param vyfrac = 0.455
+vyr vy 0 {vyfrac * vdd}
 iib ib 0 9.69u
 iibn ibn 0 2.5u
 iin 0 p {ipeak}
-vn n 0 {0.533 * vdd}
+vn n 0 {vyfrac * vdd}
 xd vdd 0 vy ib ibn p n t1 t1 t2 t2 t3 t3 t4 t4 t5 t5 t6 t6 vdd 0 ccdu
 vt1 t1 0 {vdd / 2}
 vt2 t2 0 {vdd / 2}

@@ -4,11 +4,11 @@
 .param ibias = 1u
 .param ipk = 1u
 vsup vdd 0 {vdd}
-vyr vy 0 {0.533 * vdd}
+vyr vy 0 {0.455 * vdd}
 iib ib 0 {ibias}
 iibn ibn 0 2.5u
 iin 0 p dc 0 sin(0 {ipk} 100k)
-vn n 0 {0.533 * vdd}
+vn n 0 {0.455 * vdd}
 xd vdd 0 vy ib ibn p n t1 t1 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 ccdu
 vt1 t1 0 {vdd / 2}
 

@@ -1,7 +1,7 @@
 * all-pass section at the code-31 bias: gain and lag of its tap where the section turns 90 degrees
 .include ../../cells/ccdu.sp
 vsup vdd 0 {vdd}
-vyr vy 0 {0.533 * vdd}
+vyr vy 0 {0.455 * vdd}
 iib ib 0 9.69u
 iibn ibn 0 2.5u
 iinp 0 p dc 0 ac 2
@@ -15,7 +15,7 @@ xc6 p 0 cap_cmim w=74u l=74u
 xc7 p 0 cap_cmim w=74u l=74u
 xc8 p 0 cap_cmim w=74u l=74u
 xd vdd 0 vy ib ibn p n t1 t1 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 ccdu
-vt1 t1 0 {0.533 * vdd}
+vt1 t1 0 {0.455 * vdd}
 
 .control
 ac dec 200 100k 3meg

@@ -27,7 +27,7 @@ def main():
     time, *vectors = plot.require("time", *PROBES.values())
     time = np.asarray(time, dtype=float)
     log = (folder / "run.log").read_text()
-    f0 = float(log.split("f0_khz =")[1].split()[0])
+    f0 = 1e3 * float(log.split("f0_khz =")[1].split()[0])
     period = 1 / f0
     stop = time[-1]
     start = stop - CYCLES * period

@@ -3,20 +3,24 @@
 .include ../../cells/ccdu.sp
 .param iba = 4u
 vsup vdd 0 {vdd}
-vyr vy 0 {0.533 * vdd}
+vyr vy 0 {0.455 * vdd}
 iiba1 ib 0 {iba}
 iiba2 ibn 0 {iba}
 riba1 ib vdd 10meg
 riba2 ibn vdd 10meg
 iin 0 p dc 0 ac 2
-xra p n 0 rppd w=1u l=77.5u
+* scale 8 is range 4: ra eight times longer, every iba step an eighth
+.param scale = 1
+.csparam scale = {scale}
+xra p n 0 rppd w=1u l={155u * scale}
 xinv vdd 0 vy ib ibn p n t1 t1 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 ccdu
-vt1 t1 0 {0.533 * vdd}
+vt1 t1 0 {0.455 * vdd}
 
 .control
 let steps = 0
 foreach current 0.5u 1u 1.5u 2u 2.5u 3u 4u 5u 6u 8u 10u 12u
-  alterparam iba = $current
+  let ibastep = $current / scale
+  alterparam iba = $&ibastep
   reset
   ac lin 1 400k 400k
   let k = vm(vt1#branch)

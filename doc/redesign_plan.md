@@ -54,6 +54,26 @@ The output devices' drains are the pins, which are loaded by 1 kOhm to vdd/2, so
 
 ## CCDU input loop
 
+The translinear loop devices ran at gm/ID 14 to 15, where each millivolt of threshold mismatch moves Rp by about 1.5 % and Rp follows the signal. In the open chain driven at the oscillator's amplitude (typical, code 16), each section added 1 to 1.3 % of third harmonic, and the inverter, whose p terminal carries about twice its bias, added 1.3 %.
+
+The loop stack had no room for stronger inversion because of body effect. The sources of the loop devices sit at vy, near half the supply, while their bulks were at the rails. At ss and -20 C, a 55/2 PMOS diode at 9.7 uA needs 1.44 V with its well at vdd and 0.88 V with its well at its source, and a 20/2 NMOS diode 1.18 V and 0.80 V. The PMOS loop devices therefore get wells of their own, tied to their sources (vy for the diodes, the terminal for the followers). The well of a follower then loads its terminal with its junction capacitance, under 0.1 pF against the section capacitor. The NMOS devices keep their bulk at vss, since an isolated p-well would need a buried layer that the layout flow does not extract.
+
+With the PMOS side freed, vy moves from 0.53 to 0.47 of the supply, which balances the NMOS and PMOS sides of the stack, and the output diodes and taps double in width (PMOS 24/3, NMOS 12/4), which lowers their gate voltage by about 0.15 V and their pair error by the square root of two. The loop devices then move to NMOS 8/4 and PMOS 40/4, near gm/ID 9 at code 16. At the code-31 peak every device keeps at least 0.18 V above saturation at ss, 3.0 V, -20 C and 85 C (ccdu_headroom at vy = 0.46 to 0.47 vdd).
+
+Stronger inversion raises Rp and lowers its tuning exponent. In chain_ac, f(31) at slow over f(1) at fast falls from 7.2 to 5.5, above the 4 that the rows need, and C1 and C2 shrink from 8 units of 8.2 pF to 8 units of 4.7 pF, centred between f(31) at slow and f(1) at fast with the 10 to 15 % that the oscillator runs above chain_ac's zero-phase frequency.
+
+The bias mirrors of both loops (the Iq and Iqn copies) set Rp, so their match sets the quadrature error between the sections. A per-group mismatch run of the first build (30 seeds, typical, code 16, mismatch on in one group of CCDU devices at a time) gave them 0.67 degree one sigma of quadrature error, against 0.33 degree for the loop devices. They grow from 32 to 128 um2 at the same W/L.
+
+The same run gave the output diodes and taps 0.48 to 0.50 uA one sigma of DC at a pin, the n-path crossing mirrors 0.12 uA and the loop devices and bias mirrors 0.08 and 0.11 uA on Io1 alone (through the inverter's Ra). The diode and tap pair error on 7.5 uA of idle is the CCDU's DC, and doubling the area takes it down by the square root of two only. The rest of the DC budget needs a lower idle current in the output diodes, which the follower-to-diode ratio of the loop sets, and is left for the next step.
+
+The x2 and x1 feed taps set the section's phase through their ratio (0.57 degree per 1 % at w0), so the two p-feed copies and the n-feed copy are drawn as one common-centroid group of three equal units.
+
+## Disabled state
+
+The output devices' drains are the pins, which are loaded by 1 kOhm to vdd/2, so no pin is pulled to a rail. The output devices and their cascodes are turned off at their gates, and only the internal middle nodes and diode nodes are parked.
+
+## CCDU input loop
+
 The translinear loop devices run at gm/ID 14 to 15, where each millivolt of threshold mismatch moves Rp by about 1.5 % and Rp follows the signal. They move toward strong inversion only as far as the loop stack allows at 3.0 V, ss, at -20 C and 85 C, at the code-31 peak with at least 50 mV on every device. Two inversion levels are run in ccdu_headroom before one is chosen: the present 20/2 and 55/2 devices, and a pair of about gm/ID 10 at code 16 (NMOS near 3.8 squares and PMOS near 14.5 squares at the present area or larger, which adds about 0.18 V to the loop branch). NMOS 10/4 and PMOS 28/4 would run at gm/ID near 8 and add 0.17 and 0.19 V of overdrive at the code-31 peak, which the present stack already lacks. In strong inversion Rp falls as the square root of the bias, which shrinks f(31) over f(1) from about 11 toward 6.9, against the 4 the rows need over the corners, so C1 and C2 are re-centred between f(31) at slow and f(1) at fast and both rows are rerun.
 
 Matching that the inversion level cannot give comes from area. The x2 and x1 feed taps set the section's phase through their ratio (0.57 degree per 1 % at w0), so the p-feed pair and the n-feed tap are one common-centroid group of three equal units. The output diodes and taps keep their present shapes, because their poles set the section gain g (at least 0.85 at code 31 at the slow corner).

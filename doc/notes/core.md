@@ -45,3 +45,31 @@ In the signoff run every osc run at the cold corner (ss, 3.0 V, -20 C) stopped a
 The bench now uses the KLU sparse solver. One osc run at typical, code 16, went from 8 minutes to about 5 minutes on one core, and the cold runs finish in 5 to 7 minutes (the signoff run of this tree).
 
 The log also showed that the operating point with en low did not converge, and ngspice fell back to its transient operating point. An rshunt of 1e12 Ohm on every node let it converge, which points to parked nodes between two switched-off devices, such as the sources of the cascoded tap and crossing mirrors and the tap nodes between them, that have no DC path: an operating point at the slow corner with rshunt of 1e10 and of 1e12 Ohm moved 101 nodes by more than 0.1 V, 63 of them by more than 2 V. With that rshunt the runs at typical, code 31 and fast, code 1 stopped on a timestep failure on iref 1.6 and 2.5 us after en, while those nodes swung from near 0.1 V, where the operating point had left them, to 2.6 V as the loops started. Without it, the fallback itself failed at slow, code 16, once the amplitude loop's Rz had been segmented. The osc bench now powers the circuit up: every source starts at zero and ramps to its value in 1 us, and the transient starts from that consistent all-zero state (uic) without an operating point, as a chip does at power-up. The six runs that had failed one way or another (slow code 16, typical codes 4, 16 and 31, fast and cold code 1) then finished, with figures within 0.1 % of the earlier runs for frequency and amplitude. Giving every parked node a defined level in the cells is still open.
+
+## Body effect took the loop stack's room
+
+At ss, 3.0 V and -20 C the CCDU's loop branch needed 2.58 V with the PMOS loop devices in wells at vdd, so they could not move toward strong inversion. Their sources sit at vy, and with the well at vdd a 55/2 PMOS diode at 9.7 uA needed 1.44 V against 0.88 V with the well on its source (a 20/2 NMOS diode 1.18 V against 0.80 V). The PMOS loop devices of the CCDU, the buffers, the rectifier and the vy buffer now sit in wells on their own sources, and vy moved to about 0.46 vdd (a 49 kOhm rppd at the top of the divider), which balances the NMOS and PMOS sides of the stack. The NMOS devices keep their bulk at vss.
+
+## A forward-biased well pulled vy up while disabled
+
+The first disabled operating point after the wells moved put vy at 2.45 V at 3.0 V. The parking switches held the PMOS loop gates and drains at vdd, 1.6 V above their well at vy, and about 4.7 uA flowed through those junctions into vy. Those gates are now parked at vy by an NMOS switch, and vy rests at 1.36 V (slow, en low).
+
+## The follower's well at vy
+
+A review proposed the PMOS follower's well at vy instead of on the terminal, to make the loop symmetric. The osc run at typical, code 16, then gave 9.7 % THD and 465 kHz (10.7 % at cold), against 1.0 % with the well on the terminal. The well is back on the terminal.
+
+## Stronger inversion needed wider output diodes
+
+With the loop devices at NMOS 6/4 and PMOS 30/4, ccdu_headroom at the code-31 peak showed the NMOS follower at 0 mV of margin at slow, because the output diodes above it took 1.44 V. The output diodes, their taps and the n-path crossing mirrors are twice as wide (PMOS 24/3, NMOS 12/4), which frees about 0.15 V on each side, and the loop devices are NMOS 8/4 and PMOS 40/4. Every device then keeps at least 0.18 V of margin at slow and cold. The wider taps do not lower their pair error, because at a fixed current and length the threshold term does not change.
+
+## Open-chain harmonics
+
+chain_thd drives the open chain at the oscillator's amplitude (10 uA peak into the inverter, typical, code 16) and takes the harmonics at each stage. With the first-build loop devices each stage added about 1.3 % of third harmonic, the inverter included. With the wells moved and the loop devices at 8/4 and 40/4 the third harmonic at APF1's output fell from 2.4 to 1.2 %, and the second harmonic, which the NMOS and PMOS balance sets, stayed near 0.5 %.
+
+## C1 and C2 scaled from the wrong value
+
+The first re-centring scaled C1 and C2 from the 44 pF of the plan instead of the netlist's 66 pF (8 units of 8.2 pF), and chain_ac at typical put f(16) at 490 kHz. The units are now 4.28 pF (53.4 um square), which the osc runs put at f(31) of about 440 kHz at slow and f(1) of about 77 kHz at fast.
+
+## Inverter gain after the move to stronger inversion
+
+With Ra at 20 kOhm the inverter reached K = 1 only at 6 uA (inv_gain, typical), against the OTA's clamp near 8 uA, where K was 1.10. The inverter's four live tap pairs then idled at 12 uA each, and the supply rose to 435 uA. With Ra at 40 kOhm in every range K = 1 moved to 2 uA, but THD at typical, code 16 rose to 1.73 %, because the inverter's terminals then carry 2.5 times their bias. With 20 kOhm and the OTA's full scale raised 1.5 times THD was 0.81 %, and with 28 kOhm 1.01 %, but range 4 did not oscillate at the fast corner with either (0.13 and 0.43 uA at code 1), where the preset sat at K near 0.8. Ra is now 28, 56 and 112 kOhm in ranges 1 to 3 and 320 kOhm in range 4, where K = 1 falls at 0.17 to 0.19 uA against a preset of 0.22 uA.
