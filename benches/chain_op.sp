@@ -4,7 +4,7 @@
 .include ../cells/iout.sp
 .include ../cells/bias.sp
 .include ../cells/dac5.sp
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * iba where the inverter gives k = 1 at the typical corner in each range (inv_gain)
 .param iba = {(2.4u * floor(code / 16) + 0.92u * (min(1, floor(code / 8)) - floor(code / 16)) + 0.42u * (min(1, floor(code / 4)) - min(1, floor(code / 8))) + 0.18u * (1 - min(1, floor(code / 4))))}

@@ -1,6 +1,8 @@
 * bias: output currents and vy at codes 16, 12, 5 and 2, then standby after en falls
 .include ../../cells/bias.sp
-.option method=gear reltol=1e-4
+* the series stacks of the code gates leave their inner nodes floating at some codes, and this bench
+* has nothing else on them, so 1e12 ohm to ground lets its operating points converge
+.option method=gear reltol=1e-4 rshunt=1e12
 
 vsupply vdd 0 {vdd}
 vloads vddload 0 {vdd}

@@ -9,10 +9,10 @@ iiba2 ibn 0 {iba}
 riba1 ib vdd 10meg
 riba2 ibn vdd 10meg
 iin 0 p dc 0 ac 2
-* scale 8 is range 4: ra eight times longer, every iba step an eighth
+* ra is range 1's 28 kohm times scale, and every iba step is divided by scale
 .param scale = 1
 .csparam scale = {scale}
-xra p n 0 rppd w=1u l={155u * scale}
+xra p n 0 rppd w=1u l={108.5u * scale}
 xinv vdd 0 vy ib ibn p n t1 t1 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 ccdu
 vt1 t1 0 {0.455 * vdd}
 

@@ -1,12 +1,12 @@
 * meaphase oscillator stepped from one code to another while running
-.include ../cells/ccdu.sp
-.include ../cells/core.sp
-.include ../cells/iout.sp
-.include ../cells/bias.sp
-.include ../cells/dac5.sp
-.include ../cells/rect.sp
-.include ../cells/ota5t.sp
-.include ../cells/meaphase.sp
+.include ../../cells/ccdu.sp
+.include ../../cells/core.sp
+.include ../../cells/iout.sp
+.include ../../cells/bias.sp
+.include ../../cells/dac5.sp
+.include ../../cells/rect.sp
+.include ../../cells/ota5t.sp
+.include ../../cells/meaphase.sp
 * klu: the sparse solver takes a third off the run time and carries the cold corner through the start-up
 .option method=gear reltol=1e-4 klu
 
