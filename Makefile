@@ -5,7 +5,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 JOBS ?= $(shell $(PYTHON) scripts/cores.py)
 
-.PHONY: sim corners mc test check layout model datasheet clean
+.PHONY: sim corners mc mc-blocks test check layout model datasheet clean
 
 sim:
 	signoff sim $(CONFIG) osc --corner $(CORNER) --at code=$(CODE) -j 1
@@ -17,6 +17,12 @@ corners:
 mc:
 	signoff sim $(CONFIG) chain_ac chain_op --samples 30 -j $(JOBS)
 	signoff sim $(CONFIG) chain_op --samples 30 --corner typ --at code=1,8,31 -j $(JOBS) --out build/signoff/mc_codes
+
+# mismatch of the open chain by block at codes 15 and 16, three ngspice runs at a time, by hand only
+SEEDS ?= 100
+SETS ?= all ccdu core iout bias dac5
+mc-blocks:
+	$(PYTHON) scripts/mc_blocks.py --seeds $(SEEDS) --sets $(SETS) --jobs 3
 
 test:
 	$(PYTHON) -m pytest -q tests

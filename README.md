@@ -50,7 +50,7 @@ make sim CORNER=typ CODE=16    # the whole oscillator from enable: frequency, ph
 make check                     # what CI runs: pytest, then signoff run on each configuration in signoff/
 ```
 
-`make corners` repeats the oscillator at every corner and at codes 1, 16 and 31, and `make mc` runs the open-chain benches under 30 fixed mismatch seeds at code 16, then the pin DC at codes 1, 8 and 31. `make layout`, `make model` and `make datasheet` are not built yet and say so.
+`make corners` repeats the oscillator at every corner and at codes 1, 16 and 31, and `make mc` runs the open-chain benches under 30 fixed mismatch seeds at code 16, then the pin DC at codes 1, 8 and 31. `make mc-blocks` reruns the open chain at codes 15 and 16 under 100 fixed seeds, once with every device's mismatch and once with only one block's, and writes the table of each block's share to build/mc_blocks/table.md. `make layout`, `make model` and `make datasheet` are not built yet and say so.
 
 The project needs the `signoff` command, which runs the benches at every corner and under mismatch and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
 
