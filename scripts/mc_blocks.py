@@ -202,6 +202,12 @@ def read_samples(out, codes, seeds):
     return samples
 
 
+# ngspice takes a transient operating point when the dc one fails, and says so only in the log
+def fallbacks(out):
+    return sorted(path.parent.relative_to(out / "spec").as_posix() for path in (out / "spec").glob("*/*/run.log")
+                  if "Transient op started" in path.read_text())
+
+
 def alike(name, samples):
     for (figure, code), values in samples.items():
         if name == "none" and np.ptp(values) > 0:
@@ -221,7 +227,7 @@ def variance_sum(whole, blocks, seeds):
 
 
 # table
-def markdown(results, statements, codes, seeds):
+def markdown(results, statements, failed, codes, seeds):
     names = [f"{bench}.{figure}" for bench, figures in FIGURES.items() for figure in figures]
     lines = ["Kit instances with mismatch on, by set, counted as lines of each file:", ""]
     lines += [f"- {text}" for text in statements]
@@ -232,6 +238,10 @@ def markdown(results, statements, codes, seeds):
         for code in codes:
             cells = [f"{figures[figure, code][1]:.4g} | {figures[figure, code][0]:.4g}" for figure in names]
             lines.append(f"| {name} | {code} | " + " | ".join(cells) + " |")
+    if failed:
+        lines += ["", "In these runs the operating point failed and ngspice fell back to a transient one, "
+                  "so their figures are no DC solution, and the table above holds them:", ""]
+        lines += [f"- {run}" for run in failed]
 
     blocks = [name for name in results if name not in ("all", "none")]
     if "all" not in results or not blocks:
@@ -269,13 +279,14 @@ def main():
         if arguments.seeds < 2:
             raise Failure("signoff needs two seeds at least")
         rows = figure_rows()
-        results, statements = {}, []
+        results, statements, failed = {}, [], []
         for name in arguments.sets:
             statements.append(statement(name, build(name)))
             print(statements[-1], flush=True)
             out = simulate(name, arguments.seeds, arguments.codes, arguments.jobs)
             samples = read_samples(out, arguments.codes, arguments.seeds)
             alike(name, samples)
+            failed += [f"{name} {run}" for run in fallbacks(out)]
 
             # signoff leaves rows with every sample alike out of values.csv
             values = out / "spec" / "values.csv"
@@ -287,10 +298,13 @@ def main():
         print(f"mc_blocks: {error}", file=sys.stderr)
         return 1
 
-    text = markdown(results, statements, arguments.codes, arguments.seeds)
+    text = markdown(results, statements, failed, arguments.codes, arguments.seeds)
     (BUILD / "table.md").write_text(text)
     print()
     print(text, end="")
+    if failed:
+        print(f"mc_blocks: {len(failed)} runs without a dc operating point, listed in table.md", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -125,3 +125,12 @@ def test_spread_fails_with_every_mismatch_off():
     with pytest.raises(mc_blocks.Failure, match="varies"):
         mc_blocks.alike("none", samples)
     mc_blocks.alike("ccdu", samples)
+
+
+# operating point
+def test_fallback_to_a_transient_operating_point_is_found(tmp_path):
+    for sample, note in ((1, "Dynamic gmin stepping completed"), (2, "Transient op started")):
+        folder = tmp_path / "spec" / "chain_op" / f"typ_code_16.0_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"Note: {note}\ndc_io1p_ua = 0.1\n")
+    assert mc_blocks.fallbacks(tmp_path) == ["chain_op/typ_code_16.0_sample_2"]
