@@ -1,0 +1,85 @@
+# Mismatch by block
+
+The open signal chain is the bench on which the pin DC, the amplitude mismatch of Io2 against Io1 and the quadrature error are judged under mismatch. chain_op closes the loop and takes the DC of the four pins, and chain_ac opens it at the inverter input and takes the two AC figures at the loop's zero-phase frequency. Both instantiate the blocks bias, dac5, core (APF1, APF2 and the inverter, each a ccdu, with C1, C2, Ra and the range switches) and two iout buffers. This note splits the one-sigma spread of each figure into the shares of the blocks. Every figure comes from the schematic with estimated wire loads.
+
+## Method
+
+`make mc-blocks` copies the cell netlists and the two chain decks into build/mc_blocks/SET/ and gives `mm_ok=0` to every kit instance (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim) outside the set's block, which turns its mismatch off, as the kit and tool notes describe in their IHP SG13G2 section. The product netlists are not touched. Each set then runs both benches under signoff's fixed seeds at the typical corner.
+
+| set | kit instances with mismatch on |
+|---|---|
+| all | every one, the 398 of the five cells and the bench loads (8 in chain_op, 9 in chain_ac) |
+| ccdu | the 74 of cells/ccdu.sp, in APF1, APF2, the inverter and the chain_ac replica of the inverter |
+| core | the 30 of cells/core.sp, which are C1, C2, Ra and the range switches |
+| iout | the 93 of cells/iout.sp, in both buffers |
+| bias | the 153 of cells/bias.sp |
+| dac5 | the 48 of cells/dac5.sp |
+
+The bench loads are the rppd and cap_cmim loads of the four pins and, in chain_ac, the replica's Ra. They keep their mismatch only in the set all.
+
+Before the full run, `make mc-blocks SETS=none SEEDS=3` ran a set with `mm_ok=0` on every kit instance. All three samples gave the same figures, equal to the nominal ones (a quadrature error of 0.146 degree and an amplitude mismatch of 0.887 % at code 16), so the edit reaches every device that acts on these figures.
+
+## The run
+
+The table was made by `make mc-blocks` at commit 0bc8cff, which ran `python3 scripts/mc_blocks.py --seeds 100 --sets all ccdu core iout bias dac5 --jobs 3`. That is 100 seeds (1 to 100) at codes 15 and 16 at the typical corner (tt, 3.3 V, 27 C), 2400 ngspice runs, three at a time. One chain_op and one chain_ac sample took 4.2 and 6.6 s through signoff on one core with little else running, which gave an estimate of 72 minutes for the whole run. That is under 110 minutes, so all six sets were run and bias and dac5 were not merged. The run took 77 minutes while other jobs shared the machine.
+
+## Results
+
+One sigma and the mean of each figure, in uA for the pin DC, % for the amplitude mismatch and degrees for the quadrature error.
+
+| set | code | dc_io1p_ua sigma | mean | dc_io1n_ua sigma | mean | dc_io2p_ua sigma | mean | dc_io2n_ua sigma | mean | amp_mismatch_pct sigma | mean | quad_error_deg sigma | mean |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| all | 15 | 0.9736 | 0.01451 | 0.9161 | -0.000111 | 0.9909 | 0.1056 | 0.8953 | -0.02401 | 5.212 | 0.7429 | 0.666 | 0.2867 |
+| all | 16 | 0.6817 | -0.01698 | 0.6591 | 0.007068 | 0.7242 | 0.03437 | 0.6224 | -0.02731 | 3.877 | 0.6892 | 0.6216 | 0.202 |
+| ccdu | 15 | 0.7453 | -0.1344 | 0.744 | 0.1117 | 0.6282 | 0.03688 | 0.6284 | -0.05933 | 0.4949 | 0.9358 | 0.8703 | 0.3001 |
+| ccdu | 16 | 4.684 | 0.3535 | 4.687 | -0.4232 | 2.586 | 0.2436 | 2.645 | -0.3191 | 0.4249 | 0.8787 | 0.8096 | 0.2203 |
+| core | 15 | 1.119e-05 | -0.04314 | 1.116e-05 | 0.02055 | 2.879e-07 | -0.01126 | 2.811e-07 | -0.01126 | 0.0002077 | 0.9418 | 0.002143 | 0.2255 |
+| core | 16 | 2.6e-05 | -0.0544 | 2.603e-05 | -0.01496 | 1.383e-07 | -0.0347 | 1.335e-07 | -0.0347 | 0.0001952 | 0.8868 | 0.002156 | 0.1456 |
+| iout | 15 | 10.18 | -1.132 | 10.35 | 1.103 | 18.14 | 1.788 | 17.45 | -1.75 | 4.843 | 0.9219 | 0.2134 | 0.2279 |
+| iout | 16 | 0.4831 | -0.111 | 0.4775 | 0.01691 | 0.5271 | -0.0513 | 0.4744 | -0.03034 | 3.84 | 0.7823 | 0.09734 | 0.1476 |
+| bias | 15 | 0.0003975 | -0.04314 | 0.0003437 | 0.02055 | 0.0001065 | -0.01127 | 0.0001235 | -0.01126 | 0.01793 | 0.9433 | 0.01874 | 0.2272 |
+| bias | 16 | 0.0001374 | -0.0544 | 0.0001436 | -0.01496 | 0.0001101 | -0.03471 | 0.0001126 | -0.03471 | 0.01292 | 0.8872 | 0.007025 | 0.1467 |
+| dac5 | 15 | 5.434e-05 | -0.04315 | 5.421e-05 | 0.02056 | 4.224e-05 | -0.01126 | 4.223e-05 | -0.01126 | 0.002229 | 0.9419 | 0.03665 | 0.224 |
+| dac5 | 16 | 8.018e-06 | -0.0544 | 8.018e-06 | -0.01496 | 6.378e-06 | -0.0347 | 6.375e-06 | -0.0347 | 0.0007381 | 0.8868 | 0.03907 | 0.1456 |
+
+The pin DC of ccdu at code 16 and of iout at code 15 rests on one bad run each. In chain_op sample 38 of ccdu at code 16 and sample 64 of iout at code 15 the operating point failed, and ngspice fell back to a transient one without an error, as the kit and tool notes warn in their ngspice section. Those runs gave 46 and 181 uA at a pin. Rerun by hand with the KLU solver, or with rshunt of 1e12 Ohm, both converged in the first gmin stepping to ordinary values (0.40 and -0.13 uA at io1p). With the KLU reruns in place of the two runs, the pin DC sigmas of those rows become these.
+
+| set | code | dc_io1p_ua sigma | dc_io1n_ua sigma | dc_io2p_ua sigma | dc_io2n_ua sigma |
+|---|---|---:|---:|---:|---:|
+| ccdu | 16 | 0.4822 | 0.4827 | 0.3901 | 0.390 |
+| iout | 15 | 0.5777 | 0.559 | 0.6164 | 0.6182 |
+
+The script as committed with this note lists such runs and exits non-zero. Applied by hand to these run folders it finds the same two runs and no other. The chain_op deck was not changed.
+
+## Variance check
+
+The sum of the five block variances is compared with the variance of all. The bound is two relative standard errors of the ratio, taken as sqrt(2/(N-1)) times sqrt(1 + the sum of the squared block shares) with N = 100, which treats the sets as independent. The bound and the last column are for the ratio with the reruns. The sets are independent, because turning a device's mismatch off changes the random numbers that the remaining devices draw under the same seed. The correlation, seed by seed, between all and any block set lies between -0.18 and 0.14 for both AC figures.
+
+| code | figure | ratio as run | ratio with the two reruns | bound | within |
+|---|---|---:|---:|---:|---|
+| 15 | dc_io1p_ua | 109.8 | 0.938 | 0.65 to 1.35 | yes |
+| 15 | dc_io1n_ua | 128.3 | 1.032 | 0.65 to 1.35 | yes |
+| 15 | dc_io2p_ua | 335.4 | 0.789 | 0.65 to 1.35 | yes |
+| 15 | dc_io2n_ua | 380.5 | 0.969 | 0.65 to 1.35 | yes |
+| 15 | amp_mismatch_pct | 0.872 | 0.872 | 0.60 to 1.40 | yes |
+| 15 | quad_error_deg | 1.814 | 1.814 | 0.61 to 1.39 | no |
+| 16 | dc_io1p_ua | 47.70 | 1.003 | 0.65 to 1.35 | yes |
+| 16 | dc_io1n_ua | 51.11 | 1.061 | 0.65 to 1.35 | yes |
+| 16 | dc_io2p_ua | 13.28 | 0.820 | 0.65 to 1.35 | yes |
+| 16 | dc_io2n_ua | 18.65 | 0.974 | 0.65 to 1.35 | yes |
+| 16 | amp_mismatch_pct | 0.993 | 0.993 | 0.60 to 1.40 | yes |
+| 16 | quad_error_deg | 1.725 | 1.725 | 0.60 to 1.40 | no |
+
+With the two reruns the pin DC and the amplitude mismatch add up within the bound, so the blocks' shares are independent and together make the whole spread. The quadrature error does not. ccdu alone gave more spread than all, 0.81 against 0.62 degree at code 16. To tell chance from an effect, chain_ac alone was rerun by hand at code 16 under 200 seeds for the sets all and ccdu (`signoff sim build/mc_blocks/SET/meaphase.toml chain_ac --corner typ --samples 200 --at code=16 -j 3`).
+
+| seeds | all, sigma (deg) | ccdu, sigma (deg) | variance ratio, ccdu over all |
+|---|---:|---:|---:|
+| 1 to 100 | 0.622 | 0.810 | 1.70 |
+| 101 to 200 | 0.817 | 0.857 | 1.10 |
+| 1 to 200 | 0.735 | 0.832 | 1.28 |
+
+Seeds 1 to 100 repeated the first run exactly. Most of the excess came from the set all, whose first 100 seeds fall low. Over 200 seeds ccdu still gives 1.28 times the variance of all, which sits at the edge of two standard errors of that ratio (0.72 to 1.28), so it may yet be chance. Seeds beyond 200, code 15 and the other sets under 200 seeds were not run.
+
+## What it means for the design
+
+At code 16 the amplitude mismatch is almost all iout's (3.84 of 3.88 % one sigma), so the gain match of the two buffers sets it and not the sections. The quadrature error is the ccdu's, about 0.8 degree one sigma, while dac5 adds 0.04, bias 0.01 and C1, C2 and Ra 0.002 degree. The pin DC is shared about equally by the ccdu (0.48 uA at io1p) and iout (0.48 uA), and the bias and dac5 add under 1 nA. At code 15, range 2, iout's DC share rises to 0.58 uA and the ccdu's to 0.75 uA. For matching, bias, dac5 and core can stay as drawn, and the work is in the ccdu and iout.
