@@ -5,7 +5,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 JOBS ?= $(shell $(PYTHON) scripts/cores.py)
 
-.PHONY: sim corners mc code-step test check layout model datasheet clean
+.PHONY: sim corners mc mc-blocks code-step test check layout model datasheet clean
 
 sim:
 	$(PYTHON) scripts/sim.py --config $(CONFIG) --corner $(CORNER) --code $(CODE)
@@ -26,6 +26,12 @@ code-step:
 	  signoff sim benches/blocks/blocks.toml osc_step --corner $(CORNER) --at codea=$$a --at codeb=$$b \
 	    -j 1 --out build/code_step/$${a}_to_$$b > build/code_step_$${a}_to_$$b.log 2>&1 & \
 	done; wait; grep -h "osc_step" build/code_step_*.log
+
+# mismatch of the open chain by block at codes 15 and 16, three ngspice runs at a time, by hand only
+SEEDS ?= 100
+SETS ?= all ccdu core iout bias dac5
+mc-blocks:
+	$(PYTHON) scripts/mc_blocks.py --seeds $(SEEDS) --sets $(SETS) --jobs 3
 
 test:
 	$(PYTHON) -m pytest -q tests
