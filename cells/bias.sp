@@ -13,22 +13,16 @@ xl_enan ena enb vss vss sg13_hv_nmos w=2u l=0.5u $ drives switch gates in every 
 xl_enap ena enb vdd vdd sg13_hv_pmos w=4u l=0.5u $ twice n for mobility
 
 * code 0 detector
+* nor gates here are ratioed, parallel nmos against an rhigh pull-up, because an inner node of a series
+* stack floats at some codes and the disabled operating point then has no solution
 xl_zn0 zero code0 vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
 xl_zn1 zero code1 vss vss sg13_hv_nmos w=1u l=0.5u
 xl_zn2 zero code2 vss vss sg13_hv_nmos w=1u l=0.5u
 xl_zn3 zero code3 vss vss sg13_hv_nmos w=1u l=0.5u
 xl_zn4 zero code4 vss vss sg13_hv_nmos w=1u l=0.5u
-xl_zp4 zs4 code4 vdd vdd sg13_hv_pmos w=4u l=0.5u $ five in series, wide enough to beat the leakage of five nmos
-xl_zp3 zs3 code3 zs4 vdd sg13_hv_pmos w=4u l=0.5u
-xl_zp2 zs2 code2 zs3 vdd sg13_hv_pmos w=4u l=0.5u
-xl_zp1 zs1 code1 zs2 vdd sg13_hv_pmos w=4u l=0.5u
-xl_zp0 zero code0 zs1 vdd sg13_hv_pmos w=4u l=0.5u
+xr_zero vdd zero vss rhigh w=0.5u l=990u $ as r8b, 1 uA at every code but 0
 xl_nzn nonzero zero vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
 xl_nzp nonzero zero vdd vdd sg13_hv_pmos w=2u l=0.5u
-xw_zs4 zs4 vss cparasitic c=1f $ wire
-xw_zs3 zs3 vss cparasitic c=1f $ wire
-xw_zs2 zs2 vss cparasitic c=1f $ wire
-xw_zs1 zs1 vss cparasitic c=1f $ wire
 
 * range change detector: each range line against a copy delayed by about 4 us
 * the rhigh and cap_cmim delay runs without bias, because its pulse turns the bias off
@@ -87,20 +81,16 @@ xl_r16p r16 r16b vdd vdd sg13_hv_pmos w=2u l=0.5u $ twice n for mobility
 
 xl_r8bn1 r8b code4 vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
 xl_r8bn2 r8b code3 vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
-xl_r8bp1 nor8 code4 vdd vdd sg13_hv_pmos w=4u l=0.5u $ series pair, twice the inverter
-xl_r8bp2 r8b code3 nor8 vdd sg13_hv_pmos w=4u l=0.5u $ series pair, twice the inverter
+xr_r8b vdd r8b vss rhigh w=0.5u l=990u $ 3.2 mohm pull-up, 1 uA from code 8 up
 xl_r8n r8 r8b vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
 xl_r8p r8 r8b vdd vdd sg13_hv_pmos w=2u l=0.5u $ twice n for mobility
 
 xl_r4bn1 r4b r8 vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
 xl_r4bn2 r4b code2 vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
-xl_r4bp1 nor4 r8 vdd vdd sg13_hv_pmos w=4u l=0.5u $ series pair, twice the inverter
-xl_r4bp2 r4b code2 nor4 vdd sg13_hv_pmos w=4u l=0.5u $ series pair, twice the inverter
+xr_r4b vdd r4b vss rhigh w=0.5u l=990u $ as r8b, 1 uA from code 4 up
 xl_r4n r4 r4b vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
 xl_r4p r4 r4b vdd vdd sg13_hv_pmos w=2u l=0.5u $ twice n for mobility
 
-xw_nor8 nor8 vss cparasitic c=2f $ wire
-xw_nor4 nor4 vss cparasitic c=2f $ wire
 
 * nmos reference, 32 units of 0.3125 uA
 * the cascode diode is stacked on the mirror diode, so the iref pin is also the cascode gate line
