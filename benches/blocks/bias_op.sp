@@ -2,7 +2,7 @@
 .include ../../cells/bias.sp
 * the series stacks of the code gates leave their inner nodes floating at some codes, and this bench
 * has nothing else on them, so 1e12 ohm to ground lets its operating points converge
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 klu
 
 vsupply vdd 0 {vdd}
 vloads vddload 0 {vdd}

@@ -6,14 +6,14 @@ iib ib 0 9.69u
 iibn ibn 0 2.5u
 iinp 0 p dc 0 ac 2
 iinn 0 n dc 0 ac 1
-xc1 p 0 cap_cmim w=74u l=74u
-xc2 p 0 cap_cmim w=74u l=74u
-xc3 p 0 cap_cmim w=74u l=74u
-xc4 p 0 cap_cmim w=74u l=74u
-xc5 p 0 cap_cmim w=74u l=74u
-xc6 p 0 cap_cmim w=74u l=74u
-xc7 p 0 cap_cmim w=74u l=74u
-xc8 p 0 cap_cmim w=74u l=74u
+xc1 p 0 cap_cmim w=53.4u l=53.4u
+xc2 p 0 cap_cmim w=53.4u l=53.4u
+xc3 p 0 cap_cmim w=53.4u l=53.4u
+xc4 p 0 cap_cmim w=53.4u l=53.4u
+xc5 p 0 cap_cmim w=53.4u l=53.4u
+xc6 p 0 cap_cmim w=53.4u l=53.4u
+xc7 p 0 cap_cmim w=53.4u l=53.4u
+xc8 p 0 cap_cmim w=53.4u l=53.4u
 xd vdd 0 vy ib ibn p n t1 t1 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 ccdu
 vt1 t1 0 {0.455 * vdd}
 

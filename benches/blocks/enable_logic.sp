@@ -1,6 +1,6 @@
 * internal enable: code 16, then 15 at 20 us, 0 at 40 us and 31 at 60 us, with en high from 2 us
 .include ../../cells/bias.sp
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 vsupply vdd 0 {vdd}
 iiref 0 iref 10u

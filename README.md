@@ -46,11 +46,11 @@ The specification's rows that are not met, and every part not built yet, are lis
 ## Use
 
 ```
-make sim CORNER=typ CODE=16    # the whole oscillator from enable: frequency, phases, amplitudes, DC and THD of Io1
+make sim CORNER=typ CODE=16    # the whole oscillator from enable, its figures as a table
 make check                     # what CI runs: pytest, then signoff run on each configuration in signoff/
 ```
 
-`make corners` repeats the oscillator at every corner and at codes 1, 16 and 31, and `make mc` runs the open-chain benches under 30 fixed mismatch seeds at code 16, then the pin DC at codes 1, 8 and 31. `make mc-blocks` reruns the open chain at codes 15 and 16 under 100 fixed seeds, once with every device's mismatch and once with only one block's, and writes the table of each block's share to build/mc_blocks/table.md. `make layout`, `make model` and `make datasheet` are not built yet and say so.
+`make sim` exits 0 when the simulation ran and its figures were measured, whether or not they meet their rows, and non-zero when either failed. `make corners` repeats the oscillator at every corner and at codes 1, 16 and 31, and `make mc` runs the open-chain benches under 30 fixed mismatch seeds at code 16, then the pin DC at codes 1, 8 and 31. `make mc-blocks` reruns the open chain at codes 15 and 16 under 100 fixed seeds, once with every device's mismatch and once with only one block's, and writes the table of each block's share to build/mc_blocks/table.md. `make code-step` runs the oscillator with the code stepped 16 to 15, 15 to 16 and 31 to 1 while running. The block benches run through their own configuration, for example `signoff sim benches/blocks/blocks.toml ccdu_headroom --corner slow`, which also defines the crossing corners. `make layout`, `make model` and `make datasheet` are not built yet and say so.
 
 The project needs the `signoff` command, which runs the benches at every corner and under mismatch and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
 

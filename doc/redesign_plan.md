@@ -58,9 +58,9 @@ The translinear loop devices ran at gm/ID 14 to 15, where each millivolt of thre
 
 The loop stack had no room for stronger inversion because of body effect. The sources of the loop devices sit at vy, near half the supply, while their bulks were at the rails. At ss and -20 C, a 55/2 PMOS diode at 9.7 uA needs 1.44 V with its well at vdd and 0.88 V with its well at its source, and a 20/2 NMOS diode 1.18 V and 0.80 V. The PMOS loop devices therefore get wells of their own, tied to their sources (vy for the diodes, the terminal for the followers). The well of a follower then loads its terminal with its junction capacitance, under 0.1 pF against the section capacitor. The NMOS devices keep their bulk at vss, since an isolated p-well would need a buried layer that the layout flow does not extract.
 
-With the PMOS side freed, vy moves from 0.53 to 0.47 of the supply, which balances the NMOS and PMOS sides of the stack, and the output diodes and taps double in width (PMOS 24/3, NMOS 12/4), which lowers their gate voltage by about 0.15 V and their pair error by the square root of two. The loop devices then move to NMOS 8/4 and PMOS 40/4, near gm/ID 9 at code 16. At the code-31 peak every device keeps at least 0.18 V above saturation at ss, 3.0 V, -20 C and 85 C (ccdu_headroom at vy = 0.46 to 0.47 vdd).
+With the PMOS side freed, vy moves from 0.53 to about 0.46 of the supply, which balances the NMOS and PMOS sides of the stack, and the output diodes and taps double in width (PMOS 24/3, NMOS 12/4), which lowers their gate voltage by about 0.15 V and their pair error by the square root of two. The loop devices then move to NMOS 8/4 and PMOS 40/4, near gm/ID 9 at code 16. At the code-31 peak every device keeps at least 0.18 V above saturation at ss, 3.0 V, -20 C and 85 C (ccdu_headroom at vy = 0.455 vdd).
 
-Stronger inversion raises Rp and lowers its tuning exponent. In chain_ac, f(31) at slow over f(1) at fast falls from 7.2 to 5.5, above the 4 that the rows need, and C1 and C2 shrink from 8 units of 8.2 pF to 8 units of 4.7 pF, centred between f(31) at slow and f(1) at fast with the 10 to 15 % that the oscillator runs above chain_ac's zero-phase frequency.
+Stronger inversion raises Rp and lowers its tuning exponent. In chain_ac, f(31) at slow over f(1) at fast falls from 7.2 to 5.5, above the 4 that the rows need, and C1 and C2 shrink from 8 units of 8.2 pF to 8 units of 4.3 pF, centred between f(31) at slow and f(1) at fast with the 10 to 15 % that the oscillator runs above chain_ac's zero-phase frequency.
 
 The bias mirrors of both loops (the Iq and Iqn copies) set Rp, so their match sets the quadrature error between the sections. A per-group mismatch run of the first build (30 seeds, typical, code 16, mismatch on in one group of CCDU devices at a time) gave them 0.67 degree one sigma of quadrature error, against 0.33 degree for the loop devices. They grow from 32 to 128 um2 at the same W/L.
 
@@ -88,4 +88,6 @@ While en is low every node that a switch parks has a DC path to a defined level:
 
 ## Amplitude loop
 
-The overshoot after enable comes from the core and bias transient at the enable edge, which kicks the oscillation to two or three times its final amplitude before the amplitude loop acts. With every node defined while disabled, the start is the hold release's kick with a preset K of 1.05 to 1.1 at every corner, set from a replica of the inverter's loop and Ra rather than a fixed IBa, because at a fixed IBa the corner spread of Rp moves K by about 0.1. The envelope then grows over tens of cycles and the integrator trims the last percent. The envelope is shown at codes 1, 16 and 31.
+The overshoot after enable came from the core and bias transient at the enable edge, which kicked the oscillation to two or three times its final amplitude before the amplitude loop acted. With every node defined while disabled, the start is the hold release's kick from the preset IBa. The review asked for a preset K of 1.05 to 1.1 at every corner, set from a replica of the inverter's loop and Ra, because at a fixed IBa the corner spread of Rp moves K by about 0.1. What was built instead keeps the OTA's fixed preset and sets Ra for each range so that the preset falls near the K = 1 point of that range at the typical corner (28, 56 and 112 kOhm in ranges 1 to 3, 320 kOhm in range 4, where a preset below K = 1 did not start at the fast corner). A replica preset remains the fix if a corner fails to start or overshoots.
+
+A range change or a code leaving 0 restarts the core as the enable edge does. The bias cell's internal enable is en and a non-zero code and no change of a range line within the last few microseconds (an rhigh and cap_cmim delay, which runs without bias because its pulse turns the bias off). While it is low the outputs are muted, C1 and C2 are held and Cint is preset, so each range starts from its own preset.

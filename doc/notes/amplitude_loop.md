@@ -167,3 +167,16 @@ The 10 MOhm source resistance was first placed at the pins. At the 0.5 uA irect 
 - The combined supply of rect and ota5t is 26.6 uA against the 25 uA allocation, because imax alone brings 12 uA through the OTA's diode.
 - The corner factors on Ra'/Ra are estimates from device gm and rppd. Above 1.1 the overshoot with the model grows (27 % at 1.2). With the transistor inverter's K the worst case is 7.9 % (cold, code 31), but that K is small-signal at 400 kHz and range 1 only.
 - No mismatch run was made. The matching of iba1 and iba2 rests on 64 um2 devices, and the OTA offset on 20 um2 input devices.
+
+## Start from the disabled operating point
+
+With every parked node defined, the osc run starts from the operating point with en low instead of a power-up ramp, and the enable edge releases the core from that state. At typical, code 16 the overshoot after enable fell from 87 % to 0.0 %, and at slow, code 31 from 119 % to 0.1 % (osc by hand on this tree, before the signoff run). The kick of the core and bias transient that the first build saw is gone, and the preset sits near K = 1 in each range because Ra is set for it (28, 56 and 112 kOhm in ranges 1 to 3 and 320 kOhm in range 4, see the core notes).
+
+## Restart on a range change
+
+A range change mutes the outputs and repeats the enable preset, through the bias cell's internal enable. enable_logic holds it low for 2.2 to 5.8 us after a range line changes, over the four signoff corners and the crossings, and a code leaving 0 restarts the core within 5 ns. `make code-step` runs the oscillator at typical with the code stepped while running; the figures are counted from the step, as the osc bench counts them from the enable edge.
+
+| step | frequency after (kHz) | amplitude after (uA) | THD after (%) | settling after the step (cycles) | overshoot after the step (%) |
+|---|---|---|---|---|---|
+| 16 to 15 (range 1 to 2) | 361.2 | 18.99 | 1.76 | 35.8 | 50.4 |
+| 15 to 16 (range 2 to 1) | 384.2 | 19.05 | 0.82 | 21.7 | 0.0 |
