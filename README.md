@@ -54,7 +54,26 @@ make check                     # what CI runs: pytest, then signoff run on each 
 
 The project needs the `signoff` command, which runs the benches at every corner and under mismatch and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
 
-It also needs ngspice 45 with the OpenVAF-compiled PSP models of the kit, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy and scipy, and pytest. `.ci/run` installs the Python packages into `build/venv`.
+It also needs ngspice 45 with the OpenVAF-compiled PSP models of the kit, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy, scipy and the klayout module, and pytest. `.ci/run` installs the Python packages into `build/venv`.
+
+## Layout rules
+
+`layout/rules.py` measures two of the kit's rules on the drawn GDS, flattened under its top cell, and prints one line a rule with its figure.
+
+```
+python layout/rules.py build/layout/core.gds --cell core
+```
+
+| rule | measured |
+|---|---|
+| LU.b | every part of N+ Activ outside NWell, PWell:block and the DigiSub edge lies within 20 um of a pSD substrate tie, with the worst distance to 10 nm |
+| M1.e, M1.f | 0.22 um beside Metal1 wider than 0.3 um over a run above 1 um, and 0.6 um where width and run pass 10 um |
+| M2.e to M5.f | 0.24 um beside Metal2 to Metal5 wider than 0.39 um over a run above 1 um, and 0.6 um where width and run pass 10 um |
+| TM2.bR | 5 um beside TopMetal2 (outside IND) wider than 5 um over a run above 50 um |
+
+N+ Activ and the substrate ties are derived as in the kit's KLayout deck. The script exits 0 when every rule passes, 1 on a violation, and 2 when it cannot measure, which is a missing or unreadable file, a missing top cell or an undrawn layer that a rule needs. Activ, NWell, pSD and Metal1 to Metal5 are needed. TopMetal2, and any layer given in `--optional`, may be left undrawn, and its rule then prints that the layer is not drawn and that there is nothing to measure.
+
+The script differs from the kit's deck in two places. The deck's wide-spacing checks are shielded. Its metal1 and metaln tables, run by the kit's run_drc.py on two wide Metal1 lines 0.21 um apart, two wide Metal2 lines 0.23 um apart and two 11 um Metal1 lines 0.55 um apart, flagged nothing, because the wide lines are a copy of the metal whose own edges shield every pair. The script checks without shielding. The deck's LU.b flags an N+ area only when no part of it is within 20 um of a tie, and the script flags one that has any part beyond. Ties are grown by a 64-sided polygon inscribed in the circle, so a distance can read up to 0.12 % high.
 
 ## Pins
 
@@ -74,10 +93,11 @@ It also needs ngspice 45 with the OpenVAF-compiled PSP models of the kit, the IH
 | cells/ | one SPICE subcircuit a block: ccdu, core, iout, bias, dac5, rect, ota5t and the top cell meaphase |
 | benches/ | the osc, chain_ac and chain_op decks with their Python post scripts, and block benches in benches/blocks/ |
 | meaphase/ | the waveform and AC measurement and the raw-file reader |
+| layout/ | rules.py, the script that measures LU.b and the wide-metal spacing on the drawn GDS |
 | signoff/ | the configuration, the copied limits and the pending list |
 | tests/ | pytest, with tests/cases/ for the project's own inputs |
 | doc/ | the design review table, the amplitude-loop envelope model and design notes |
 
 ## Run time
 
-One osc run at typical, code 16, is about 30,500 time steps and took 5.1 minutes (the whole `signoff sim` of it, by hand) on one core with nothing else running (reltol 1e-4, the KLU solver), against a target of 6 minutes. The `signoff run` of the whole configuration took 12 minutes on 8 cores: 14 osc runs of 5.1 to 6.5 minutes each and 180 chain runs, 93 core-minutes in all, from which about 47 minutes on 2 cores is estimated (not run). pytest takes under 3 seconds.
+One osc run at typical, code 16, is about 30,500 time steps and took 5.1 minutes (the whole `signoff sim` of it, by hand) on one core with nothing else running (reltol 1e-4, the KLU solver), against a target of 6 minutes. The `signoff run` of the whole configuration took 12 minutes on 8 cores: 14 osc runs of 5.1 to 6.5 minutes each and 180 chain runs, 93 core-minutes in all, from which about 47 minutes on 2 cores is estimated (not run). pytest takes about 4 seconds.
