@@ -125,13 +125,4 @@ xsbnn  bnn  enb vss vss sg13_hv_nmos w=1u l=0.5u
 xsp    p    enb vy  vss sg13_hv_nmos w=1u l=0.5u
 xsn    n    enb vy  vss sg13_hv_nmos w=1u l=0.5u
 
-* wire
-xw1 dtop vss cparasitic c=20f
-xw2 dbot vss cparasitic c=20f
-xw3 dtn  vss cparasitic c=10f
-xw4 dbn  vss cparasitic c=10f
-xw5 gnp  vss cparasitic c=5f
-xw6 gpp  vss cparasitic c=5f
-xw7 gnn  vss cparasitic c=5f
-xw8 gpn  vss cparasitic c=5f
 .ends ccdu

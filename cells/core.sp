@@ -48,11 +48,4 @@ xsp2 ra2 r8b ra4 vdd sg13_hv_pmos w=8u l=0.4u
 xsn3 ra4 r4 na vss sg13_hv_nmos w=4u l=0.45u
 xsp3 ra4 r4b na vdd sg13_hv_pmos w=8u l=0.4u
 
-* wire
-xw1 p1 vss cparasitic c=50f
-xw2 p2 vss cparasitic c=50f
-xw3 n1 vss cparasitic c=30f
-xw4 n2 vss cparasitic c=30f
-xw5 pa vss cparasitic c=30f
-xw6 na vss cparasitic c=30f
 .ends core
