@@ -36,7 +36,7 @@ mc-blocks:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@test -n "$(CONFIGS)" || { echo "no signoff configuration"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -44,7 +44,10 @@ check: test
 	done
 	@echo "pending (signoff/pending):"; cat signoff/pending
 
-layout model datasheet:
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:

@@ -1,5 +1,3 @@
-import math
-import os
 import re
 from pathlib import Path
 
@@ -82,16 +80,24 @@ def boxes(cell, name):
                   key=lambda b: (b.left, b.bottom))
 
 
-class Block:
-    """Shapes in a local frame; trans places the frame in the core."""
+class Nets(dict):
+    def __init__(self, mapping=(), prefix=""):
+        super().__init__(mapping)
+        self.prefix = prefix
 
+    def __missing__(self, name):
+        return self.prefix + name
+
+
+# shapes in a local frame, which trans places in the core; terminals are m2 points (x, y, net)
+class Block:
     def __init__(self, trans, nets):
         self.trans = trans
         self.nets = nets
-        self.terminals = []  # (row, x, y, net), each an m2 point
+        self.terminals = []
 
     def net(self, name):
-        return self.nets.get(name, name)
+        return self.nets[name]
 
     def box(self, name, x0, y0, x1, y1):
         top.shapes(layer[name]).insert(self.trans * pya.DBox(x0, y0, x1, y1))
@@ -112,8 +118,8 @@ def fingers(width, widest):
     raise ValueError(f"no finger split for w={width}")
 
 
-def mos(block, row, device, units, x, widest):
-    """One unit at x, activ from y=0 up; source stripes strapped on top, drain stripes below, gate bar on top."""
+# one unit at x with its activ from y=0 up: sources strapped above, drains below, gate bar and contact on top
+def mos(block, device, units, x, widest):
     d, g, s, b = device["nets"]
     width = device["w"] / units
     count = fingers(width, widest)
@@ -122,15 +128,17 @@ def mos(block, row, device, units, x, widest):
     x += 1.3
     block.place(cell, x, 0)
     height = width / count
-    stripes = [b_ for b_ in boxes(cell, "m1")]
+    stripes = boxes(cell, "m1")
     gates = boxes(cell, "poly")
     sources, drains = stripes[0::2], stripes[1::2]
     for stripe in sources:
         block.box("m1", x + stripe.left, height, x + stripe.right, height + 1.26)
     for stripe in drains:
         block.box("m1", x + stripe.left, -1.06, x + stripe.right, 0)
-    block.box("m1", x + sources[0].left - 0.07, height + 0.9, x + max(sources[-1].right + 0.07, sources[0].left + 0.3), height + 1.26)
-    block.box("m1", x + drains[0].left - 0.07, -1.06, x + max(drains[-1].right + 0.07, drains[0].left + 0.3), -0.7)
+    block.box("m1", x + sources[0].left - 0.07, height + 0.9,
+              x + max(sources[-1].right + 0.07, sources[0].left + 0.3), height + 1.26)
+    block.box("m1", x + drains[0].left - 0.07, -1.06,
+              x + max(drains[-1].right + 0.07, drains[0].left + 0.3), -0.7)
     block.box("poly", x - 1.3, height + 0.1, x + gates[-1].right, height + 0.5)
     for gate in gates:
         block.box("poly", x + gate.left, height, x + gate.right, height + 0.3)
@@ -140,20 +148,20 @@ def mos(block, row, device, units, x, widest):
               (x + drains[0].center().x, -0.88, d)]
     for px, py, net in points:
         block.via("v1", px, py)
-        block.terminals.append((row, px, py, block.net(net)))
-    frame = cell.dbbox()
-    return x + frame.right, pya.DBox(x - 1.3, -1.06, x + frame.right, height + 1.26), b, frame.moved(pya.DVector(x, 0))
+        block.terminals.append((px, py, block.net(net)))
+    outline = cell.dbbox().moved(pya.DVector(x, 0))
+    return outline.right, pya.DBox(x - 1.3, -1.06, outline.right, height + 1.26), b, outline
 
 
-def tap(block, row, kind, x0, x1, y, net, via_x):
+def tap(block, kind, x0, x1, y, net, via_x):
     cell = pcell(kind, w=x1 - x0, l=1.0)
     block.place(cell, x0, y)
     block.via("v1", via_x, y + 0.5)
-    block.terminals.append((row, via_x, y + 0.5, block.net(net)))
+    block.terminals.append((via_x, y + 0.5, block.net(net)))
 
 
-def cap(block, row, device, x):
-    """A cmim with both plates stacked down to m2 beside it, top plate on the left."""
+# both plates stacked down to m2 beside the cmim, the top plate on the left
+def cap(block, device, x):
     plate, bottom = device["nets"]
     side = device["w"]
     x += 3.5
@@ -167,12 +175,13 @@ def cap(block, row, device, x):
             block.via(name, px, middle)
         for metal in ["m2", "m3", "m4", "m5"][:len(vias)]:
             block.box(metal, px - 0.5, middle - 0.5, px + 0.5, middle + 0.5)
-        block.terminals.append((row, px, middle, block.net(net)))
+        block.terminals.append((px, middle, block.net(net)))
         blocked.append(block.trans * pya.DBox(px - 0.5, middle - 0.5, px + 0.5, middle + 0.5))
     return x + side + 3.5, pya.DBox(x - 3.5, -0.6, x + side + 3.5, side + 0.6)
 
 
-def resistor(block, row, device, x):
+# lying along x, one end on each side
+def resistor(block, device, x):
     a, b, _ = device["nets"]
     cell = pcell("rppd", w=device["w"], l=device["l"])
     frame = cell.dbbox()
@@ -183,31 +192,33 @@ def resistor(block, row, device, x):
     for end, net in zip(ends, [b, a]):
         center = end.center()
         block.via("v1", center.x, center.y)
-        block.terminals.append((row, center.x, center.y, block.net(net)))
+        block.terminals.append((center.x, center.y, block.net(net)))
     return x + frame.height(), pya.DBox(x, 0, x + frame.height(), frame.width())
 
 
+# rows upward from y=0, each with a channel above it of one m3 track per net, which every terminal
+# reaches by its own m2 column
 def draw_rows(block, rows, devices):
-    """Rows upward from y=0, each with a channel of m3 tracks above it. Returns the tracks and the top."""
     y, width = 0.0, 0.0
     tracks = {}
-    for index, (kind, widest, sequence) in enumerate(rows):
+    for kind, widest, sequence in rows:
         names = sequence.split()
         row_block = Block(block.trans * pya.DCplxTrans(0, y), block.nets)
         row_block.terminals = block.terminals
         start = len(block.terminals)
-        x, extent, wells = 4.0, pya.DBox(), []
+        x, extent = 4.0, pya.DBox()
         for name in names:
             device = devices[name]
             if kind == "cap":
-                x, frame = cap(row_block, index, device, x)
+                x, frame = cap(row_block, device, x)
             elif kind == "res":
-                x, frame = resistor(row_block, index, device, x)
+                x, frame = resistor(row_block, device, x)
             else:
-                x, frame, bulk, outline = mos(row_block, index, device, names.count(name), x, widest)
+                x, frame, bulk, outline = mos(row_block, device, names.count(name), x, widest)
                 if kind == "islands":
                     frame = frame + pya.DBox(frame.left, -3.0, frame.right, 0)
-                    tap(row_block, index, "ntap1", outline.left + 0.7, outline.right - 0.7, -3.0, bulk, outline.right - 1.2)
+                    tap(row_block, "ntap1", outline.left + 0.7, outline.right - 0.7, -3.0, bulk,
+                        outline.right - 1.2)
                     row_block.box("nwell", outline.left, -3.7, outline.right, outline.top)
                     x += 3.5
             extent += frame
@@ -218,26 +229,27 @@ def draw_rows(block, rows, devices):
             left, right = extent.left - 3.0, extent.right + 0.5
             strap = left + 0.5
             tapkind = "ptap1" if kind == "n" else "ntap1"
-            tap(row_block, index, tapkind, left, right, -3.0, "vss" if kind == "n" else "vdd", strap)
+            supply = "vss" if kind == "n" else "vdd"
+            tap(row_block, tapkind, left, right, -3.0, supply, strap)
             low = -3.7
+            # a second strip on top keeps tall rows within 20 um of a tie (lu.a, lu.b)
             if extent.height() > 20:
-                tap(row_block, index, tapkind, left, right, high + 0.6, "vss" if kind == "n" else "vdd", strap)
+                tap(row_block, tapkind, left, right, high + 0.6, supply, strap)
                 high += 2.3
             if kind == "p":
                 row_block.box("nwell", left - 0.7, low, right + 0.7, high)
         if kind not in ("cap", "res"):
             row_block.box("tgo", extent.left - 3.6, low - 0.4, extent.right + 1.0, high + 0.4)
         nets = []
-        for _, px, py, net in block.terminals[start:]:
+        for _, _, net in block.terminals[start:]:
             if net not in nets:
                 nets.append(net)
         base = y + high + 1.8
         for number, net in enumerate(nets):
             track_y = base + number * TRACK
-            spots = [px for _, px, _, n in block.terminals[start:] if n == net]
+            spots = [px for px, _, n in block.terminals[start:] if n == net]
             tracks.setdefault(net, []).append([track_y, min(spots), max(spots)])
-        for i in range(start, len(block.terminals)):
-            row, px, py, net = block.terminals[i]
+        for px, py, net in block.terminals[start:]:
             track_y = tracks[net][-1][0]
             block.box("m2", px - 0.15, y + py - 0.25, px + 0.15, track_y + 0.25)
             block.via("v2", px, track_y)
@@ -247,8 +259,8 @@ def draw_rows(block, rows, devices):
     return tracks, y - 5.5, width
 
 
+# an m4 column for each net on more than one track or shared with the rest of the core, on to the bus
 def columns(block, tracks, shared, bus_y, x_range):
-    """An m4 column for each net on more than one track, or shared with the rest of the core, down to the bus."""
     for net, spans in tracks.items():
         if len(spans) < 2 and net not in shared:
             continue
@@ -286,25 +298,13 @@ shared = set(ports).union(*(device["nets"] for device in instances.values()))
 order = ports + sorted(shared - set(ports))
 
 
-class Nets(dict):
-    def __init__(self, mapping, prefix):
-        super().__init__(mapping)
-        self.prefix = prefix
-
-    def __missing__(self, name):
-        return self.prefix + name
-
-
 def ccdu_block(trans, instance):
-    nets = Nets(zip(ccdu_ports, instances[instance]["nets"]), instance + "_")
-    block = Block(trans, nets)
-    block.net = nets.__getitem__
-    return block
+    return Block(trans, Nets(zip(ccdu_ports, instances[instance]["nets"]), instance + "_"))
 
 
 # ccdus: apf1, apf2 as its mirror image, inv at the end
-first = ccdu_block(pya.DCplxTrans(), "apf1")
-tracks, ccdu_top, ccdu_width = draw_rows(first, CCDU_ROWS, ccdu)
+# one ccdu is drawn and cleared first, since its size places the bus and the other two
+tracks, ccdu_top, ccdu_width = draw_rows(ccdu_block(pya.DCplxTrans(), "apf1"), CCDU_ROWS, ccdu)
 bus_base = ccdu_top + 4.0
 bus_y = {net: bus_base + i * BUS for i, net in enumerate(order)}
 array_right = 6 * PITCH + 3.0
@@ -322,12 +322,12 @@ for instance, trans in places.items():
 
 # ra and its range switches, above the bus
 ra_bottom = bus_base + len(order) * BUS + 4.0
-ra = Block(pya.DCplxTrans(ccdu_left, ra_bottom), {})
-tracks, ra_top, _ = draw_rows(ra, RA_ROWS, core)
+ra = Block(pya.DCplxTrans(ccdu_left, ra_bottom), Nets())
+tracks, _, _ = draw_rows(ra, RA_ROWS, core)
 columns(ra, tracks, shared, {net: y - ra_bottom for net, y in bus_y.items()}, (0, 3 * ccdu_width))
 
 # capacitor array with a ring of dummies, plates tied to vss
-array = Block(pya.DCplxTrans(), {})
+array = Block(pya.DCplxTrans(), Nets())
 unit = pcell("cmim", w=UNIT, l=UNIT)
 lines = {"p1": [], "p2": []}
 for i in range(6):
@@ -347,8 +347,7 @@ for i in range(6):
                   max(cx, ex) + 0.85 * (direction[0] == 0), max(cy, ey) + 0.85 * (direction[1] == 0))
         array.via("tv1", ex - 1.0 * direction[0], ey - 1.0 * direction[1])
 array.box("m5", 0, 0, array_right, array_right)
-right = array_right
-bars = {"p1": right + 11.5, "p2": right + 4.5}
+bars = {"p1": array_right + 11.5, "p2": array_right + 4.5}
 for j in range(1, 5):
     cy = 3.0 + j * PITCH + UNIT / 2
     for net, offset in (("p1", 12), ("p2", -12)):
@@ -362,7 +361,7 @@ for net, layer_name in (("p1", "tm2"), ("p2", "tm1")):
     bus_spots[net].append(bars[net])
 array.via("tv2", bars["p1"], bus_y["p1"])
 array.box("tm1", bars["p1"] - 1.5, bus_y["p1"] - 1.5, bars["p1"] + 1.5, bus_y["p1"] + 1.5)
-bus_spots["vss"].append(right - 1.0)
+bus_spots["vss"].append(array_right - 1.0)
 
 # bus and port labels
 for net, spots in bus_spots.items():
