@@ -302,32 +302,35 @@ def ccdu_block(trans, instance):
     return Block(trans, Nets(zip(ccdu_ports, instances[instance]["nets"]), instance + "_"))
 
 
-# ccdus: apf1, apf2 as its mirror image, inv at the end
+# ccdus: apf2 below the bus, apf1 its mirror image above, both about the array's axis, inv at the end
 # one ccdu is drawn and cleared first, since its size places the bus and the other two
 tracks, ccdu_top, ccdu_width = draw_rows(ccdu_block(pya.DCplxTrans(), "apf1"), CCDU_ROWS, ccdu)
 bus_base = ccdu_top + 4.0
 bus_y = {net: bus_base + i * BUS for i, net in enumerate(order)}
+axis = bus_base + (len(order) - 1) * BUS / 2
 array_right = 6 * PITCH + 3.0
 ccdu_left = array_right + 24.0
 gap = 6.0
-places = {"apf1": pya.DCplxTrans(ccdu_left, 0),
-          "apf2": pya.DCplxTrans(1, 180, True, ccdu_left + 2 * ccdu_width + gap, 0),
-          "inv": pya.DCplxTrans(ccdu_left + 2 * ccdu_width + 2 * gap, 0)}
+places = {"apf2": (pya.DCplxTrans(ccdu_left, 0), bus_y),
+          "apf1": (pya.DCplxTrans(1, 0, True, ccdu_left, 2 * axis), {n: 2 * axis - y for n, y in bus_y.items()}),
+          "inv": (pya.DCplxTrans(ccdu_left + ccdu_width + gap, 0), bus_y)}
 top.clear()
 blocked.clear()
-for instance, trans in places.items():
+for instance, (trans, local_bus) in places.items():
     block = ccdu_block(trans, instance)
     tracks, _, _ = draw_rows(block, CCDU_ROWS, ccdu)
-    columns(block, tracks, shared, bus_y, (0, ccdu_width))
+    columns(block, tracks, shared, local_bus, (0, ccdu_width))
 
-# ra and its range switches, above the bus
+# ra and its range switches, above the bus beside apf1
 ra_bottom = bus_base + len(order) * BUS + 4.0
-ra = Block(pya.DCplxTrans(ccdu_left, ra_bottom), Nets())
-tracks, _, _ = draw_rows(ra, RA_ROWS, core)
-columns(ra, tracks, shared, {net: y - ra_bottom for net, y in bus_y.items()}, (0, 3 * ccdu_width))
+ra = Block(pya.DCplxTrans(ccdu_left + ccdu_width + gap, ra_bottom), Nets())
+tracks, _, ra_width = draw_rows(ra, RA_ROWS, core)
+columns(ra, tracks, shared, {net: y - ra_bottom for net, y in bus_y.items()}, (0, ra_width))
 
 # capacitor array with a ring of dummies, plates tied to vss
-array = Block(pya.DCplxTrans(), Nets())
+array_bottom = axis - (6 * PITCH + 3.0) / 2
+array = Block(pya.DCplxTrans(0, array_bottom), Nets())
+array_bus = {net: y - array_bottom for net, y in bus_y.items()}
 unit = pcell("cmim", w=UNIT, l=UNIT)
 lines = {"p1": [], "p2": []}
 for i in range(6):
@@ -355,18 +358,19 @@ for j in range(1, 5):
         lines[net].append(cy + offset)
     array.via("tv2", bars["p2"], cy - 12)
 for net, layer_name in (("p1", "tm2"), ("p2", "tm1")):
-    ys = lines[net] + [bus_y[net]]
+    ys = lines[net] + [array_bus[net]]
     array.box(layer_name, bars[net] - 1.5, min(ys) - 1.5, bars[net] + 1.5, max(ys) + 1.5)
-    array.via("tv1", bars[net], bus_y[net])
+    array.via("tv1", bars[net], array_bus[net])
     bus_spots[net].append(bars[net])
-array.via("tv2", bars["p1"], bus_y["p1"])
-array.box("tm1", bars["p1"] - 1.5, bus_y["p1"] - 1.5, bars["p1"] + 1.5, bus_y["p1"] + 1.5)
+array.via("tv2", bars["p1"], array_bus["p1"])
+array.box("tm1", bars["p1"] - 1.5, array_bus["p1"] - 1.5, bars["p1"] + 1.5, array_bus["p1"] + 1.5)
 bus_spots["vss"].append(array_right - 1.0)
 
 # bus and port labels
+bus = Block(pya.DCplxTrans(), Nets())
 for net, spots in bus_spots.items():
     y = bus_y[net]
-    array.box("m5", min(spots) - 0.6, y - 0.4, max(spots) + 0.6, y + 0.4)
+    bus.box("m5", min(spots) - 0.6, y - 0.4, max(spots) + 0.6, y + 0.4)
     if net in ports:
         top.shapes(layer["m5label"]).insert(pya.DText(net, pya.DTrans(min(spots), y)))
 
