@@ -5,7 +5,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 JOBS ?= $(shell $(PYTHON) scripts/cores.py)
 
-.PHONY: sim corners mc mc-blocks code-step test check layout model datasheet clean
+.PHONY: sim corners mc mc-blocks code-step test check layout rules model datasheet clean
 
 sim:
 	$(PYTHON) scripts/sim.py --config $(CONFIG) --corner $(CORNER) --code $(CODE)
@@ -36,7 +36,7 @@ mc-blocks:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+check: test layout rules
 	@test -n "$(CONFIGS)" || { echo "no signoff configuration"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -46,6 +46,9 @@ check: test layout
 
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+rules:
+	$(PYTHON) layout/rules.py build/layout/core.gds --cell core
 
 model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1

@@ -69,6 +69,9 @@ rr2p r2p half 100
 rr2n r2n half 100
 
 .control
+* newton, gmin and source stepping all miss the enabled state under most mismatch seeds, so the
+* operating point comes from a 60 us transient from rest, within 10 nA of a 100 us one
+optran 0 0 0 50n 60u 0
 ac dec 100 10k 2meg
 write chain_ac.raw i(vmloop) i(vmio1p) i(vmio2p) i(vmio1n) i(vmio2n) i(vrc1) i(vrc2)
 .endc

@@ -65,6 +65,9 @@ rr2n r2n half 100
 * ra by range
 .csparam raset = {28e3 * floor(code / 16) + 56e3 * (min(1, floor(code / 8)) - floor(code / 16)) + 112e3 * (min(1, floor(code / 4)) - min(1, floor(code / 8))) + 320e3 * (1 - min(1, floor(code / 4)))}
 .control
+* newton, gmin and source stepping all miss the enabled state under most mismatch seeds, so the
+* operating point comes from a 60 us transient from rest, within 10 nA of a 100 us one
+optran 0 0 0 50n 60u 0
 op
 let dc_io1p_ua = i(vmio1p) * 1e6
 let dc_io1n_ua = i(vmio1n) * 1e6
