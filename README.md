@@ -47,7 +47,7 @@ The specification's rows that are not met, and every part not built yet, are lis
 
 ```
 make sim CORNER=typ CODE=16    # the whole oscillator from enable, its figures as a table
-make check                     # what CI runs: pytest, then signoff run on each configuration in signoff/
+make check                     # what CI runs: pytest, make layout, make rules, then signoff run on each configuration in signoff/
 ```
 
 `make sim` exits 0 when the simulation ran and its figures were measured, whether or not they meet their rows, and non-zero when either failed. `make corners` repeats the oscillator at every corner and at codes 1, 16 and 31, and `make mc` runs the open-chain benches under 30 fixed mismatch seeds at code 16, then the pin DC at codes 1, 8 and 31. `make mc-blocks` reruns the open chain at codes 15 and 16 under 100 fixed seeds, once with every device's mismatch and once with only one block's, and writes the table of each block's share to build/mc_blocks/table.md. `make code-step` runs the oscillator with the code stepped 16 to 15, 15 to 16 and 31 to 1 while running. The block benches run through their own configuration, for example `signoff sim benches/blocks/blocks.toml ccdu_headroom --corner slow`, which also defines the crossing corners. `make layout` draws the core with its three CCDUs, the capacitor array and Ra (layout/core.py) into build/layout/core.gds and doc/layout_core.png, and `signoff run signoff/core.toml` checks its DRC and LVS and runs the open core at the code-31 bias on the extracted netlist at the four corners. `make model` and `make datasheet` are not built yet and say so.
@@ -56,7 +56,13 @@ The project needs the `signoff` command, which runs the benches at every corner 
 
 It also needs ngspice 45 with the OpenVAF-compiled PSP models of the kit, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy, scipy and the klayout module, and pytest. `.ci/run` installs the Python packages into `build/venv`.
 
-## Layout rules
+## Layout
+
+![core layout](doc/layout_core.png)
+
+`make layout` draws the core (APF1, APF2 and INV with C1, C2 and Ra) from the kit's PCells with layout/core.py: C1 and C2 as a 4 x 4 common-centroid array of cap_cmim units in a ring of dummies, APF2 and its mirror image APF1 on either side of the array's axis, INV and Ra at the end. signoff/core.toml holds the drawn core to zero DRC errors in the kit's KLayout deck and to an LVS match, and runs one row on its extracted netlist alone. The models configuration simulates that extracted netlist (capacitance only) in place of the core's schematic, so every osc and chain figure below comes from the drawn core. doc/notes/layout.md gives the floorplan, the matched orders and the figures.
+
+### Layout rules
 
 `layout/rules.py` measures two of the kit's rules on the drawn GDS, flattened under its top cell, and prints one line a rule with its figure.
 
@@ -93,7 +99,7 @@ The script differs from the kit's deck in two places. The deck's wide-spacing ch
 | cells/ | one SPICE subcircuit a block: ccdu, core, iout, bias, dac5, rect, ota5t and the top cell meaphase |
 | benches/ | the osc, chain_ac and chain_op decks with their Python post scripts, and block benches in benches/blocks/ |
 | meaphase/ | the waveform and AC measurement and the raw-file reader |
-| layout/ | rules.py, the script that measures LU.b and the wide-metal spacing on the drawn GDS |
+| layout/ | core.py, the script that draws the core, and rules.py, which measures LU.b and the wide-metal spacing on its GDS |
 | signoff/ | the configuration, the copied limits and the pending list |
 | tests/ | pytest, with tests/cases/ for the project's own inputs |
 | doc/ | the design review table, the amplitude-loop envelope model and design notes |

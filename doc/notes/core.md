@@ -73,3 +73,7 @@ The first re-centring scaled C1 and C2 from the 44 pF of the plan instead of the
 ## Inverter gain after the move to stronger inversion
 
 With Ra at 20 kOhm the inverter reached K = 1 only at 6 uA (inv_gain, typical), against the OTA's clamp near 8 uA, where K was 1.10. The inverter's four live tap pairs then idled at 12 uA each, and the supply rose to 435 uA. With Ra at 40 kOhm in every range K = 1 moved to 2 uA, but THD at typical, code 16 rose to 1.73 %, because the inverter's terminals then carry 2.5 times their bias. With 20 kOhm and the OTA's full scale raised 1.5 times THD was 0.81 %, and with 28 kOhm 1.01 %, but range 4 did not oscillate at the fast corner with either (0.13 and 0.43 uA at code 1), where the preset sat at K near 0.8. Ra is now 28, 56 and 112 kOhm in ranges 1 to 3 and 320 kOhm in range 4, where K = 1 falls at 0.17 to 0.19 uA against a preset of 0.22 uA.
+
+## The open-chain benches lost their operating point
+
+After the wells moved and every parked node got its switch, chain_op at typical, code 16 found no operating point: Newton, gmin stepping and source stepping failed, and ngspice's transient fallback (10 us at 100 ns steps) stopped on a timestep failure at iref. chain_ac converged nominally but not under any of the 30 mismatch seeds, so the signoff run of commit 8f3e0be had no quadrature, amplitude-mismatch or pin-DC figure at all. Swapping the cells one at a time pointed at the output buffer, where the earlier buffer converged and neither its new wells, its new parks nor its gate-park change alone made the difference. rshunt of 1e12 Ohm, more gmin and source steps and leaving out KLU did not help. Both benches now take their operating point from a 60 us transient from rest at 50 ns steps (`optran 0 0 0 50n 60u 0`), which reaches the enabled state under every seed. The pin DC of seed 1 then agrees within 6 nA with a 100 us transient at 20 ns steps, while 20 and 30 us runs left it 0.6 and 0.16 uA off. A chain run now takes about 35 s instead of about 5 s.
