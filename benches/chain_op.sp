@@ -12,7 +12,8 @@
 vsup vdd 0 {vdd}
 vhalf half 0 {vdd / 2}
 iiref 0 iref 10u
-rsrc iref 0 10meg
+* the reference's output resistance, to vdd as for a pmos source
+rsrc iref vdd 10meg
 ven enx 0 {vdd}
 ren enx en 1k
 vc4 c4x 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
@@ -66,8 +67,11 @@ rr2n r2n half 100
 .csparam raset = {28e3 * floor(code / 16) + 56e3 * (min(1, floor(code / 8)) - floor(code / 16)) + 112e3 * (min(1, floor(code / 4)) - min(1, floor(code / 8))) + 320e3 * (1 - min(1, floor(code / 4)))}
 .control
 * newton, gmin and source stepping all miss the enabled state under most mismatch seeds, so the
-* operating point comes from a 60 us transient from rest, within 10 nA of a 100 us one
-optran 0 0 0 50n 60u 0
+* operating point comes from a 60 us transient from rest at 20 ns steps, within 10 nA of a 100 us one;
+* with 50 ns steps, or with iref's source resistance to ground, 1 to 7 seeds of 30 stopped on a
+* timestep failure at iref, and a ramp of the sources or of iref, or en held low for 2 us, ended
+* in another state of the open chain (doc/notes/core.md)
+optran 0 0 0 20n 60u 0
 op
 let dc_io1p_ua = i(vmio1p) * 1e6
 let dc_io1n_ua = i(vmio1n) * 1e6
