@@ -15,6 +15,10 @@
 .param tstep = {1 / (200 * fguess)}
 .param tstop = {2u + 150 / fguess}
 .csparam tstep = {tstep}
+* at most 50 ns a step: at code 1 the 110 ns of 200 steps a cycle stopped the bias start-up on a
+* timestep failure at iref 3.4 us after en, at typ and fast; codes 4 and above step finer anyway
+.param tmax = {min(tstep, 50n)}
+.csparam tmax = {tmax}
 .csparam tstop = {tstop}
 
 * the run starts from the operating point with en low, as a chip that was powered up disabled
@@ -82,7 +86,7 @@ if abs(disabled_io2n_na) > disabled_worst_na
 end
 echo "disabled_worst_na = $&disabled_worst_na"
 save i(vmio1p) i(vmio1n) i(vmio2p) i(vmio2n) i(vsup) v(en)
-tran $&tstep $&tstop 0 $&tstep
+tran $&tstep $&tstop 0 $&tmax
 write osc.raw i(vmio1p) i(vmio1n) i(vmio2p) i(vmio2n) i(vsup) v(en)
 .endc
 .end

@@ -151,27 +151,27 @@ The first complete netlist missed the DC, amplitude-mismatch, THD and overshoot 
      - The output buffer splits each input current between a direct and a crossed follower pair at gm/ID 16 to 19, so every gain carries the threshold match of two 20 um2 followers. The two buffers alone gave 4.0 % one sigma of amplitude mismatch and 0.50 to 0.62 uA of DC at a pin (30 seeds a block).
      - serious
      - A mirror-ratio buffer in strong inversion was built and run (doc/notes/iout.md). It brought the amplitude mismatch to 2.59 % and the pin DC to 1.20 to 1.72 uA at mean plus three sigma, but the class-AB legs through 3 MHz mirror poles gave 2.3 % HD3 at 390 kHz and a large-signal lag that broke quadrature_error (3.77 degrees) and phase_error_typ (2.67 degrees), so it was not taken. The first-build buffer stays, with its PMOS wells on their sources and its nodes parked.
-     - ``chain_ac`` and ``chain_op`` under 30 seeds, ``make mc-blocks``. amplitude_mismatch and the DC rows stay open in signoff/pending.
+     - ``chain_ac`` and ``chain_op`` under 30 seeds, ``make mc-blocks``. In the signoff run of this tree the amplitude mismatch is 9.98 % and the pin DC 1.65 to 2.15 uA at mean plus three sigma at code 16; both stay open in signoff/pending with their attempts.
    * - 16
      - The CCDU loop devices at gm/ID 14 to 15 make Rp follow the signal and move it 1.5 % per millivolt of threshold mismatch. Each section added 1 to 1.3 % of third harmonic in the open chain, and the CCDUs gave 0.9 degree one sigma of quadrature error.
      - serious
      - PMOS loop devices in wells on their own sources, vy at 0.46 vdd, output diodes and taps twice as wide, loop devices at NMOS 8/4 and PMOS 40/4, bias mirrors at 512 um2, C1 and C2 re-centred (doc/redesign_plan.md, section CCDU input loop).
-     - ``benches/blocks/ccdu_headroom.sp``, ``benches/blocks/chain_thd.sp``, ``osc`` thd at every corner, ``chain_ac`` under 30 seeds.
+     - ``benches/blocks/ccdu_headroom.sp``, ``benches/blocks/chain_thd.sp``, ``osc`` thd at every corner, ``chain_ac`` under 30 seeds. Signoff run of this tree: THD at code 16 0.82 (typ), 0.92 (slow), 1.24 (fast) and 1.09 % (cold), open; quadrature error 1.35 degrees at mean plus three sigma, met (stretch 1 degree missed); ccdu_headroom keeps at least 0.163 V at the code-31 peak at the crossings.
    * - 17
      - The core and bias transient at the enable edge kicked the oscillation to two or three times its final amplitude before the amplitude loop acted: 73 to 202 % at code 31.
      - serious
      - Every parked node has a defined level, the osc run starts from the operating point with en low, and Ra is set per range so that the preset IBa sits near the K = 1 point of its range (28, 56 and 112 kOhm, and 320 kOhm in range 4).
-     - ``osc`` overshoot at code 31 at every corner and at codes 1, 4 and 8 at every corner.
+     - ``osc`` overshoot at code 31 at every corner and at codes 1, 4 and 8 at every corner. Signoff run of this tree: 0.1 to 13.8 % at code 31, met; up to 20.8 % at code 8 and 90.8 % at code 4 (cold), and 85 to 113 % at code 1, open.
    * - 18
      - About 100 parked nodes had no DC path while en was low, so the operating point with en low needed rshunt or ngspice's transient fallback.
      - serious
      - Every middle node of a cascoded stack, every diode node and every class-AB terminal has its own switch to a defined level. A PMOS gate or drain in a well at vy is parked at vy, never at vdd, since that would forward-bias the well. The pins are never pulled.
-     - The operating point with en low at slow, code 16, converges with gmin stepping and no rshunt. ``osc`` prints the pin currents with en low, held by the project's row disabled_current (10 nA) at every corner.
+     - The operating point with en low at slow, code 16, converges with gmin stepping and no rshunt. ``osc`` prints the pin currents with en low, held by the project's row disabled_current (10 nA) at every corner: at most 0.019 nA in the signoff run of this tree.
    * - 19
      - The DC shares of 0.2 uA one sigma for the CCDUs and for the buffers add to 1.05 uA with the mean at code 16, and at code 15 the CCDU share grows 1.6 times.
      - serious
      - Budgets at code 15: CCDUs 0.19 uA, buffers 0.15 uA, mean 0.15 uA, 0.88 uA at mean plus three sigma.
-     - ``chain_op`` rows at codes 3, 7, 15, 16 and 31. ``make mc-blocks`` at codes 15 and 16.
+     - ``chain_op`` rows at codes 3, 7, 15, 16 and 31. ``make mc-blocks`` at codes 15 and 16 (not rerun on this tree). Signoff run of this tree: 2.34 to 3.17 uA at code 15 on 26 seeds, 1.65 to 2.15 uA at code 16; codes 3 and 7 give no figure, since the closed-chain bench falls into a second DC state there; open.
    * - 20
      - A buffer sized for 0.3 % a pair at gm/ID of 8 with the old range switching puts 24 units of 700 um2 on a diode node, a pole near 61 kHz.
      - serious
@@ -246,7 +246,7 @@ One reviewer with no part in the plan, given only the specification and the plan
      - A preset K below 1 removes the start at the slow corner, where the corner spread of Rp moves K by about 0.1 at a fixed IBa.
      - moderate
      - Ra set per range so that the preset sits near K = 1 at every corner (inv_gain: K = 1 at 0.17 to 0.19 uA in range 4 against a preset of 0.22 uA).
-     - ``osc`` at codes 1, 4, 8, 16 and 31 at every corner.
+     - ``osc`` at codes 1, 4, 8, 16 and 31 at every corner. Codes 4 to 31 start and hold 18.2 to 19.1 uA at every corner; code 1 holds only 9.1 to 14.9 uA, open.
 
 Review of the CCDU input change
 -------------------------------
@@ -276,17 +276,17 @@ A second reviewer with no part in the plan, given only the specification and the
      - Doubling the width of the output diodes and taps at a fixed current and length does not lower their pair error, because the threshold term depends on L only there.
      - serious
      - The doubling is credited with headroom only. The DC of the taps needs a lower idle in the output diodes, which is the next step.
-     - ``chain_op`` under 30 seeds; the DC rows stay open.
+     - ``chain_op`` under 30 seeds; the DC rows stay open (1.65 to 2.15 uA at code 16 in the signoff run of this tree).
    * - 35
      - The CCDU's share of quadrature error is 0.36 degree against 0.3, with the bias mirrors at 128 um2 the largest term.
      - moderate
      - Bias mirrors at 512 um2.
-     - ``chain_ac`` under 30 seeds.
+     - ``chain_ac`` under 30 seeds: 1.35 degrees at mean plus three sigma in the signoff run of this tree, met.
    * - 36
      - The inverter's Ra share of DC rises with NMOS 8/4 loop devices, to about 0.13 uA.
      - moderate
      - Ra doubled from 20 to 28 kOhm at range 1 lowers the current per millivolt by 1.4 times.
-     - ``chain_op`` prints dc_ra_na for every sample.
+     - ``chain_op`` prints dc_ra_na for every sample: 52 nA one sigma at code 16 in the signoff run of this tree.
    * - 37
      - A hold level of C1 and C2 taken from the divider would start 0.2 V off vy at 3.3 V.
      - moderate

@@ -21,27 +21,31 @@ meaphase is a quadrature sinusoidal current source for a wearable bioimpedance c
 
 ## Results
 
-All figures come from the schematic with estimated wire loads, since no layout is drawn yet. They are from one `signoff run signoff/meaphase.toml` of this tree, the command that CI runs, unless another run is named.
+Every figure in this table comes from the schematic of every block, core included, in one `signoff run signoff/meaphase.toml` of this tree (the command that CI runs), except the code-1 row, which comes from `signoff sim signoff/meaphase.toml osc --at code=1` at the four corners after the osc bench's step was capped at 50 ns. The core's layout figures below come from `signoff run signoff/core.toml` on the extracted core. The rows that the specification names on the extracted core (freq_code1, freq_code31, thd) are judged on the schematic; signoff/pending says why.
 
 | figure | limit | typ | slow | fast | cold |
 |---|---|---|---|---|---|
-| frequency at code 1 (kHz) | at most 100 | 52.3 | 37.2 | 66.4 | 49.2 |
-| frequency at code 16 (kHz) | | 386.7 | 310.3 | 478.4 | 365.7 |
-| frequency at code 31 (kHz) | at least 400 | 571.9 | 455.3 | 703.9 | 533.7 |
-| phase error at code 16 (deg) | at most 1.5 at typ | 0.40 | | | |
-| amplitude of Io1 at code 16 (uA) | 18 to 22 | 19.07 | 19.06 | 19.06 | 18.97 |
-| THD of Io1 at code 16 (%) | at most 1 | 1.83 | 1.92 | 1.78 | 2.76 |
-| settling at code 16 (cycles) | at most 100 | 20.7 | 24.3 | 10.2 | 22.6 |
-| overshoot at code 31 (%) | at most 20 | 202 | 119 | 73 | 126 |
-| supply current at code 16 (uA) | at most 500 at typ | 364 | 357 | 373 | 341 |
-| DC of the worst pin at code 16, nominal (uA) | | -0.060 | -0.065 | -0.059 | -0.120 |
-| amplitude of Io1 at code 1 (uA) | 18 to 22, typ | 14.53 | 1.25 | 15.06 | 14.12 |
+| frequency at code 1 (kHz) | at most 100 | 54.2 | 43.3 | 70.6 | 59.0 |
+| frequency at code 16 (kHz) | | 385.2 | 309.6 | 474.2 | 373.6 |
+| frequency at code 31 (kHz) | at least 400 | 559.0 | 448.3 | 688.9 | 540.1 |
+| phase error at code 16 (deg) | at most 1.5 at typ | 0.72 | 0.62 | 0.85 | 0.57 |
+| amplitude of Io1 at code 16 (uA) | 18 to 22 | 19.03 | 19.01 | 19.04 | 18.95 |
+| THD of Io1 at code 16 (%) | at most 1 | 0.82 | 0.92 | 1.24 | 1.09 |
+| settling at code 16 (cycles) | at most 100 | 21.7 | 24.3 | 19.1 | 16.7 |
+| overshoot at code 31 (%) | at most 20 | 5.1 | 0.1 | 13.8 | 12.4 |
+| supply current at code 16 (uA) | at most 500 at typ | 400 | 393 | 412 | 375 |
+| supply current at code 31 (uA) | | 494 | 484 | 509 | 464 |
+| largest pin current with en low (nA) | at most 10 | 0.0004 | 0.019 | 0.0004 | 0.0015 |
+| amplitude of Io1 at code 4 (uA) | 18 to 22 | 18.30 | 18.17 | 18.41 | 18.30 |
+| amplitude of Io1 at code 8 (uA) | 18 to 22 | 18.91 | 18.89 | 18.92 | 18.82 |
+| amplitude of Io1 at code 1 (uA) | 18 to 22 | 14.11 | 13.63 | 14.87 | 9.14 |
+| overshoot at codes 1, 4 and 8 (%) | at most 20 | 85, 20.4, 0.0 | 85, 49.8, 0.0 | 105, 22.8, 5.0 | 113, 90.8, 20.8 |
 
-At the typical corner Io1 is 18.32 uA at code 4 and 18.90 uA at code 8, with overshoots of 212 and 224 % (144 % at code 1). At code 1 off the typical corner range 4 does not hold its amplitude: the slow run gives 1.25 uA with 65 % THD, and the cold run has not settled after 164 cycles. These and every other miss are listed in `signoff/pending`.
+Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op, same run), the quadrature error is 1.35 degrees at mean plus three sigma (limit 3, stretch 1), the amplitude mismatch of Io2 against Io1 9.98 % (limit 3 %) and the DC of the pins 1.65 to 2.15 uA (limit 1 uA). At code 15 the pin DC is 2.34 to 3.17 uA on the 26 seeds that ran and at code 31 1.85 to 2.25 uA on 29; codes 3 and 7 give no figure, because the closed-chain bench falls into a second DC state there (doc/notes/open_items.md). The planted fault dac_bit4_units is caught by quadrature_error.
 
-Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op), the quadrature error is 2.14 degrees at mean plus three sigma (limit 3), the amplitude mismatch of Io2 against Io1 10.9 % (limit 3 %) and the DC of the pins 2.0 to 2.6 uA (limit 1 uA). At codes 3, 7, 15 and 31 the pin DC reaches 5.4 uA at mean plus three sigma, at code 3. The open-chain quadrature error is 0.15 degree nominal (chain_ac at typical, run by hand).
+The drawn core (signoff/core.toml, same tree) has zero DRC errors in the kit's deck and matches its schematic in LVS. Open at the code-31 bias on its extracted netlist, its 90-degree frequency is 537.4 (typ), 432.9 (slow), 658.8 (fast) and 523.7 kHz (cold), against at least 400. It measures 757.7 by 627.2 um.
 
-The specification's rows that are not met, and every part not built yet, are listed in `signoff/pending`, which `make check` prints.
+The specification's rows that are not met, with their best figures and attempts, and every part not built yet, are listed in `signoff/pending`, which `make check` prints; doc/notes/open_items.md records the attempts.
 
 ## Use
 

@@ -77,3 +77,19 @@ With Ra at 20 kOhm the inverter reached K = 1 only at 6 uA (inv_gain, typical), 
 ## The open-chain benches lost their operating point
 
 After the wells moved and every parked node got its switch, chain_op at typical, code 16 found no operating point: Newton, gmin stepping and source stepping failed, and ngspice's transient fallback (10 us at 100 ns steps) stopped on a timestep failure at iref. chain_ac converged nominally but not under any of the 30 mismatch seeds, so the signoff run of commit 8f3e0be had no quadrature, amplitude-mismatch or pin-DC figure at all. Swapping the cells one at a time pointed at the output buffer, where the earlier buffer converged and neither its new wells, its new parks nor its gate-park change alone made the difference. rshunt of 1e12 Ohm, more gmin and source steps and leaving out KLU did not help. Both benches now take their operating point from a 60 us transient from rest at 50 ns steps (`optran 0 0 0 50n 60u 0`), which reaches the enabled state under every seed. The pin DC of seed 1 then agrees within 6 nA with a 100 us transient at 20 ns steps, while 20 and 30 us runs left it 0.6 and 0.16 uA off. A chain run now takes about 35 s instead of about 5 s.
+
+## Seeds that stopped at iref, and starts that end in another state
+
+In the full signoff run after that change 7 of the 30 chain_ac seeds at code 16 (10, 12, 14, 19, 22, 24 and 25) still stopped the transient from rest on a timestep failure at iref. With 20 ns steps a 30-seed run (`signoff sim signoff/meaphase.toml chain_ac --corner typ --at code=16 --samples 30`) stopped on seed 17 only. Four other starts were tried on those eight seeds, each a copy of the run folder changed by hand:
+
+| start of the 60 us transient | seeds that finished, of 8 | quadrature error of the finished seeds |
+|---|---|---|
+| every source ramped over 5 us (optran's supply ramp), 20 or 50 ns steps | 8 and 4 | -108 to -150 degrees on all 30 seeds of a signoff sim run |
+| iref ramped from 0 to 10 uA over 2 us, 20 ns steps | 8 | no zero-phase crossing, or 88 to 163 degrees |
+| en held low for 2 us, then high, 50 ns steps | 8 | no zero-phase crossing |
+| iref's 10 MOhm source resistance to vdd instead of ground, 50 ns steps | 7 | 0.01 to 0.92 degree |
+| the same at 20 ns steps | 8 | 0.01 to 0.92 degree, equal to the 50 ns figures |
+
+The benches now take the last row. With the source resistance to vdd the reference carries about 0.2 uA more than with it to ground, and the quadrature error of seeds 10, 12 and 14 moved by 0.02 to 0.03 degree.
+
+The three starts that ended in another state all bring the circuit up more slowly than a step from rest, and all left the open chain in a state with no oscillation condition. The open chain has no amplitude loop and a fixed IBa, so this is not yet a finding on the product: the osc bench starts from the operating point with en low and reaches its oscillation at every corner. But it says that the enabled state of the core is not the only DC solution of the open chain, and a power-up with en tied high, or a reference that comes up after en, was not run on the oscillator. It stands in signoff/pending (start_en_high).

@@ -21,4 +21,4 @@ The bias cell's own bench finds no operating point at ff, 3.6 V, -20 C with wcs 
 
 The OTA's clamp falls to 6.63 uA at ff, 3.0 V, 85 C, where the inverter reaches K of about 1.12 at that IBa against 1.17 at 8 uA, so the amplitude loop keeps some headroom to start at that crossing.
 
-ccdu_taps and inv_gain were run at the crossings with the sizes of this tree. The enable logic (enable_logic, the bias cell alone with the code stepped 16, 15, 0 and 31) first stopped on a timestep failure at iref when the bias turned back on at ff, 3.6 V, -20 C with wcs passives, and passes with the KLU solver, which the osc bench already used. The en pulse while running and the supply ramp with en high at the cold corner were not run.
+ccdu_taps and inv_gain were run at the crossings with the sizes of this tree. The enable logic (enable_logic, the bias cell alone with the code stepped 16, 15, 0 and 31) first stopped on a timestep failure at iref when the bias turned back on at ff, 3.6 V, -20 C with wcs passives, and passes with the KLU solver, which the osc bench already used. The en pulse while running was not run. The supply ramp with en high was run once at the cold corner, code 16, on a copy of the osc run folder of the signoff run with vdd, en, iref and code4 ramped together from 0 over 10 us and no operating point with en low: the oscillator started and gave 373.6 kHz, 18.95 uA, 1.09 % THD, 0.57 degree phase error, 0.0 % overshoot and 17.5 cycles of settling counted from en crossing half the supply (the project's osc_post.py on that run).

@@ -1,15 +1,59 @@
-# Failures not yet mended
+# Rows not yet met, and the attempts on each
 
-These failures were seen in the signoff run of the whole circuit and are listed in signoff/pending with their figures. Each note gives what is known of the cause.
+Each row of signoff/pending that holds a figure has its attempts here, one line each with the change and the figure it gave, oldest first. A figure without another run named comes from the signoff run of the whole circuit on the tree that carried the change, on the schematic. "This tree" is the tree of this note; its figures are from its signoff run (`signoff run signoff/meaphase.toml`), and the code-1 osc runs from `signoff sim signoff/meaphase.toml osc --corner typ,slow,fast,cold --at code=1` after the osc bench's step was capped at 50 ns.
 
-## Amplitude loop off range 1
+## amplitude_mismatch (limit 3 % at mean plus three sigma, code 16, 30 seeds)
 
-At code 31 the first cycles after enable reach 1.7 to 3 times the final amplitude (73 to 202 % over the corners), and at codes 1, 4 and 8 at typical 2.4 to 3.2 times. The envelope model of the loop gave no overshoot at code 31, but it starts from 30 % of the final amplitude, while on the transistors the oscillation grows from the small unbalance of the turn-on, so the envelope spends many more cycles at the proportional kick's K, and the detector's lag lets it pass the set point. Range 3 squegged until Rz was made four units there (three attempts, in the amplitude-loop notes); at the cold corner code 4 still squegs (2.0 uA). Range 4 settles low at typical (14.5 uA at code 1, 12.3 uA at code 3, the rectifier and iout running near 0.16 uA of loop bias), and at slow and cold code 1 does not settle (1.3 uA with 65 % THD at slow). The plant's gain changes with the range through Ra/Ra', as the amplitude-loop notes describe, and a loop whose gain and zero follow the range is the fix left to try.
+| attempt | change | figure |
+|---|---|---|
+| 1 | iout banks drawn as single devices of unit fingers instead of m, since the kit draws one mismatch sample for a multiplied device (core notes) | sigma 3.97 to 3.72 % |
+| 2 | the first complete build, as the first signoff run judged it | 10.9 % |
+| 3 | a mirror-ratio buffer in strong inversion (iout notes) | 2.59 %, but quadrature error 3.77 degrees, phase error 2.67 degrees and THD 3.10 %, so it was not taken |
+| 4 | this tree: the first-build buffer with its PMOS wells on their sources and every node parked, the CCDU loops in stronger inversion | 9.98 % (sigma 3.3 %) |
 
-## THD of Io1 of 1.8 to 2.8 %
+The per-block run of the first build put 3.84 of 3.88 % one sigma on the two iout buffers, whose gains rest on a current split between matched followers. What is left to try is a buffer whose gain comes from a mirror ratio but whose legs do not swing through the mirror poles: a class-A leg with its idle well above the signal, priced in DC and supply (iout notes).
 
-The open chain driven at the oscillator's amplitude showed about 1.5 % THD at APF1's output and 0.45 % at the inverter's output, mostly second harmonic. Balancing the NMOS and PMOS loop devices (55/2 against 20/2) halved it from the first cut. The translinear loops work in weak inversion, which the loop stack's headroom at ss and -20 C asked for, and there the terminal resistance falls with the signal. A stronger inversion with a lower-voltage bias of the loop, or a smaller p-terminal swing, is the way left to try.
+## dc_io1p, dc_io1n, dc_io2p, dc_io2n (limit 1 uA at mean plus three sigma, code 16, 30 seeds)
 
-## DC and amplitude matching
+| attempt | change | figure |
+|---|---|---|
+| 1 | wide-swing cascoded taps and output diodes (6 nA a tap nominal, from 83 to 131 nA), and cascoded iout banks (35 nA a pin nominal, from 1.45 uA) (core notes) | nominal offsets only |
+| 2 | the first complete build | 2.0 to 2.6 uA |
+| 3 | the mirror-ratio buffer of amplitude_mismatch attempt 3, not taken | 1.20 to 1.72 uA |
+| 4 | this tree | 1.65 (io1n), 1.82 (io1p), 1.89 (io2n) and 2.15 uA (io2p), sigma 0.50 to 0.71 uA; Ra carries 52 nA one sigma |
 
-Under 30 mismatch seeds at code 16 the pin DC is 2.1 to 2.7 uA at mean plus three sigma and the amplitude mismatch 10.8 %. The tap mirrors (36 and 24 um2) and the n-path crossing mirrors (27 and 18 um2) were sized for their poles, and the iout banks run near 0.3 uA a unit. The inverter's loop offset drives Ra with a sigma near 95 nA.
+In the first build the CCDUs and the buffers shared the DC about equally (0.48 uA one sigma each at io1p). Doubling the output diodes and taps at a fixed current and length did not lower their pair error (review case 34). The next step is a lower idle in the output diodes and taps, or longer devices at the same area, priced in headroom by ccdu_headroom.
+
+## dc_io1p_codes to dc_io2n_codes (limit 1 uA at codes 3, 7, 15 and 31)
+
+| attempt | change | figure |
+|---|---|---|
+| 1 | the first complete build | up to 5.4 uA, at code 3 |
+| 2 | this tree | code 15: 2.34 to 3.17 uA on 26 seeds; code 31: 1.85 to 2.25 uA on 29 seeds; codes 3 and 7: no figure |
+
+The missing seeds stopped chain_op's transient from rest on a timestep failure at iref. At codes 3 and 7 the bench gives no figure that stands for the product. Without mismatch chain_op gives -18 uA at io1p at code 3 and -38 uA at code 7, with 1.5 and 3.1 uA in Ra, against -0.04 uA at code 16, while the osc runs at code 4, in the same range as code 7, show 0.25 to 0.39 uA of DC at every corner. With the bench's iba at 0.8 times its value, code 7 still gave 23 to 63 uA on four seeds; at half its value seed 1 gave -0.86 uA. The inverter bench (inv_gain at typ, run by hand on this tree) puts K = 1 at about 0.52 uA in range 3 and 0.21 uA in range 4, above the bench's 0.42 and 0.18 uA, so the closed chain is not simply oscillating. The operating points at code 7 without mismatch, written out at the bench's iba and at half of it, differ most in the inverter: at the bench's iba its p terminal sits at 0.99 V against vy's 1.50 V, its top diode node at 1.04 V against 2.66 V, and Ra carries 3.1 uA, so the closed chain has a second DC state in which the inverter is driven out of its class-AB range, and the transient from rest falls into it. The osc runs at code 4 start from the operating point with en low and do not reach it at any corner, but a start that could reach it in the product was not looked for. Those runs were made by hand on copies of the signoff run's folders. A start of the bench that stays in the working state (iba at half for most of the transient from rest, with 10 ns steps for the seeds that stop at iref) is the next attempt; it doubles the chain_op run time.
+
+## thd (limit 1 % at code 16, every corner)
+
+| attempt | change | figure |
+|---|---|---|
+| 1 | NMOS and PMOS loop devices balanced at 55/2 against 20/2 | about half of the first cut |
+| 2 | the first complete build | 1.78 to 2.76 % |
+| 3 | the follower's well moved to vy, as a review proposed (core notes) | 9.7 % at typ, 10.7 % at cold, so it went back |
+| 4 | this tree: PMOS loop devices in wells on their sources, loop devices at NMOS 8/4 and PMOS 40/4, Ra at 28 kOhm in range 1 | 0.82 (typ), 0.92 (slow), 1.09 (cold) and 1.24 % (fast) |
+
+On the way to attempt 4, Ra of 20 kOhm with the OTA's full scale raised 1.5 times gave 0.81 % at typ, and 40 kOhm 1.73 %, but range 4 then failed to start at the fast corner (core notes). The open chain at the oscillator's amplitude put 1.2 % of third harmonic at APF1's output after attempt 4 (chain_thd). The first build's estimate of the amplitude loop's share, from the ripple of K, is 0.2 to 0.3 %, and it was not separated by a run on this tree. What is left is a smaller p-terminal swing, which the DC rows would pay for.
+
+## amplitude_code1 and overshoot_code1_4_8 (the project's rows, every corner)
+
+| attempt | change | figure |
+|---|---|---|
+| 1 | the first complete build, typical corner only | 14.5 uA at code 1; overshoot 144, 212 and 224 % at codes 1, 4 and 8 |
+| 2 to 4 | Rz per range, three tries for the squegging of range 3 (amplitude-loop notes) | code 4 settled at 18.3 uA at typ; code 1 lost |
+| 5 | this tree: a defined disabled state, the osc run from the operating point with en low, Ra per range set for a preset near K = 1 | code 1: 9.1 to 14.9 uA, THD 11 to 30 %; overshoot 85 to 113 % at code 1, 20.4 to 90.8 % at code 4, at most 20.8 % at code 8 |
+
+Codes 4 and 8 now hold 18.2 to 18.9 uA at every corner (amplitude_code4 and amplitude_code8 are met), and the code-31 overshoot row is met at every corner (0.1 to 13.8 %). Range 4 does not hold its amplitude at any corner: it runs its rectifier and buffers near 0.16 uA of loop bias, and the osc run at code 1 takes 85 to 113 % of overshoot and settles in 11 to 196 cycles. A loop whose gain and zero follow the range is the fix left to try.
+
+## amplitude_overshoot (met)
+
+The code-31 overshoot was 73 to 202 % in the first build, 26 % at typ but 332 % at cold with a longer hold delay, and is 0.1 (slow), 5.1 (typ), 12.4 (cold) and 13.8 % (fast) on this tree, where the osc run starts from the operating point with en low.
