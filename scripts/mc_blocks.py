@@ -202,10 +202,11 @@ def read_samples(out, codes, seeds):
     return samples
 
 
-# ngspice takes a transient operating point when the dc one fails, and says so only in the log
+# ngspice takes a transient operating point when the dc one fails, and says so only in the log; the chain
+# benches ask for one from rest (optran), which starts with no failed stepping before it
 def fallbacks(out):
     return sorted(path.parent.relative_to(out / "spec").as_posix() for path in (out / "spec").glob("*/*/run.log")
-                  if "Transient op started" in path.read_text())
+                  if "Transient op started" in (text := path.read_text()) and "stepping failed" in text)
 
 
 def alike(name, samples):

@@ -129,8 +129,14 @@ def test_spread_fails_with_every_mismatch_off():
 
 # operating point
 def test_fallback_to_a_transient_operating_point_is_found(tmp_path):
-    for sample, note in ((1, "Dynamic gmin stepping completed"), (2, "Transient op started")):
+    notes = (
+        (1, "Note: Dynamic gmin stepping completed"),
+        (2, "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nNote: Transient op started"),
+        (3, "Note: Transient op started\nNote: Transient op finished successfully"),
+    )
+    for sample, note in notes:
         folder = tmp_path / "spec" / "chain_op" / f"typ_code_16.0_sample_{sample}"
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"Note: {note}\ndc_io1p_ua = 0.1\n")
+        (folder / "run.log").write_text(f"{note}\ndc_io1p_ua = 0.1\n")
+    # sample 3 is the bench's own transient from rest, asked for by optran
     assert mc_blocks.fallbacks(tmp_path) == ["chain_op/typ_code_16.0_sample_2"]

@@ -110,4 +110,4 @@ The script differs from the kit's deck in two places. The deck's wide-spacing ch
 
 ## Run time
 
-One osc run at typical, code 16, is about 30,500 time steps and took 5.1 minutes (the whole `signoff sim` of it, by hand) on one core with nothing else running (reltol 1e-4, the KLU solver), against a target of 6 minutes. The `signoff run` of the whole configuration took 12 minutes on 8 cores: 14 osc runs of 5.1 to 6.5 minutes each and 180 chain runs, 93 core-minutes in all, from which about 47 minutes on 2 cores is estimated (not run). pytest takes about 4 seconds.
+`.ci/run` on a clean clone, with ../shared beside it and an empty HOME, took 40 minutes 22 seconds on 8 cores and 305 CPU minutes (this tree, with one other ngspice run on the machine for its first 11 minutes). The whole circuit's configuration took about 40 minutes of it, 37 in its spec check: 20 osc runs of about 6 to 9 minutes each, and at code 1 about twice that, since the osc bench steps at most 50 ns; 240 chain runs of 40 to 70 seconds each, whose operating point comes from a 60 us transient from rest; and the planted fault's 30 chain_ac runs (3 minutes). The core's configuration took 25 seconds and pytest 2 seconds. On 2 cores the same CPU time gives about 153 minutes, an estimate that was not run. Both are over the 30 and 100 minutes that CI is allowed, and stand in signoff/pending.

@@ -180,3 +180,6 @@ A range change mutes the outputs and repeats the enable preset, through the bias
 |---|---|---|---|---|---|
 | 16 to 15 (range 1 to 2) | 361.2 | 18.99 | 1.76 | 35.8 | 50.4 |
 | 15 to 16 (range 2 to 1) | 384.2 | 19.05 | 0.82 | 21.7 | 0.0 |
+| 31 to 1 (range 1 to 4) | 54.2 | 14.11 | 29.7 | 55.6 | 81.1 |
+
+The 31 to 1 step was run on the tree of the code-1 step change (`signoff sim benches/blocks/blocks.toml osc_step --corner typ --at codea=31 --at codeb=1`, one core, 33 minutes), after the other two. After the step the oscillator reaches the state that code 1 reaches from enable (54.2 kHz and 14.11 uA in the osc run at code 1), so the mute and preset on a range change work, and the step carries the misses of range 4 (amplitude_code1 and overshoot_code1_4_8 in signoff/pending).

@@ -93,3 +93,7 @@ In the full signoff run after that change 7 of the 30 chain_ac seeds at code 16 
 The benches now take the last row. With the source resistance to vdd the reference carries about 0.2 uA more than with it to ground, and the quadrature error of seeds 10, 12 and 14 moved by 0.02 to 0.03 degree.
 
 The three starts that ended in another state all bring the circuit up more slowly than a step from rest, and all left the open chain in a state with no oscillation condition. The open chain has no amplitude loop and a fixed IBa, so this is not yet a finding on the product: the osc bench starts from the operating point with en low and reaches its oscillation at every corner. But it says that the enabled state of the core is not the only DC solution of the open chain, and a power-up with en tied high, or a reference that comes up after en, was not run on the oscillator. It stands in signoff/pending (start_en_high).
+
+## Code 1 stopped at iref
+
+In the signoff run of the tree before this note, the osc runs at typical and fast, code 1, stopped 3.4 us after en on a timestep failure at iref, and freq_code1, amplitude_code1 and overshoot_code1_4_8 had no figure there. At code 1 the bench's step, 200 a cycle of the expected 45 kHz, is 110 ns, longer than the bias cell's start-up events. Copies of the typical run folder ran 30 us past the edge with a largest step of 80, 50, 30 or 10 ns, and with trtol of 1, while 2 or 10 pF on iref, or iref's source resistance to vdd, did not carry the fast run. The osc bench now steps at most 50 ns, which changes only the runs below code 4; the four code-1 runs then finished (54.2 kHz at typical, 43.3 at slow, 70.6 at fast and 59.0 at cold) and took about twice as long.

@@ -83,3 +83,15 @@ Seeds 1 to 100 repeated the first run exactly. Most of the excess came from the 
 ## What it means for the design
 
 At code 16 the amplitude mismatch is almost all iout's (3.84 of 3.88 % one sigma), so the gain match of the two buffers sets it and not the sections. The quadrature error is the ccdu's, about 0.8 degree one sigma, while dac5 adds 0.04, bias 0.01 and C1, C2 and Ra 0.002 degree. The pin DC is shared about equally by the ccdu (0.48 uA at io1p) and iout (0.48 uA), and the bias and dac5 add under 1 nA. At code 15, range 2, iout's DC share rises to 0.58 uA and the ccdu's to 0.75 uA. For matching, bias, dac5 and core can stay as drawn, and the work is in the ccdu and iout.
+
+## After the redesign
+
+The table above is the first build's. On the tree of this section (CCDU loops in stronger inversion with their PMOS wells on their sources, every node parked while disabled, the chain benches' operating point from a transient from rest) `make mc-blocks` was run in part, for lack of time: `python3 scripts/mc_blocks.py --seeds 30 --codes 16 --sets all ccdu iout --jobs 8`, 30 seeds at code 16 only, and the sets core, bias and dac5 left out, since they held under 0.04 degree and 1 nA before. The run stopped after the set ccdu, because seed 30 of its chain_ac stopped the transient from rest on a timestep failure at iref, so the set iout was run alone by the same command with `--sets iout`. The figures below were then taken by hand from the per-sample logs of the three run folders (build/mc_blocks/SET/run), with the ccdu set's AC figures over its 29 seeds that ran. The set all gives the same sigmas as the signoff run of this tree, as it should.
+
+| set | seeds | dc_io1p_ua sigma | mean | dc_io1n_ua sigma | mean | dc_io2p_ua sigma | mean | dc_io2n_ua sigma | mean | amp_mismatch_pct sigma | mean | quad_error_deg sigma | mean |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| all | 30 | 0.560 | -0.141 | 0.502 | 0.143 | 0.707 | 0.029 | 0.578 | -0.154 | 3.19 | 0.43 | 0.371 | 0.234 |
+| ccdu | 30, AC 29 | 0.397 | -0.075 | 0.397 | 0.001 | 0.475 | -0.059 | 0.475 | -0.015 | 0.50 | 1.15 | 0.319 | 0.387 |
+| iout | 30 | 0.485 | -0.111 | 0.496 | 0.106 | 0.604 | -0.112 | 0.521 | -0.077 | 3.43 | 0.75 | 0.088 | 0.297 |
+
+The ccdu and iout variances add to 1.25, 1.61, 1.18 and 1.49 times that of all for the four pins, 1.18 times for the amplitude mismatch and 0.79 times for the quadrature error. With 30 seeds two standard errors of such a ratio reach about 0.6, so all six lie within their sampling error, but the check is a weak one at this count. Against the first build at code 16 the ccdu's share of the pin DC fell from 0.48 to 0.40 uA at io1p and its quadrature error from 0.81 to 0.32 degree one sigma, which the stronger inversion and the larger bias mirrors were for. The iout buffers, not redesigned, keep 0.48 to 0.60 uA of DC and 3.4 % of amplitude mismatch one sigma, and set both rows. The budget of the architecture's split, 0.19 uA for the CCDUs and 0.15 uA for the buffers at code 15, is not met by either. Code 15 and the 100-seed run were not made on this tree.
