@@ -33,9 +33,11 @@ xcore vdd 0 vy ib1 ib2 ibn1 ibn2 iba1 iba2 r16 r8 r4 r16b r8b r4b p1 p2 pf2 pa r
 xio1 vdd 0 vy ibo1 o1 nio1 io1p io1n r16 r8 r4 r16b r8b r4b ena enb iout
 xio2 vdd 0 vy ibo2 o2p o2n io2n io2p r16 r8 r4 r16b r8b r4b ena enb iout
 
-* iba from the bench, in place of the amplitude loop
-iiba1 iba1 0 {iba}
-iiba2 iba2 0 {iba}
+* iba from the bench, in place of the amplitude loop; the transient from rest runs at half of it for
+* 30 us and at all of it from 35 us, since at full iba it fell into a second dc state at codes 3 and 7,
+* the inverter's p terminal 0.5 v below vy (doc/notes/open_items.md); the op takes the dc value
+iiba1 iba1 0 dc {iba} pwl(0 {iba / 2} 30u {iba / 2} 35u {iba})
+iiba2 iba2 0 dc {iba} pwl(0 {iba / 2} 30u {iba / 2} 35u {iba})
 riba1 iba1 vdd 10meg
 riba2 iba2 vdd 10meg
 
@@ -67,11 +69,10 @@ rr2n r2n half 100
 .csparam raset = {28e3 * floor(code / 16) + 56e3 * (min(1, floor(code / 8)) - floor(code / 16)) + 112e3 * (min(1, floor(code / 4)) - min(1, floor(code / 8))) + 320e3 * (1 - min(1, floor(code / 4)))}
 .control
 * newton, gmin and source stepping all miss the enabled state under most mismatch seeds, so the
-* operating point comes from a 60 us transient from rest at 20 ns steps, within 10 nA of a 100 us one;
-* with 50 ns steps, or with iref's source resistance to ground, 1 to 7 seeds of 30 stopped on a
-* timestep failure at iref, and a ramp of the sources or of iref, or en held low for 2 us, ended
-* in another state of the open chain (doc/notes/core.md)
-optran 0 0 0 20n 60u 0
+* operating point comes from a 60 us transient from rest, within 10 nA of a 100 us one; at 20 ns
+* steps 15 seeds of 120 at codes 3 to 31 stopped on a timestep failure at iref, at 10 ns 3 of 150; a ramp of the sources or of iref, or en held low for 2 us, ended in another state of the
+* open chain (doc/notes/core.md)
+optran 0 0 0 10n 60u 0
 op
 let dc_io1p_ua = i(vmio1p) * 1e6
 let dc_io1n_ua = i(vmio1n) * 1e6

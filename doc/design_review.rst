@@ -151,7 +151,7 @@ The first complete netlist missed the DC, amplitude-mismatch, THD and overshoot 
      - The output buffer splits each input current between a direct and a crossed follower pair at gm/ID 16 to 19, so every gain carries the threshold match of two 20 um2 followers. The two buffers alone gave 4.0 % one sigma of amplitude mismatch and 0.50 to 0.62 uA of DC at a pin (30 seeds a block).
      - serious
      - A mirror-ratio buffer in strong inversion was built and run (doc/notes/iout.md). It brought the amplitude mismatch to 2.59 % and the pin DC to 1.20 to 1.72 uA at mean plus three sigma, but the class-AB legs through 3 MHz mirror poles gave 2.3 % HD3 at 390 kHz and a large-signal lag that broke quadrature_error (3.77 degrees) and phase_error_typ (2.67 degrees), so it was not taken. The first-build buffer stays, with its PMOS wells on their sources and its nodes parked.
-     - ``chain_ac`` and ``chain_op`` under 30 seeds, ``make mc-blocks``. In the signoff run of this tree the amplitude mismatch is 9.98 % and the pin DC 1.65 to 2.15 uA at mean plus three sigma at code 16; both stay open in signoff/pending with their attempts.
+     - ``chain_ac`` and ``chain_op`` under 30 seeds, ``make mc-blocks``. In the signoff run of this tree the amplitude mismatch is 9.98 % and the pin DC 1.51 to 2.14 uA at mean plus three sigma at code 16; both stay open in signoff/pending with their attempts.
    * - 16
      - The CCDU loop devices at gm/ID 14 to 15 make Rp follow the signal and move it 1.5 % per millivolt of threshold mismatch. Each section added 1 to 1.3 % of third harmonic in the open chain, and the CCDUs gave 0.9 degree one sigma of quadrature error.
      - serious
@@ -171,7 +171,7 @@ The first complete netlist missed the DC, amplitude-mismatch, THD and overshoot 
      - The DC shares of 0.2 uA one sigma for the CCDUs and for the buffers add to 1.05 uA with the mean at code 16, and at code 15 the CCDU share grows 1.6 times.
      - serious
      - Budgets at code 15: CCDUs 0.19 uA, buffers 0.15 uA, mean 0.15 uA, 0.88 uA at mean plus three sigma.
-     - ``chain_op`` rows at codes 3, 7, 15, 16 and 31. ``make mc-blocks`` at codes 15 and 16 (not rerun on this tree). Signoff run of this tree: 2.34 to 3.17 uA at code 15 on 26 seeds, 1.65 to 2.15 uA at code 16; codes 3 and 7 give no figure, since the closed-chain bench falls into a second DC state there; open.
+     - ``chain_op`` rows at codes 3, 7, 15, 16 and 31. ``make mc-blocks`` at codes 15 and 16 (not rerun on this tree). chain_op on this tree under 30 seeds: 3.16 to 4.44 uA at code 3, 2.46 to 3.59 uA at code 7, 1.75 to 2.75 uA at code 15, 1.51 to 2.14 uA at code 16 and 1.65 to 2.36 uA at code 31; open.
    * - 20
      - A buffer sized for 0.3 % a pair at gm/ID of 8 with the old range switching puts 24 units of 700 um2 on a diode node, a pole near 61 kHz.
      - serious
@@ -276,7 +276,7 @@ A second reviewer with no part in the plan, given only the specification and the
      - Doubling the width of the output diodes and taps at a fixed current and length does not lower their pair error, because the threshold term depends on L only there.
      - serious
      - The doubling is credited with headroom only. The DC of the taps needs a lower idle in the output diodes, which is the next step.
-     - ``chain_op`` under 30 seeds; the DC rows stay open (1.65 to 2.15 uA at code 16 in the signoff run of this tree).
+     - ``chain_op`` under 30 seeds; the DC rows stay open (1.51 to 2.14 uA at code 16 on this tree).
    * - 35
      - The CCDU's share of quadrature error is 0.36 degree against 0.3, with the bias mirrors at 128 um2 the largest term.
      - moderate
@@ -286,7 +286,7 @@ A second reviewer with no part in the plan, given only the specification and the
      - The inverter's Ra share of DC rises with NMOS 8/4 loop devices, to about 0.13 uA.
      - moderate
      - Ra doubled from 20 to 28 kOhm at range 1 lowers the current per millivolt by 1.4 times.
-     - ``chain_op`` prints dc_ra_na for every sample: 52 nA one sigma at code 16 in the signoff run of this tree.
+     - ``chain_op`` prints dc_ra_na for every sample: 64 nA one sigma at code 16 on this tree.
    * - 37
      - A hold level of C1 and C2 taken from the divider would start 0.2 V off vy at 3.3 V.
      - moderate

@@ -41,7 +41,7 @@ Every figure in this table comes from the schematic of every block, core include
 | amplitude of Io1 at code 1 (uA) | 18 to 22 | 14.11 | 13.63 | 14.87 | 9.14 |
 | overshoot at codes 1, 4 and 8 (%) | at most 20 | 85, 20.4, 0.0 | 85, 49.8, 0.0 | 105, 22.8, 5.0 | 113, 90.8, 20.8 |
 
-Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op, same run), the quadrature error is 1.35 degrees at mean plus three sigma (limit 3, stretch 1), the amplitude mismatch of Io2 against Io1 9.98 % (limit 3 %) and the DC of the pins 1.65 to 2.15 uA (limit 1 uA). At code 15 the pin DC is 2.34 to 3.17 uA on the 26 seeds that ran and at code 31 1.85 to 2.25 uA on 29; codes 3 and 7 give no figure, because the closed-chain bench falls into a second DC state there (doc/notes/open_items.md). The planted fault dac_bit4_units is caught by quadrature_error.
+Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op, same run), the quadrature error is 1.35 degrees at mean plus three sigma (limit 3, stretch 1), the amplitude mismatch of Io2 against Io1 9.98 % (limit 3 %) and the DC of the pins 1.65 to 2.15 uA (limit 1 uA). After chain_op's start was changed so that it no longer falls into a second DC state at codes 3 and 7 (doc/notes/open_items.md), `signoff sim signoff/meaphase.toml chain_op --corner typ --at code=3,7,15,16,31 --samples 30` gave 1.51 to 2.14 uA at code 16, 3.16 to 4.44 uA at code 3, 2.46 to 3.59 uA at code 7, 1.75 to 2.75 uA at code 15 and 1.65 to 2.36 uA at code 31, with one seed each at codes 3, 7 and 15 stopped at iref. The planted fault dac_bit4_units is caught by quadrature_error.
 
 The drawn core (signoff/core.toml, same tree) has zero DRC errors in the kit's deck and matches its schematic in LVS. Open at the code-31 bias on its extracted netlist, its 90-degree frequency is 537.4 (typ), 432.9 (slow), 658.8 (fast) and 523.7 kHz (cold), against at least 400. It measures 757.7 by 627.2 um.
 

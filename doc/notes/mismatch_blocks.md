@@ -86,7 +86,7 @@ At code 16 the amplitude mismatch is almost all iout's (3.84 of 3.88 % one sigma
 
 ## After the redesign
 
-The table above is the first build's. On the tree of this section (CCDU loops in stronger inversion with their PMOS wells on their sources, every node parked while disabled, the chain benches' operating point from a transient from rest) `make mc-blocks` was run in part, for lack of time: `python3 scripts/mc_blocks.py --seeds 30 --codes 16 --sets all ccdu iout --jobs 8`, 30 seeds at code 16 only, and the sets core, bias and dac5 left out, since they held under 0.04 degree and 1 nA before. The run stopped after the set ccdu, because seed 30 of its chain_ac stopped the transient from rest on a timestep failure at iref, so the set iout was run alone by the same command with `--sets iout`. The figures below were then taken by hand from the per-sample logs of the three run folders (build/mc_blocks/SET/run), with the ccdu set's AC figures over its 29 seeds that ran. The set all gives the same sigmas as the signoff run of this tree, as it should.
+The table above is the first build's. On the tree of this section (CCDU loops in stronger inversion with their PMOS wells on their sources, every node parked while disabled, the chain benches' operating point from a transient from rest) `make mc-blocks` was run in part, for lack of time: `python3 scripts/mc_blocks.py --seeds 30 --codes 16 --sets all ccdu iout --jobs 8`, 30 seeds at code 16 only, and the sets core, bias and dac5 left out, since they held under 0.04 degree and 1 nA before. The run stopped after the set ccdu, because seed 30 of its chain_ac stopped the transient from rest on a timestep failure at iref, so the set iout was run alone by the same command with `--sets iout`. The figures below were then taken by hand from the per-sample logs of the three run folders (build/mc_blocks/SET/run), with the ccdu set's AC figures over its 29 seeds that ran. The set all gives the same sigmas as the first signoff run of this tree, as it should. This run used chain_op as it stood before its start was changed (open-item notes), which moved the code-16 DC at mean plus three sigma by at most 0.14 uA.
 
 | set | seeds | dc_io1p_ua sigma | mean | dc_io1n_ua sigma | mean | dc_io2p_ua sigma | mean | dc_io2n_ua sigma | mean | amp_mismatch_pct sigma | mean | quad_error_deg sigma | mean |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|

@@ -9,7 +9,7 @@ Each row of signoff/pending that holds a figure has its attempts here, one line 
 | 1 | iout banks drawn as single devices of unit fingers instead of m, since the kit draws one mismatch sample for a multiplied device (core notes) | sigma 3.97 to 3.72 % |
 | 2 | the first complete build, as the first signoff run judged it | 10.9 % |
 | 3 | a mirror-ratio buffer in strong inversion (iout notes) | 2.59 %, but quadrature error 3.77 degrees, phase error 2.67 degrees and THD 3.10 %, so it was not taken |
-| 4 | this tree: the first-build buffer with its PMOS wells on their sources and every node parked, the CCDU loops in stronger inversion | 9.98 % (sigma 3.3 %) |
+| 4 | this tree: the first-build buffer with its PMOS wells on their sources and every node parked, the CCDU loops in stronger inversion | 9.98 % (sigma 3.2 %) |
 
 The per-block run of the first build put 3.84 of 3.88 % one sigma on the two iout buffers, whose gains rest on a current split between matched followers. What is left to try is a buffer whose gain comes from a mirror ratio but whose legs do not swing through the mirror poles: a class-A leg with its idle well above the signal, priced in DC and supply (iout notes).
 
@@ -20,7 +20,7 @@ The per-block run of the first build put 3.84 of 3.88 % one sigma on the two iou
 | 1 | wide-swing cascoded taps and output diodes (6 nA a tap nominal, from 83 to 131 nA), and cascoded iout banks (35 nA a pin nominal, from 1.45 uA) (core notes) | nominal offsets only |
 | 2 | the first complete build | 2.0 to 2.6 uA |
 | 3 | the mirror-ratio buffer of amplitude_mismatch attempt 3, not taken | 1.20 to 1.72 uA |
-| 4 | this tree | 1.65 (io1n), 1.82 (io1p), 1.89 (io2n) and 2.15 uA (io2p), sigma 0.50 to 0.71 uA; Ra carries 52 nA one sigma |
+| 4 | this tree | 1.51 (io1n), 1.73 (io1p), 1.83 (io2n) and 2.14 uA (io2p), sigma 0.46 to 0.70 uA; Ra carries 64 nA one sigma |
 
 In the first build the CCDUs and the buffers shared the DC about equally (0.48 uA one sigma each at io1p). Doubling the output diodes and taps at a fixed current and length did not lower their pair error (review case 34). The next step is a lower idle in the output diodes and taps, or longer devices at the same area, priced in headroom by ccdu_headroom.
 
@@ -29,9 +29,9 @@ In the first build the CCDUs and the buffers shared the DC about equally (0.48 u
 | attempt | change | figure |
 |---|---|---|
 | 1 | the first complete build | up to 5.4 uA, at code 3 |
-| 2 | this tree | code 15: 2.34 to 3.17 uA on 26 seeds; code 31: 1.85 to 2.25 uA on 29 seeds; codes 3 and 7: no figure |
+| 2 | this tree | code 3: 3.16 to 4.44 uA; code 7: 2.46 to 3.59 uA; code 15: 1.75 to 2.75 uA (29 seeds each); code 31: 1.65 to 2.36 uA (30 seeds) |
 
-The missing seeds stopped chain_op's transient from rest on a timestep failure at iref. At codes 3 and 7 the bench gives no figure that stands for the product. Without mismatch chain_op gives -18 uA at io1p at code 3 and -38 uA at code 7, with 1.5 and 3.1 uA in Ra, against -0.04 uA at code 16, while the osc runs at code 4, in the same range as code 7, show 0.25 to 0.39 uA of DC at every corner. With the bench's iba at 0.8 times its value, code 7 still gave 23 to 63 uA on four seeds; at half its value seed 1 gave -0.86 uA. The inverter bench (inv_gain at typ, run by hand on this tree) puts K = 1 at about 0.52 uA in range 3 and 0.21 uA in range 4, above the bench's 0.42 and 0.18 uA, so the closed chain is not simply oscillating. The operating points at code 7 without mismatch, written out at the bench's iba and at half of it, differ most in the inverter: at the bench's iba its p terminal sits at 0.99 V against vy's 1.50 V, its top diode node at 1.04 V against 2.66 V, and Ra carries 3.1 uA, so the closed chain has a second DC state in which the inverter is driven out of its class-AB range, and the transient from rest falls into it. The osc runs at code 4 start from the operating point with en low and do not reach it at any corner, but a start that could reach it in the product was not looked for. Those runs were made by hand on copies of the signoff run's folders. A start of the bench that stays in the working state (iba at half for most of the transient from rest, with 10 ns steps for the seeds that stop at iref) is the next attempt; it doubles the chain_op run time.
+These figures come from `signoff sim signoff/meaphase.toml chain_op --corner typ --at code=3,7,15,16,31 --samples 30` after the bench's start was changed as this section ends; one seed each at codes 3, 7 and 15 still stopped the transient from rest on a timestep failure at iref, so the rows have no figure of their own in the signoff run. In the signoff run before that change 15 of 120 seeds stopped there at 20 ns steps, and at codes 3 and 7 the bench gave no figure that stood for the product. Without mismatch chain_op gives -18 uA at io1p at code 3 and -38 uA at code 7, with 1.5 and 3.1 uA in Ra, against -0.04 uA at code 16, while the osc runs at code 4, in the same range as code 7, show 0.25 to 0.39 uA of DC at every corner. With the bench's iba at 0.8 times its value, code 7 still gave 23 to 63 uA on four seeds; at half its value seed 1 gave -0.86 uA. The inverter bench (inv_gain at typ, run by hand on this tree) puts K = 1 at about 0.52 uA in range 3 and 0.21 uA in range 4, above the bench's 0.42 and 0.18 uA, so the closed chain is not simply oscillating. The operating points at code 7 without mismatch, written out at the bench's iba and at half of it, differ most in the inverter: at the bench's iba its p terminal sits at 0.99 V against vy's 1.50 V, its top diode node at 1.04 V against 2.66 V, and Ra carries 3.1 uA, so the closed chain has a second DC state in which the inverter is driven out of its class-AB range, and the transient from rest falls into it. The osc runs at code 4 start from the operating point with en low and do not reach it at any corner, but a start that could reach it in the product was not looked for. Those runs were made by hand on copies of the signoff run's folders. chain_op now runs its transient from rest at half its iba for 30 us and at all of it from 35 us, with 10 ns steps. On ten seeds that had failed or fallen into the second state, copies with this start gave -0.69 to 1.51 uA at io1p, and two seeds that had run before gave the same figures to 1 nA (31, seed 4) and 60 nA lower (16, seed 3). A chain_op run takes 60 to 75 s against about 45 s.
 
 ## thd (limit 1 % at code 16, every corner)
 
