@@ -21,7 +21,7 @@ meaphase is a quadrature sinusoidal current source for a wearable bioimpedance c
 
 ## Results
 
-Every figure in this table comes from the schematic of every block, core included, in one `signoff run signoff/meaphase.toml` of this tree (the command that CI runs), except the code-1 row, which comes from `signoff sim signoff/meaphase.toml osc --at code=1` at the four corners after the osc bench's step was capped at 50 ns. The core's layout figures below come from `signoff run signoff/core.toml` on the extracted core. The rows that the specification names on the extracted core (freq_code1, freq_code31, thd) are judged on the schematic; signoff/pending says why.
+Every figure in this table comes from the schematic of every block, core included, in the `signoff run signoff/meaphase.toml` of this tree that `.ci/run` made on a clean clone (section Run time). The core's layout figures below come from `signoff run signoff/core.toml` on the extracted core. The rows that the specification names on the extracted core (freq_code1, freq_code31, thd) are judged on the schematic; signoff/pending says why.
 
 | figure | limit | typ | slow | fast | cold |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ Every figure in this table comes from the schematic of every block, core include
 | amplitude of Io1 at code 1 (uA) | 18 to 22 | 14.11 | 13.63 | 14.87 | 9.14 |
 | overshoot at codes 1, 4 and 8 (%) | at most 20 | 85, 20.4, 0.0 | 85, 49.8, 0.0 | 105, 22.8, 5.0 | 113, 90.8, 20.8 |
 
-Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op, same run), the quadrature error is 1.35 degrees at mean plus three sigma (limit 3, stretch 1), the amplitude mismatch of Io2 against Io1 9.98 % (limit 3 %) and the DC of the pins 1.65 to 2.15 uA (limit 1 uA). After chain_op's start was changed so that it no longer falls into a second DC state at codes 3 and 7 (doc/notes/open_items.md), `signoff sim signoff/meaphase.toml chain_op --corner typ --at code=3,7,15,16,31 --samples 30` gave 1.51 to 2.14 uA at code 16, 3.16 to 4.44 uA at code 3, 2.46 to 3.59 uA at code 7, 1.75 to 2.75 uA at code 15 and 1.65 to 2.36 uA at code 31, with one seed each at codes 3, 7 and 15 stopped at iref. The planted fault dac_bit4_units is caught by quadrature_error.
+Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op, same run), the quadrature error is 1.35 degrees at mean plus three sigma (limit 3, stretch 1), the amplitude mismatch of Io2 against Io1 9.98 % (limit 3 %) and the DC of the pins 1.51 to 2.14 uA (limit 1 uA). At codes 3, 7, 15 and 31 the pin DC is 3.16 to 4.44, 2.46 to 3.59, 1.75 to 2.75 and 1.65 to 2.36 uA at mean plus three sigma, taken from the per-seed logs of that run, because one seed each at codes 3, 7 and 15 stopped chain_op's transient from rest at iref and leaves those rows without a figure of their own. chain_op starts at half its iba so that it does not fall into a second DC state of the closed chain at codes 3 and 7 (doc/notes/open_items.md). The planted fault dac_bit4_units is caught by quadrature_error.
 
 The drawn core (signoff/core.toml, same tree) has zero DRC errors in the kit's deck and matches its schematic in LVS. Open at the code-31 bias on its extracted netlist, its 90-degree frequency is 537.4 (typ), 432.9 (slow), 658.8 (fast) and 523.7 kHz (cold), against at least 400. It measures 757.7 by 627.2 um.
 
@@ -110,4 +110,4 @@ The script differs from the kit's deck in two places. The deck's wide-spacing ch
 
 ## Run time
 
-`.ci/run` on a clean clone, with ../shared beside it and an empty HOME, took 40 minutes 22 seconds on 8 cores and 305 CPU minutes (this tree, with one other ngspice run on the machine for its first 11 minutes). The whole circuit's configuration took about 40 minutes of it, 37 in its spec check: 20 osc runs of about 6 to 9 minutes each, and at code 1 about twice that, since the osc bench steps at most 50 ns; 240 chain runs of 40 to 70 seconds each, whose operating point comes from a 60 us transient from rest; and the planted fault's 30 chain_ac runs (3 minutes). The core's configuration took 25 seconds and pytest 2 seconds. On 2 cores the same CPU time gives about 153 minutes, an estimate that was not run. Both are over the 30 and 100 minutes that CI is allowed, and stand in signoff/pending.
+`.ci/run` on a clean clone of this tree, with ../shared beside it and an empty HOME, took 53 minutes 5 seconds on 8 cores and 403 CPU minutes, with nothing else running. The whole circuit's configuration took about 53 minutes of it, 49 in its spec check: 20 osc runs of about 6 to 9 minutes each, and at code 1 about twice that, since the osc bench steps at most 50 ns; 30 chain_ac runs of about 45 s and 150 chain_op runs of 60 to 75 s, whose operating point comes from a 60 us transient from rest; and the planted fault's 30 chain_ac runs (4 minutes). The core's configuration took 25 seconds and pytest 2 seconds. On 2 cores the same CPU time gives about 202 minutes, an estimate that was not run. Both are over the 30 and 100 minutes that CI is allowed, and stand in signoff/pending. The run before chain_op's start was changed took 40 minutes 22 seconds and 305 CPU minutes.

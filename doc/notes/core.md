@@ -92,7 +92,9 @@ In the full signoff run after that change 7 of the 30 chain_ac seeds at code 16 
 
 The benches now take the last row. With the source resistance to vdd the reference carries about 0.2 uA more than with it to ground, and the quadrature error of seeds 10, 12 and 14 moved by 0.02 to 0.03 degree.
 
-The three starts that ended in another state all bring the circuit up more slowly than a step from rest, and all left the open chain in a state with no oscillation condition. The open chain has no amplitude loop and a fixed IBa, so this is not yet a finding on the product: the osc bench starts from the operating point with en low and reaches its oscillation at every corner. But it says that the enabled state of the core is not the only DC solution of the open chain, and a power-up with en tied high, or a reference that comes up after en, was not run on the oscillator. It stands in signoff/pending (start_en_high).
+The three starts that ended in another state all bring the circuit up more slowly than a step from rest, and all left the open chain in a state with no oscillation condition. The open chain has no amplitude loop and a fixed IBa, so this is not yet a finding on the product: the osc bench starts from the operating point with en low and reaches its oscillation at every corner. But it says that the enabled state of the core is not the only DC solution of the open chain. A power-up of the oscillator with vdd, en and iref ramped together over 10 us was then run once at the cold corner, code 16, and started normally (crossing notes); a reference that comes up after en was not run. It stands in signoff/pending (start_states).
+
+chain_op later moved to 10 ns steps and a start at half its iba, after its own seeds at codes 3 to 31 stopped at iref or fell into a second DC state of the closed chain (open-item notes, the DC rows at the codes).
 
 ## Code 1 stopped at iref
 

@@ -1,6 +1,6 @@
 # Rows not yet met, and the attempts on each
 
-Each row of signoff/pending that holds a figure has its attempts here, one line each with the change and the figure it gave, oldest first. A figure without another run named comes from the signoff run of the whole circuit on the tree that carried the change, on the schematic. "This tree" is the tree of this note; its figures are from its signoff run (`signoff run signoff/meaphase.toml`), and the code-1 osc runs from `signoff sim signoff/meaphase.toml osc --corner typ,slow,fast,cold --at code=1` after the osc bench's step was capped at 50 ns.
+Each row of signoff/pending that holds a figure has its attempts here, one line each with the change and the figure it gave, oldest first. A figure without another run named comes from the signoff run of the whole circuit on the tree that carried the change, on the schematic. "This tree" is the tree of this note; its figures are from the signoff run (`signoff run signoff/meaphase.toml`) that `.ci/run` made on a clean clone of it.
 
 ## amplitude_mismatch (limit 3 % at mean plus three sigma, code 16, 30 seeds)
 
@@ -31,7 +31,7 @@ In the first build the CCDUs and the buffers shared the DC about equally (0.48 u
 | 1 | the first complete build | up to 5.4 uA, at code 3 |
 | 2 | this tree | code 3: 3.16 to 4.44 uA; code 7: 2.46 to 3.59 uA; code 15: 1.75 to 2.75 uA (29 seeds each); code 31: 1.65 to 2.36 uA (30 seeds) |
 
-These figures come from `signoff sim signoff/meaphase.toml chain_op --corner typ --at code=3,7,15,16,31 --samples 30` after the bench's start was changed as this section ends; one seed each at codes 3, 7 and 15 still stopped the transient from rest on a timestep failure at iref, so the rows have no figure of their own in the signoff run. In the signoff run before that change 15 of 120 seeds stopped there at 20 ns steps, and at codes 3 and 7 the bench gave no figure that stood for the product. Without mismatch chain_op gives -18 uA at io1p at code 3 and -38 uA at code 7, with 1.5 and 3.1 uA in Ra, against -0.04 uA at code 16, while the osc runs at code 4, in the same range as code 7, show 0.25 to 0.39 uA of DC at every corner. With the bench's iba at 0.8 times its value, code 7 still gave 23 to 63 uA on four seeds; at half its value seed 1 gave -0.86 uA. The inverter bench (inv_gain at typ, run by hand on this tree) puts K = 1 at about 0.52 uA in range 3 and 0.21 uA in range 4, above the bench's 0.42 and 0.18 uA, so the closed chain is not simply oscillating. The operating points at code 7 without mismatch, written out at the bench's iba and at half of it, differ most in the inverter: at the bench's iba its p terminal sits at 0.99 V against vy's 1.50 V, its top diode node at 1.04 V against 2.66 V, and Ra carries 3.1 uA, so the closed chain has a second DC state in which the inverter is driven out of its class-AB range, and the transient from rest falls into it. The osc runs at code 4 start from the operating point with en low and do not reach it at any corner, but a start that could reach it in the product was not looked for. Those runs were made by hand on copies of the signoff run's folders. chain_op now runs its transient from rest at half its iba for 30 us and at all of it from 35 us, with 10 ns steps. On ten seeds that had failed or fallen into the second state, copies with this start gave -0.69 to 1.51 uA at io1p, and two seeds that had run before gave the same figures to 1 nA (31, seed 4) and 60 nA lower (16, seed 3). A chain_op run takes 60 to 75 s against about 45 s.
+These figures come from the per-seed logs of that run, and `signoff sim signoff/meaphase.toml chain_op --corner typ --at code=3,7,15,16,31 --samples 30` by hand gave the same; one seed each at codes 3, 7 and 15 still stopped the transient from rest on a timestep failure at iref, so the rows have no figure of their own in the signoff run. In the signoff run before that change 15 of 120 seeds stopped there at 20 ns steps, and at codes 3 and 7 the bench gave no figure that stood for the product. Without mismatch chain_op gives -18 uA at io1p at code 3 and -38 uA at code 7, with 1.5 and 3.1 uA in Ra, against -0.04 uA at code 16, while the osc runs at code 4, in the same range as code 7, show 0.25 to 0.39 uA of DC at every corner. With the bench's iba at 0.8 times its value, code 7 still gave 23 to 63 uA on four seeds; at half its value seed 1 gave -0.86 uA. The inverter bench (inv_gain at typ, run by hand on this tree) puts K = 1 at about 0.52 uA in range 3 and 0.21 uA in range 4, above the bench's 0.42 and 0.18 uA, so the closed chain is not simply oscillating. The operating points at code 7 without mismatch, written out at the bench's iba and at half of it, differ most in the inverter: at the bench's iba its p terminal sits at 0.99 V against vy's 1.50 V, its top diode node at 1.04 V against 2.66 V, and Ra carries 3.1 uA, so the closed chain has a second DC state in which the inverter is driven out of its class-AB range, and the transient from rest falls into it. The osc runs at code 4 start from the operating point with en low and do not reach it at any corner, but a start that could reach it in the product was not looked for. Those runs were made by hand on copies of the signoff run's folders. chain_op now runs its transient from rest at half its iba for 30 us and at all of it from 35 us, with 10 ns steps. On ten seeds that had failed or fallen into the second state, copies with this start gave -0.69 to 1.51 uA at io1p, and two seeds that had run before gave the same figures to 1 nA (31, seed 4) and 60 nA lower (16, seed 3). A chain_op run takes 60 to 75 s against about 45 s.
 
 ## thd (limit 1 % at code 16, every corner)
 
