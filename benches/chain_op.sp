@@ -70,8 +70,9 @@ rr2n r2n half 100
 .control
 * newton, gmin and source stepping all miss the enabled state under most mismatch seeds, so the
 * operating point comes from a 60 us transient from rest, within 10 nA of a 100 us one; at 20 ns
-* steps 15 seeds of 120 at codes 3 to 31 stopped on a timestep failure at iref, at 10 ns 3 of 150; a ramp of the sources or of iref, or en held low for 2 us, ended in another state of the
-* open chain (doc/notes/core.md)
+* steps 15 seeds of 120 at codes 3 to 31 stopped on a timestep failure at iref, at 10 ns 3 of 150;
+* a ramp of the sources or of iref, or en held low for 2 us, ended chain_ac's open chain in another
+* state (doc/notes/core.md)
 optran 0 0 0 10n 60u 0
 op
 let dc_io1p_ua = i(vmio1p) * 1e6
