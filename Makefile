@@ -5,16 +5,17 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 JOBS ?= $(shell $(PYTHON) scripts/cores.py)
 
-.PHONY: sim corners mc mc-blocks code-step test check layout rules model datasheet clean
+.PHONY: sim corners mc mc-blocks code-step nodesets test check layout rules model datasheet clean
 
-sim:
+# the whole circuit simulates the drawn core's extracted netlist
+sim: layout
 	$(PYTHON) scripts/sim.py --config $(CONFIG) --corner $(CORNER) --code $(CODE)
 
-corners:
+corners: layout
 	signoff sim $(CONFIG) osc --corner typ,slow,fast,cold --at code=1,16,31 -j $(JOBS)
 
 # mismatch on the open chain at code 16, then the pin dc at codes 1, 8 and 31
-mc:
+mc: layout
 	signoff sim $(CONFIG) chain_ac chain_op --samples 30 -j $(JOBS)
 	signoff sim $(CONFIG) chain_op --samples 30 --corner typ --at code=1,8,31 -j $(JOBS) --out build/signoff/mc_codes
 
@@ -32,6 +33,11 @@ SEEDS ?= 100
 SETS ?= all ccdu core iout bias dac5
 mc-blocks:
 	$(PYTHON) scripts/mc_blocks.py --seeds $(SEEDS) --sets $(SETS) --jobs 3
+
+# newton's starting points for the chain benches, after a change of the circuit or the core's layout
+nodesets: layout
+	$(PYTHON) scripts/nodesets.py chain_op --codes 1 3 7 8 15 16 31 --jobs $(JOBS)
+	$(PYTHON) scripts/nodesets.py chain_ac --codes 15 16 --jobs $(JOBS)
 
 test:
 	$(PYTHON) -m pytest -q tests

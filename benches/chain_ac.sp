@@ -4,7 +4,7 @@
 .include ../cells/iout.sp
 .include ../cells/bias.sp
 .include ../cells/dac5.sp
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4
 
 * iba where the inverter gives k = 1 at the typical corner in each range (inv_gain)
 .param iba = {(2.4u * floor(code / 16) + 0.92u * (min(1, floor(code / 8)) - floor(code / 16)) + 0.42u * (min(1, floor(code / 4)) - min(1, floor(code / 8))) + 0.18u * (1 - min(1, floor(code / 4))))}
@@ -69,13 +69,16 @@ rr1n r1n half 100
 rr2p r2p half 100
 rr2n r2n half 100
 
+.include nodesets/chain_ac.inc
 .control
-* newton, gmin and source stepping all miss the enabled state under most mismatch seeds, so the
-* operating point comes from a 60 us transient from rest at 20 ns steps, within 10 nA of a 100 us one;
-* with 50 ns steps, or with iref's source resistance to ground, 1 to 7 seeds of 30 stopped on a
-* timestep failure at iref, and a ramp of the sources or of iref, or en held low for 2 us, ended
-* in another state of the open chain (doc/notes/core.md)
-optran 0 0 0 20n 60u 0
+* newton starts from the nominal operating point at the same code, where the nodesets hold one, since
+* from zero it misses the enabled state; elsewhere the point comes from a 60 us transient from rest,
+* which holds every source at its value at time 0 (doc/notes/core.md)
+if nodesets = 1
+  optran 1 0 0 20n 60u 0
+else
+  optran 0 0 0 20n 60u 0
+end
 ac dec 100 10k 2meg
 write chain_ac.raw i(vmloop) i(vmio1p) i(vmio2p) i(vmio1n) i(vmio2n) i(vrc1) i(vrc2)
 .endc

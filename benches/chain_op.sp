@@ -4,7 +4,7 @@
 .include ../cells/iout.sp
 .include ../cells/bias.sp
 .include ../cells/dac5.sp
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4
 
 * iba where the inverter gives k = 1 at the typical corner in each range (inv_gain)
 .param iba = {(2.4u * floor(code / 16) + 0.92u * (min(1, floor(code / 8)) - floor(code / 16)) + 0.42u * (min(1, floor(code / 4)) - min(1, floor(code / 8))) + 0.18u * (1 - min(1, floor(code / 4))))}
@@ -67,13 +67,16 @@ rr2n r2n half 100
 .csparam ibaset = {iba}
 * ra by range
 .csparam raset = {28e3 * floor(code / 16) + 56e3 * (min(1, floor(code / 8)) - floor(code / 16)) + 112e3 * (min(1, floor(code / 4)) - min(1, floor(code / 8))) + 320e3 * (1 - min(1, floor(code / 4)))}
+.include nodesets/chain_op.inc
 .control
-* newton, gmin and source stepping all miss the enabled state under most mismatch seeds, so the
-* operating point comes from a 60 us transient from rest, within 10 nA of a 100 us one; at 20 ns
-* steps 15 seeds of 120 at codes 3 to 31 stopped on a timestep failure at iref, at 10 ns 3 of 150;
-* a ramp of the sources or of iref, or en held low for 2 us, ended chain_ac's open chain in another
-* state (doc/notes/core.md)
-optran 0 0 0 10n 60u 0
+* newton starts from the nominal operating point at the same code, where the nodesets hold one, since
+* from zero it misses the enabled state; elsewhere the point comes from a 60 us transient from rest,
+* which holds every source at its value at time 0 (doc/notes/core.md)
+if nodesets = 1
+  optran 1 0 0 10n 60u 0
+else
+  optran 0 0 0 10n 60u 0
+end
 op
 let dc_io1p_ua = i(vmio1p) * 1e6
 let dc_io1n_ua = i(vmio1n) * 1e6

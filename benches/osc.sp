@@ -10,15 +10,11 @@
 * klu: the sparse solver takes a third off the run time and carries the cold corner through the start-up
 .option method=gear reltol=1e-4 klu
 
-* run length from the expected tuning law, 150 cycles at 200 steps a cycle
+* run length from the expected tuning law, 150 cycles at 100 steps a cycle
 .param fguess = {45e3 * pow(code, 0.8)}
-.param tstep = {1 / (200 * fguess)}
+.param tstep = {1 / (100 * fguess)}
 .param tstop = {2u + 150 / fguess}
 .csparam tstep = {tstep}
-* at most 50 ns a step: at code 1 the 110 ns of 200 steps a cycle stopped the bias start-up on a
-* timestep failure at iref 3.4 us after en, at typ and fast; codes 4 and above step finer anyway
-.param tmax = {min(tstep, 50n)}
-.csparam tmax = {tmax}
 .csparam tstop = {tstop}
 
 * the run starts from the operating point with en low, as a chip that was powered up disabled
@@ -29,6 +25,11 @@ vhalf half 0 {vdd / 2}
 iiref 0 iref 10u
 rsrc iref 0 10meg
 ven enx 0 pulse(0 {vdd} 2u 10n 10n 1 2)
+
+* step guard: the edges of this unloaded pulse train are breakpoints every 12.5 ns through the bias
+* start-up, because steps of 110 ns there stopped code 1 on a timestep failure at iref, at typ and fast
+vtick tick 0 pulse(0 1 2u 12n 12n 13n 50n 200)
+rtick tick 0 1k
 ren enx en 1k
 vc4 c4x 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
 vc3 c3x 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
@@ -86,7 +87,7 @@ if abs(disabled_io2n_na) > disabled_worst_na
 end
 echo "disabled_worst_na = $&disabled_worst_na"
 save i(vmio1p) i(vmio1n) i(vmio2p) i(vmio2n) i(vsup) v(en)
-tran $&tstep $&tstop 0 $&tmax
+tran $&tstep $&tstop 0 $&tstep
 write osc.raw i(vmio1p) i(vmio1n) i(vmio2p) i(vmio2n) i(vsup) v(en)
 .endc
 .end

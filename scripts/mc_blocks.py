@@ -69,6 +69,7 @@ def build(name):
     shutil.rmtree(folder, ignore_errors=True)
     (folder / "cells").mkdir(parents=True)
     (folder / "benches").mkdir()
+    shutil.copytree(ROOT / "benches" / "nodesets", folder / "benches" / "nodesets")
     kept = SETS[name]
     used = set()
     left_on = {}
@@ -115,9 +116,10 @@ def statement(name, left_on):
 def simulate(name, seeds, codes, jobs):
     folder = BUILD / name
     out = folder / "run"
+    # on the schematic, since the extracted core would keep every device's mismatch
     command = ["signoff", "sim", str((folder / "meaphase.toml").relative_to(ROOT)), *FIGURES,
                "--corner", "typ", "--samples", str(seeds), "--at", "code=" + ",".join(map(str, codes)),
-               "-j", str(jobs), "--out", str(out.relative_to(ROOT))]
+               "-j", str(jobs), "--out", str(out.relative_to(ROOT)), "--schematic"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder / "sim.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
 

@@ -1,6 +1,6 @@
 # Core layout
 
-The core (APF1, APF2 and INV with C1, C2 and Ra) is drawn by layout/core.py from the kit's PCells, one instance at a time, and signed off alone in signoff/core.toml, with one row on its extracted netlist (capacitance only). The models configuration still simulates the core's schematic, for the reason given at the end of this note.
+The core (APF1, APF2 and INV with C1, C2 and Ra) is drawn by layout/core.py from the kit's PCells, one instance at a time, and signed off alone in signoff/core.toml, with one row on its extracted netlist (capacitance only). The models configuration simulates its extracted netlist in every run of the whole circuit.
 
 ![core layout](../layout_core.png)
 
@@ -39,11 +39,13 @@ From the `signoff run signoff/core.toml` of this tree (extracted core, capacitan
 
 The project's own rule script (`make rules`) measured LU.b with a worst distance of 17.9 um over 210 N+ areas and found no wide-metal spacing under its limit. The planted layout fault, which leaves the second tie strip off rows under 40 um, gives 24 LU.b violations with a worst distance of 25.2 um, and the fault check of signoff/core.toml passed on it.
 
-The extracted osc run at typical, code 16 (`signoff sim` by hand on this tree) gave 380.1 kHz, 0.83 % THD, 19.09 uA, 0.78 degree phase error and 408 uA supply, against 383.8 kHz and 0.89 % on the schematic. It took 12.5 CPU minutes against about 6 for the schematic, because the unit split doubles the device count and the extraction adds 2,368 capacitors.
+The extracted osc run at typical, code 16 (`signoff sim` by hand, at the osc bench's earlier 200 steps a cycle) gave 380.1 kHz, 0.83 % THD, 19.09 uA, 0.78 degree phase error and 408 uA supply, against 383.8 kHz and 0.89 % on the schematic. It took 12.5 CPU minutes against about 6 for the schematic, because the unit split doubles the device count and the extraction adds 2,368 capacitors.
 
 ## The extracted core in the whole circuit
 
-With the core's layout key in the models configuration, the osc run at typical, code 16 finished in 12.5 CPU minutes (figures above), but each chain_ac and chain_op seed took 13 to 27 minutes, because their operating point has to come from a 60 us transient from rest (see the core notes) and that transient runs about 25 times slower on the extracted core. A 200 ns step stopped on a timestep failure. The 210 chain runs of a signoff run would take over 45 CPU hours, so the models configuration keeps the schematic, and freq_code1, freq_code31 and thd are judged on the schematic. The schematic of the core and the ccdu no longer carries the estimated wire loads, which LVS would see as extra devices; the extraction puts 471 fF on p1 against the 50 fF that the estimate had. Both stand in signoff/pending.
+A first try with the core's layout key in the models configuration took 12.5 CPU minutes for the osc run at typical, code 16, and 13 to 27 minutes for each chain_ac and chain_op seed, whose operating point then came from a 60 us transient from rest with KLU. The models configuration kept the schematic for that reason, until the chain benches moved to Newton from stored nodesets without KLU (core notes, operating point from nodesets). The transient from rest alone then took 109 s on the extracted core. The models configuration now takes the core's layout key, so every run of the whole circuit in CI, the osc runs behind freq_code1, freq_code31 and thd among them, simulates the extracted core, and its ccdu instances with it. The replica ccdu at chain_ac's opened loop and the other blocks stay schematics. `make mc-blocks` runs the schematic, because the extracted core's units each keep their mismatch whatever its copies of the cells say.
+
+The osc run at typical, code 16 on the extracted core, at the bench's 100 steps a cycle, gave 379.8 kHz, 0.83 % THD, 19.09 uA, 0.78 degree phase error and 408 uA supply, and took 5.8 minutes (`signoff sim signoff/meaphase.toml osc --corner typ --at code=16` by hand on this tree). A copy without KLU was slower and was stopped. The schematic of the core and the ccdu carries no estimated wire loads, which LVS would see as extra devices. The extraction puts 471 fF on p1 against the 50 fF of the old estimate.
 
 ## Not done
 
