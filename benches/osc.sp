@@ -27,8 +27,10 @@ rsrc iref 0 10meg
 ven enx 0 pulse(0 {vdd} 2u 10n 10n 1 2)
 
 * step guard: the edges of this unloaded pulse train are breakpoints every 12.5 ns through the bias
-* start-up, because steps of 110 ns there stopped code 1 on a timestep failure at iref, at typ and fast
-vtick tick 0 pulse(0 1 2u 12n 12n 13n 50n 200)
+* start-up, because steps of 110 ns there stopped code 1 on a timestep failure at iref, at typ and fast;
+* codes 8 and above step under 50 ns anyway and get a single pulse
+.param ticks = {tstep > 50n ? 200 : 1}
+vtick tick 0 pulse(0 1 2u 12n 12n 13n 50n {ticks})
 rtick tick 0 1k
 ren enx en 1k
 vc4 c4x 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
@@ -64,6 +66,9 @@ rr2n r2n half 100
 
 .control
 * pin currents while disabled, from the operating point that the transient starts from
+* on the extracted core at cold this point needs ngspice's transient fallback, and its default of
+* 100 ns steps over 10 us stopped on a timestep failure at codes 1 and 8
+optran 1 1 1 50n 20u 0
 op
 let disabled_io1p_na = i(vmio1p) * 1e9
 let disabled_io1n_na = i(vmio1n) * 1e9

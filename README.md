@@ -21,7 +21,7 @@ meaphase is a quadrature sinusoidal current source for a wearable bioimpedance c
 
 ## Results
 
-Every figure in this table comes from the schematic of every block, core included, in the `signoff run signoff/meaphase.toml` of this tree that `.ci/run` made on a clean clone (section Run time). The core's layout figures below come from `signoff run signoff/core.toml` on the extracted core. The rows that the specification names on the extracted core (freq_code1, freq_code31, thd) are judged on the schematic; signoff/pending says why.
+Every figure in this table comes from the `signoff run signoff/meaphase.toml` of this tree that `.ci/run` made on a clean clone (section Run time). That run simulates the extracted netlist of the drawn core (APF1, APF2, INV, C1, C2 and Ra, capacitance only) and the schematics of the other blocks, so freq_code1, freq_code31 and thd are judged on the extracted core, as the specification asks. The core's layout figures below come from `signoff run signoff/core.toml`.
 
 | figure | limit | typ | slow | fast | cold |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ make sim CORNER=typ CODE=16    # the whole oscillator from enable, its figures a
 make check                     # what CI runs: pytest, make layout, make rules, then signoff run on each configuration in signoff/
 ```
 
-`make sim` exits 0 when the simulation ran and its figures were measured, whether or not they meet their rows, and non-zero when either failed. `make corners` repeats the oscillator at every corner and at codes 1, 16 and 31, and `make mc` runs the open-chain benches under 30 fixed mismatch seeds at code 16, then the pin DC at codes 1, 8 and 31. `make mc-blocks` reruns the open chain at codes 15 and 16 under 100 fixed seeds, once with every device's mismatch and once with only one block's, and writes the table of each block's share to build/mc_blocks/table.md. `make code-step` runs the oscillator with the code stepped 16 to 15, 15 to 16 and 31 to 1 while running. The block benches run through their own configuration, for example `signoff sim benches/blocks/blocks.toml ccdu_headroom --corner slow`, which also defines the crossing corners. `make layout` draws the core with its three CCDUs, the capacitor array and Ra (layout/core.py) into build/layout/core.gds and doc/layout_core.png, and `signoff run signoff/core.toml` checks its DRC and LVS and runs the open core at the code-31 bias on the extracted netlist at the four corners. `make model` and `make datasheet` are not built yet and say so.
+`make sim` exits 0 when the simulation ran and its figures were measured, whether or not they meet their rows, and non-zero when either failed. `make corners` repeats the oscillator at every corner and at codes 1, 16 and 31, and `make mc` runs the open-chain benches under 30 fixed mismatch seeds at code 16, then the pin DC at codes 1, 8 and 31. `make mc-blocks` reruns the open chain at codes 15 and 16 under 100 fixed seeds, once with every device's mismatch and once with only one block's, and writes the table of each block's share to build/mc_blocks/table.md. `make code-step` runs the oscillator with the code stepped 16 to 15, 15 to 16 and 31 to 1 while running. The block benches run through their own configuration, for example `signoff sim benches/blocks/blocks.toml ccdu_headroom --corner slow`, which also defines the crossing corners. `make layout` draws the core with its three CCDUs, the capacitor array and Ra (layout/core.py) into build/layout/core.gds and doc/layout_core.png, and `signoff run signoff/core.toml` checks its DRC and LVS and runs the open core at the code-31 bias on the extracted netlist at the four corners. `make nodesets` writes the starting points of Newton for the chain benches (benches/nodesets, scripts/nodesets.py), and must be run again after a change of a cell or of the core's layout. `make model` and `make datasheet` are not built yet and say so.
 
 The project needs the `signoff` command, which runs the benches at every corner and under mismatch and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
 
