@@ -21,27 +21,27 @@ meaphase is a quadrature sinusoidal current source for a wearable bioimpedance c
 
 ## Results
 
-Every figure in this table comes from the `signoff run signoff/meaphase.toml` of this tree that `.ci/run` made on a clean clone (section Run time). That run simulates the extracted netlist of the drawn core (APF1, APF2, INV, C1, C2 and Ra, capacitance only) and the schematics of the other blocks, so freq_code1, freq_code31 and thd are judged on the extracted core, as the specification asks. The core's layout figures below come from `signoff run signoff/core.toml`.
+Every figure in this table comes from the `signoff run signoff/meaphase.toml` of this tree that `.ci/run` made on a clean clone (section Run time). That run simulates the extracted netlist of the drawn core (APF1, APF2, INV, C1, C2 and Ra, capacitance only) and the schematics of the other blocks, so freq_code1, freq_code31 and thd are judged on the extracted core, as the specification asks. signoff's own table labels these figures 'schematic', because the other blocks are schematics (signoff/pending, view_label). The core's layout figures below come from `signoff run signoff/core.toml`.
 
 | figure | limit | typ | slow | fast | cold |
 |---|---|---|---|---|---|
-| frequency at code 1 (kHz) | at most 100 | 54.2 | 43.3 | 70.6 | 59.0 |
-| frequency at code 16 (kHz) | | 385.2 | 309.6 | 474.2 | 373.6 |
-| frequency at code 31 (kHz) | at least 400 | 559.0 | 448.3 | 688.9 | 540.1 |
-| phase error at code 16 (deg) | at most 1.5 at typ | 0.72 | 0.62 | 0.85 | 0.57 |
-| amplitude of Io1 at code 16 (uA) | 18 to 22 | 19.03 | 19.01 | 19.04 | 18.95 |
-| THD of Io1 at code 16 (%) | at most 1 | 0.82 | 0.92 | 1.24 | 1.09 |
-| settling at code 16 (cycles) | at most 100 | 21.7 | 24.3 | 19.1 | 16.7 |
-| overshoot at code 31 (%) | at most 20 | 5.1 | 0.1 | 13.8 | 12.4 |
-| supply current at code 16 (uA) | at most 500 at typ | 400 | 393 | 412 | 375 |
-| supply current at code 31 (uA) | | 494 | 484 | 509 | 464 |
-| largest pin current with en low (nA) | at most 10 | 0.0004 | 0.019 | 0.0004 | 0.0015 |
-| amplitude of Io1 at code 4 (uA) | 18 to 22 | 18.30 | 18.17 | 18.41 | 18.30 |
-| amplitude of Io1 at code 8 (uA) | 18 to 22 | 18.91 | 18.89 | 18.92 | 18.82 |
-| amplitude of Io1 at code 1 (uA) | 18 to 22 | 14.11 | 13.63 | 14.87 | 9.14 |
-| overshoot at codes 1, 4 and 8 (%) | at most 20 | 85, 20.4, 0.0 | 85, 49.8, 0.0 | 105, 22.8, 5.0 | 113, 90.8, 20.8 |
+| frequency at code 1 (kHz) | at most 100 | 54.8 | 43.7 | 71.3 | 44.9 |
+| frequency at code 16 (kHz) |  | 379.8 | 305.3 | 467.4 | 368.7 |
+| frequency at code 31 (kHz) | at least 400 | 552.3 | 443.0 | 680.6 | 534.3 |
+| phase error at code 16 (deg) | at most 1.5 at typ | 0.78 | 0.66 | 0.92 | 0.61 |
+| amplitude of Io1 at code 16 (uA) | 18 to 22 | 19.09 | 19.07 | 19.10 | 19.01 |
+| THD of Io1 at code 16 (%) | at most 1 | 0.83 | 0.67 | 1.45 | 1.22 |
+| settling at code 16 (cycles) | at most 100 | 20.7 | 24.3 | 29.1 | 20.6 |
+| overshoot at code 31 (%) | at most 20 | 22.7 | 5.7 | 37.1 | 35.3 |
+| supply current at code 16 (uA) | at most 500 at typ | 408 | 400 | 420 | 380 |
+| supply current at code 31 (uA) |  | 507 | 496 | 525 | 472 |
+| largest pin current with en low (nA) | at most 10 | 0.00038 | 0.019 | 0.00041 | 1.5e-06 |
+| amplitude of Io1 at code 4 (uA) | 18 to 22 | 18.37 | 18.24 | 18.47 | 18.36 |
+| amplitude of Io1 at code 8 (uA) | 18 to 22 | 18.97 | 18.95 | 18.98 | 18.88 |
+| amplitude of Io1 at code 1 (uA) | 18 to 22 | 14.24 | 13.73 | 14.96 | 1.01 |
+| overshoot at codes 1, 4 and 8 (%) | at most 20 | 90.9, 17.1, 0.0 | 78.3, 41.1, 0.0 | 107.8, 15.5, 19.7 | 54.7, 80.3, 5.7 |
 
-Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op, same run), the quadrature error is 1.35 degrees at mean plus three sigma (limit 3, stretch 1), the amplitude mismatch of Io2 against Io1 9.98 % (limit 3 %) and the DC of the pins 1.51 to 2.14 uA (limit 1 uA). At codes 3, 7, 15 and 31 the pin DC is 3.16 to 4.44, 2.46 to 3.59, 1.75 to 2.75 and 1.65 to 2.36 uA at mean plus three sigma, taken from the per-seed logs of that run, because one seed each at codes 3, 7 and 15 stopped chain_op's transient from rest at iref and leaves those rows without a figure of their own. chain_op starts at half its iba so that it does not fall into a second DC state of the closed chain at codes 3 and 7 (doc/notes/open_items.md). The planted fault dac_bit4_units is caught by quadrature_error.
+Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op, same run, extracted core), the quadrature error is 1.03 degrees at mean plus three sigma (limit 3, stretch 1), the amplitude mismatch of Io2 against Io1 13.7 % (limit 3 %) and the DC of the pins 1.83 to 2.52 uA (limit 1 uA). At codes 3, 7, 15 and 31 the pin DC is 3.63 to 4.87, 3.24 to 4.49, 2.52 to 3.47 and 2.04 to 2.73 uA at mean plus three sigma. The chain benches take their operating point by Newton from stored nodesets at the bench's full iba, except at code 3, where Newton does not converge and chain_op's transient from rest holds iba at half its value (doc/notes/core.md). The planted fault dac_bit4_units is caught by quadrature_error. The code-31 overshoot, met on the schematic (0.1 to 13.8 %), is missed on the extracted core and stands in signoff/pending with the other unmet rows.
 
 The drawn core (signoff/core.toml, same tree) has zero DRC errors in the kit's deck and matches its schematic in LVS. Open at the code-31 bias on its extracted netlist, its 90-degree frequency is 537.4 (typ), 432.9 (slow), 658.8 (fast) and 523.7 kHz (cold), against at least 400. It measures 757.7 by 627.2 um.
 
@@ -110,4 +110,4 @@ The script differs from the kit's deck in two places. The deck's wide-spacing ch
 
 ## Run time
 
-`.ci/run` on a clean clone of this tree, with ../shared beside it and an empty HOME, took 53 minutes 5 seconds on 8 cores and 403 CPU minutes, with nothing else running. The whole circuit's configuration took about 53 minutes of it, 49 in its spec check: 20 osc runs of about 6 to 9 minutes each, and at code 1 about twice that, since the osc bench steps at most 50 ns; 30 chain_ac runs of about 45 s and 150 chain_op runs of 60 to 75 s, whose operating point comes from a 60 us transient from rest; and the planted fault's 30 chain_ac runs (4 minutes). The core's configuration took 25 seconds and pytest 2 seconds. On 2 cores the same CPU time gives about 202 minutes, an estimate that was not run. Both are over the 30 and 100 minutes that CI is allowed, and stand in signoff/pending. The run before chain_op's start was changed took 40 minutes 22 seconds and 305 CPU minutes.
+`.ci/run` on a clean clone of commit d896a92, with ../shared beside it and an empty HOME, took 26 minutes 39 seconds on 8 cores and 203 CPU minutes, with nothing else running. The whole circuit's configuration took about 25 minutes of it: 20 osc runs of 5 to 10 minutes each on the extracted core (126 CPU minutes), 120 chain_op runs at codes 7, 15, 16 and 31 and 30 chain_ac runs at code 16 of about 3 s each, whose operating point comes from Newton and stored nodesets, 30 chain_op runs at code 3 of about 2.2 minutes each (67 CPU minutes), whose operating point still comes from a 60 us transient from rest, and the planted fault's chain_ac runs (28 s). The core's configuration took about 40 seconds and pytest 2 seconds. On 2 cores the same CPU time gives about 104 minutes, an estimate that was not run; it stands in signoff/pending against the 100 minutes that CI is allowed. The run before the chain benches moved to Newton and the osc bench to 100 steps a cycle took 53 minutes and 403 CPU minutes on the schematic.

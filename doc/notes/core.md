@@ -98,9 +98,9 @@ chain_op later moved to 10 ns steps and a start at half its iba, after its own s
 
 ## Operating point from nodesets
 
-ngspice's transient operating point holds every source at its value at time 0. chain_op's iba, whose PWL starts at half its value, therefore stayed at half through the whole 60 us, and the pin DC of the signoff run of commit 43af575 was taken at half the bench's iba. A copy of seed 9 at code 16 shows it: after the transient from rest the inverter's input diode carried 1.14 uA, after Newton at the sources' DC values 2.33 uA, and its cascode gate vcn sat at 1.27 against 1.52 V. A 200 us transient from rest gave the first figures again to 1 nA. chain_ac's iba has no PWL and was not affected.
+ngspice's transient operating point holds every source at its value at time 0. chain_op's iba, whose PWL starts at half its value, therefore stayed at half through the whole 60 us, and the pin DC of the signoff run of commit 43af575 was taken at half the bench's iba. A copy of seed 9 at code 16 (schematic) shows it: after the transient from rest the inverter's input diode carried 1.14 uA, after Newton at the sources' DC values 2.33 uA, and its cascode gate vcn sat at 1.27 against 1.52 V. A 200 us transient from rest gave the first figures again to 1 nA. chain_ac's iba has no PWL and was not affected.
 
-Newton from zero still misses the enabled state, but from the nominal operating point at the same code it converges in about 2 s. scripts/nodesets.py (`make nodesets`) writes that point into benches/nodesets as .nodeset lines. It runs the bench's transient from rest at typ without mismatch, moves the point with Newton to the sources' DC values, maps the names into the extracted core (xcore.xapf1.vcn becomes xcore.xapf1_vcn), runs Newton on the extracted core from there, and keeps the names of both views. The benches take Newton where the file holds a point for their code and the transient from rest elsewhere. At code 3 Newton does not converge from the transient's point even without mismatch, and gmin and source stepping from it fail too, so chain_op keeps the transient from rest there, at half its iba. The file must be made again after a change of any cell or of the core's layout, because stale nodesets make Newton fail, and a failed Newton leaves the fallback transient nothing to start from, and a failed Newton can leave the fallback transient a point that it cannot start from (iref at NaN at code 3), so such a run stops with an error rather than giving a wrong figure.
+Newton from zero still misses the enabled state, but from the nominal operating point at the same code it converges in about 2 s. Under 30 seeds at codes 7, 15, 16 and 31 every chain_op run and every chain_ac run at code 16 converged this way on the extracted core (`signoff sim` by hand, 120 chain_op runs in 47 s on 8 cores). scripts/nodesets.py (`make nodesets`) writes that point into benches/nodesets as .nodeset lines. It runs the bench's transient from rest at typ without mismatch, moves the point with Newton to the sources' DC values, maps the names into the extracted core (xcore.xapf1.vcn becomes xcore.xapf1_vcn), runs Newton on the extracted core from there, and keeps the names of both views. The benches take Newton where the file holds a point for their code and the transient from rest elsewhere. At code 3 Newton does not converge from the transient's point even without mismatch, and gmin and source stepping from it fail too, so chain_op keeps the transient from rest there, at half its iba. The file must be made again after a change of any cell or of the core's layout, because stale nodesets make Newton fail, and a failed Newton can leave the fallback transient a point that it cannot start from (iref at NaN at code 3). Such a run stops with an error rather than giving a wrong figure.
 
 KLU is no longer used in the chain benches. With it, Newton from the same nodesets failed on seed 3 at code 16, where Sparse 1.3 converged, and it refuses a nodeset on a node that no device stamps on its diagonal (the inner nodes of Ra). Without KLU the transient from rest took 109 s on the extracted core at code 16, against the 13 to 27 minutes a seed of the layout notes, which were run with KLU.
 
@@ -108,4 +108,4 @@ KLU is no longer used in the chain benches. With it, Newton from the same nodese
 
 In the signoff run of the tree before this note, the osc runs at typical and fast, code 1, stopped 3.4 us after en on a timestep failure at iref, and freq_code1, amplitude_code1 and overshoot_code1_4_8 had no figure there. At code 1 the bench's step, 200 a cycle of the expected 45 kHz, is 110 ns, longer than the bias cell's start-up events. Copies of the typical run folder ran 30 us past the edge with a largest step of 80, 50, 30 or 10 ns, and with trtol of 1, while 2 or 10 pF on iref, or iref's source resistance to vdd, did not carry the fast run. The osc bench now steps at most 50 ns, which changes only the runs below code 4; the four code-1 runs then finished (54.2 kHz at typical, 43.3 at slow, 70.6 at fast and 59.0 at cold) and took about twice as long.
 
-The 50 ns limit made the code-1 runs the longest of CI, and 200 steps a cycle was more than the figures need. The osc bench now takes 100 steps a cycle as its largest step, and an unloaded pulse train in the bench (vtick) puts a breakpoint every 12.5 ns for 10 us from the en edge, which keeps the steps short through the bias start-up only. At typical, code 16 on the schematic 100 steps a cycle moved the frequency by -0.08 % (384.91 against 385.23 kHz) the THD by 0.0002 points, the amplitude by 0.02 % and the settling by 0.002 cycle, and halved the run to 194 s. Code 1 with the pulse train finished at typical and fast in 350 and 395 s, against about 15 minutes, with 54.13 and 70.40 kHz against 54.17 and 70.56 kHz.
+The 50 ns limit made the code-1 runs the longest of CI, and 200 steps a cycle was more than the figures need. The osc bench now takes 100 steps a cycle as its largest step, and an unloaded pulse train in the bench (vtick) puts a breakpoint every 12.5 ns for 10 us from the en edge, which keeps the steps short through the bias start-up only. At typical, code 16 on the schematic 100 steps a cycle moved the frequency by -0.08 % (384.91 against 385.23 kHz) the THD by 0.0002 points, the amplitude by 0.02 % and the settling by 0.002 cycle, and halved the run to 194 s. Code 1 with the pulse train finished at typical and fast in 350 and 395 s, against about 15 minutes, with 54.13 and 70.40 kHz against 54.17 and 70.56 kHz. Codes 8 and above step under 50 ns anyway and get a single pulse. A sparser train, with a breakpoint about every 50 ns, saved nothing at fast and changed the outcome at typical, where code 1 then died to 0.62 uA at 36 kHz. The start of range 4 is marginal enough that the solver's steps decide it, which belongs to the amplitude_code1 row (open-item notes).
