@@ -64,7 +64,7 @@ It also needs ngspice 45 with the OpenVAF-compiled PSP models of the kit, the IH
 
 ![core layout](doc/layout_core.png)
 
-`make layout` draws the core (APF1, APF2 and INV with C1, C2 and Ra) from the kit's PCells with layout/core.py: C1 and C2 as a 4 x 4 common-centroid array of cap_cmim units in a ring of dummies, APF2 and its mirror image APF1 on either side of the array's axis, INV and Ra at the end. signoff/core.toml holds the drawn core to zero DRC errors in the kit's KLayout deck and to an LVS match, and runs one row on its extracted netlist (capacitance only) alone. The models configuration still simulates the core's schematic, because the open-chain benches take over 15 minutes a seed on the extracted netlist, so the osc and chain figures below come from the schematic. doc/notes/layout.md gives the floorplan, the matched orders and the figures.
+`make layout` draws the core (APF1, APF2 and INV with C1, C2 and Ra) from the kit's PCells with layout/core.py: C1 and C2 as a 4 x 4 common-centroid array of cap_cmim units in a ring of dummies, APF2 and its mirror image APF1 on either side of the array's axis, INV and Ra at the end. signoff/core.toml holds the drawn core to zero DRC errors in the kit's KLayout deck and to an LVS match, and runs one row on its extracted netlist (capacitance only) alone. The models configuration takes the core's layout key, so the osc and chain runs of the whole circuit simulate this extracted netlist. doc/notes/layout.md gives the floorplan, the matched orders and the figures.
 
 ### Layout rules
 
