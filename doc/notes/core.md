@@ -100,7 +100,7 @@ chain_op later moved to 10 ns steps and a start at half its iba, after its own s
 
 ngspice's transient operating point holds every source at its value at time 0. chain_op's iba, whose PWL starts at half its value, therefore stayed at half through the whole 60 us, and the pin DC of the signoff run of commit 43af575 was taken at half the bench's iba. A copy of seed 9 at code 16 (schematic) shows it: after the transient from rest the inverter's input diode carried 1.14 uA, after Newton at the sources' DC values 2.33 uA, and its cascode gate vcn sat at 1.27 against 1.52 V. A 200 us transient from rest gave the first figures again to 1 nA. chain_ac's iba has no PWL and was not affected.
 
-Newton from zero still misses the enabled state, but from the nominal operating point at the same code it converges in about 2 s. Under 30 seeds at codes 7, 15, 16 and 31 every chain_op run and every chain_ac run at code 16 converged this way on the extracted core (`signoff sim` by hand, 120 chain_op runs in 47 s on 8 cores). scripts/nodesets.py (`make nodesets`) writes that point into benches/nodesets as .nodeset lines. It runs the bench's transient from rest at typ without mismatch, moves the point with Newton to the sources' DC values, maps the names into the extracted core (xcore.xapf1.vcn becomes xcore.xapf1_vcn), runs Newton on the extracted core from there, and keeps the names of both views. The benches take Newton where the file holds a point for their code and the transient from rest elsewhere. At code 3 Newton does not converge from the transient's point even without mismatch, and gmin and source stepping from it fail too, so chain_op keeps the transient from rest there, at half its iba. The file must be made again after a change of any cell or of the core's layout, because stale nodesets make Newton fail, and a failed Newton can leave the fallback transient a point that it cannot start from (iref at NaN at code 3). Such a run stops with an error rather than giving a wrong figure.
+Newton from zero still misses the enabled state, but from the nominal operating point at the same code it converges in about 2 s. Under 30 seeds at codes 7, 15, 16 and 31 every chain_op run and every chain_ac run at code 16 converged this way on the extracted core (`signoff sim` by hand, 120 chain_op runs in 47 s on 8 cores). scripts/nodesets.py (`make nodesets`) writes that point into benches/nodesets as .nodeset lines. It runs the bench's transient from rest at typ without mismatch, moves the point with Newton to the sources' DC values, maps the names into the extracted core (xcore.xapf1.vcn becomes xcore.xapf1_vcn), runs Newton on the extracted core from there, and keeps the names of both views. The benches take Newton where the file holds a point for their code and the transient from rest elsewhere. At code 3 Newton does not converge from the transient's point even without mismatch, and gmin and source stepping from it fail too, so chain_op keeps the transient from rest there, at half its iba. That point is not settled either: with 20 ns steps over 40 us the 30 seeds at code 3 on the extracted core moved by up to 1.5 uA at a pin against the 60 us run at 10 ns. A DC sweep of iba from half to full with the second inverter bias slaved to the first, started from the transient's point, failed at its first point on the extracted core, with and without mismatch, so the code-3 figures stand only as the transient's. The file must be made again after a change of any cell or of the core's layout, because stale nodesets make Newton fail, and a failed Newton can leave the fallback transient a point that it cannot start from (iref at NaN at code 3). Such a run stops with an error rather than giving a wrong figure.
 
 KLU is no longer used in the chain benches. With it, Newton from the same nodesets failed on seed 3 at code 16, where Sparse 1.3 converged, and it refuses a nodeset on a node that no device stamps on its diagonal (the inner nodes of Ra). Without KLU the transient from rest took 109 s on the extracted core at code 16, against the 13 to 27 minutes a seed of the layout notes, which were run with KLU.
 
