@@ -114,7 +114,9 @@ def main():
         print(f"sim: signoff exited {result.returncode}; its output is in {log}", file=sys.stderr)
         return 1
 
-    print(f"osc at {args.corner}, code {args.code}, schematic, last {WINDOW_CYCLES} cycles ({folder})")
+    cells = folder / "cells.spice"
+    view = "extracted core" if cells.is_file() and "core, extracted" in cells.read_text() else "schematic"
+    print(f"osc at {args.corner}, code {args.code}, {view}, last {WINDOW_CYCLES} cycles ({folder})")
     print(table(figures))
     print(f"rows are judged by make check; the signoff output of this run is in {log}")
     return 0
