@@ -105,6 +105,17 @@ def from_rest_all(folders, spice, jobs):
     pending = list(folders.items())
     for code, folder in pending:
         (folder / "rest.sp").write_text(from_rest((folder / "run.sp").read_text()))
+    try:
+        run_all(folders, spice, jobs, pending, processes)
+    finally:
+        # a failed run ends the script, so the runs still going are stopped with it
+        for process, log in processes.values():
+            process.kill()
+            process.wait()
+            log.close()
+
+
+def run_all(folders, spice, jobs, pending, processes):
     while pending or processes:
         while pending and len(processes) < jobs:
             code, folder = pending.pop(0)
