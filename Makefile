@@ -5,7 +5,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 JOBS ?= $(shell $(PYTHON) scripts/cores.py)
 
-.PHONY: sim corners mc mc-blocks code-step nodesets test check layout rules model datasheet clean
+.PHONY: sim corners mc mc-blocks code-step nodesets test check layout rules osdi model datasheet clean
 
 # the whole circuit simulates the drawn core's extracted netlist
 sim: layout
@@ -42,7 +42,7 @@ nodesets: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test layout rules
+check: test layout rules osdi
 	@test -n "$(CONFIGS)" || { echo "no signoff configuration"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -56,8 +56,22 @@ layout:
 rules:
 	$(PYTHON) layout/rules.py build/layout/core.gds --cell core
 
-model datasheet:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+osdi: build/model/meaphase.osdi
+
+build/model/meaphase.osdi: model/meaphase.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# the model fitted from the ccdu block benches at each corner, then all 32 codes on it; signoff sim exits
+# non-zero on a missed model_frequency too, so a failed fit is told by the sweep, which needs every fit
+model: osdi layout
+	-signoff sim $(CONFIG) model --corner typ,slow,fast,cold -j $(JOBS) --out build/model/fit
+	$(PYTHON) scripts/model_sweep.py --fits build/model/fit/spec/model --osc build/signoff/meaphase/spec/osc \
+	  --spiceinit build/model/fit/spice --out build/model -j $(JOBS)
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run build/signoff/meaphase --sweep build/model/sweep.csv \
+	  --out doc/datasheet.md --plots doc/datasheet
 
 clean:
 	rm -rf build

@@ -11,9 +11,12 @@
 .option method=gear reltol=1e-4 klu
 
 * run length from the expected tuning law, 150 cycles at 100 steps a cycle
+* below code 16 no row takes settling, and the amplitude, frequency and overshoot of the last ci run
+* at codes 1, 4 and 8 were the same to 0.02 % after 120 cycles, so those runs stop there
 .param fguess = {45e3 * pow(code, 0.8)}
+.param cycles = {code < 16 ? 120 : 150}
 .param tstep = {1 / (100 * fguess)}
-.param tstop = {2u + 150 / fguess}
+.param tstop = {2u + cycles / fguess}
 .csparam tstep = {tstep}
 .csparam tstop = {tstop}
 

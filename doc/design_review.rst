@@ -292,3 +292,10 @@ A second reviewer with no part in the plan, given only the specification and the
      - moderate
      - No change: the holds tie C1 and C2 to the buffered vy itself, and while en is low vy rests on the divider that the buffer follows.
      - ``osc`` from the operating point with en low.
+
+Logic and model
+---------------
+
+meaphase has no synthesised logic. The two range gates and the enable inverters are hv transistors in the bias netlist and are simulated with the rest of the circuit, so no case of either review concerns RTL, an OpenROAD flow or a logic fault.
+
+The Verilog-A model adds no block to the circuit and changes no part of the plan, so it had no review of its own. Its agreement with the transistors is the row model_frequency, run at every corner by the model bench, and the planted fault ``ccdu_loop_diode`` shows that the row fails when the CCDU that the model is fitted from differs from the drawn one (doc/notes/model.md).
