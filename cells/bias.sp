@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref en code4 code3 code2 code1 code0 vy hold1 hold2 ena enb r16 r8 r4 r16b r8b r4b idac ibn1 ibn2 ibo1 ibo2 irect ibota iset imax
+.subckt bias vdd vss iref en code4 code3 code2 code1 code0 vy hold1 hold2 ena enb r16 r8 r4 r16b r8b r4b idac ibn1 ibn2 ibo1 ibo2 irect ibota iset imax outen outenb
 
 * internal enable: en, a non-zero code and no range change in the last few us
 * a range change or a code leaving 0 then restarts the core as the enable edge does, with the
@@ -318,6 +318,16 @@ xl_dlyp hold holdb vdd vdd sg13_hv_pmos w=2u l=0.5u
 xw_ddly ddly vss cparasitic c=2f $ wire
 xw_holdb holdb vss cparasitic c=5f $ wire
 xw_hold hold vss cparasitic c=10f $ wire
+
+* output enable, after the hold release
+* the outputs stay off through the start-up of the bias, vy and the loops, whose steps reached the pins
+* as pulses of up to 40 ua on the extracted core
+xl_oenbn outenb hold vss vss sg13_hv_nmos w=1u l=0.5u $ minimum logic
+xl_oenbp outenb hold vdd vdd sg13_hv_pmos w=2u l=0.5u
+xl_oenn outen outenb vss vss sg13_hv_nmos w=2u l=0.5u $ drives the switch gates of both buffers
+xl_oenp outen outenb vdd vdd sg13_hv_pmos w=4u l=0.5u
+xw_outenb outenb vss cparasitic c=5f $ wire
+xw_outen outen vss cparasitic c=20f $ wire
 
 * hold switches
 * both gates are the same size, so their charge and junction loads on the capacitor nodes match

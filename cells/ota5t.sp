@@ -50,6 +50,11 @@ xrdeg  s1    s2    vss rppd w=0.5u l=24u b=3               $ 50 kohm, sets the s
 xms1   dba   vc    s1   vdd sg13_hv_pmos w=4u l=1u         $ unit width, short for headroom at the clamp
 xms2   vss   vs    s2   vdd sg13_hv_pmos w=16u l=1u ng=4   $ four units, the density of xms1
 
+* one more unit into the diode in range 1 only, which lifts the preset iba there from a fifth of the
+* full scale to about k = 1, so the kick of the hold release no longer decays before the integrator acts
+xmx    sx    imax  vdd vdd sg13_hv_pmos w=4u l=4u          $ one unit, 0.8 ua, as xmt1
+xsx    dba   r16   sx   vss sg13_hv_nmos w=1u l=0.5u        $ minimum switch
+
 * iba copies to the inverter at twice the steered current, 8 ua full scale
 xmo    dba   dba   vss vss sg13_hv_nmos w=8u l=4u     $ 32 um2 diode
 xmo1   iba1  dba   vss vss sg13_hv_nmos w=16u l=4u    $ 64 um2 each, ib and ibn of the inverter match
@@ -73,5 +78,6 @@ xw_vs vs vss cparasitic c=10f $ wire
 xw_s1 s1 vss cparasitic c=5f $ wire
 xw_s2 s2 vss cparasitic c=5f $ wire
 xw_dba dba vss cparasitic c=5f $ wire
+xw_sx sx vss cparasitic c=2f $ wire
 
 .ends ota5t

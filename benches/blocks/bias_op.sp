@@ -25,7 +25,7 @@ vcode0 code0source 0 {vdd}
 rcode0 code0source code0 1k
 
 xbias vdd 0 iref en code4 code3 code2 code1 code0 vy hold1 hold2 ena enb r16 r8 r4 r16b r8b r4b
-+ idac ibn1 ibn2 ibo1 ibo2 irect ibota iset imax bias
++ idac ibn1 ibn2 ibo1 ibo2 irect ibota iset imax outen outenb bias
 
 * capacitor nodes of apf1 and apf2
 * a running ccdu holds its p node near vdd/2 through about 9 kohm, which the rppd and midsupply stand for

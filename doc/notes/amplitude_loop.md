@@ -155,6 +155,10 @@ In the signoff run the cycle amplitude of Io1 at code 4 (range 3, typical) swung
 
 Rz is now one unit in ranges 1 and 4, two in range 2 and four in range 3, by shorting rppd segments with NMOS switches. At typical code 1 is unchanged (52.3 kHz, 14.5 uA), code 4 gives 18.3 uA and code 16 is unchanged; code 4 also gives 18.4 uA at the fast corner. At the cold corner code 4 still squegs (2.0 uA, 43 % THD), and at typical code 3 (range 4, 109 kHz) gives 12.3 uA without settling in 119 cycles; both stay open in signoff/pending. The segments' body capacitance at cz lifts the preset at range 1 from 1.77 to 1.91 uA and IBa 2 us after enable from 3.65 to 3.98 uA (ota5t_loop at typical; the other corners of the table above are from the netlist before the segments).
 
+### Start-up pulses counted as overshoot
+
+On the extracted core the code-31 overshoot row was missed by pulses at the pins during the start-up of the bias, vy and the loops, not by the amplitude loop. A preset near K = 1 in range 1 left it unchanged. The fix is to keep the output buffers off until the holds release (section on the extracted core below).
+
 ### Testbench sources
 
 The 10 MOhm source resistance was first placed at the pins. At the 0.5 uA irect pin (near vdd - 0.9 V) it added 48 % to the bias, and at the scaled values it dominated. Each bias now reaches its pin through a cascoded mirror at a tenth of a reference that is fed through 10 MOhm, and the received current is printed. The first cascode bias of those mirrors starved the iset copy, so vref came out at 0.35 V instead of 0.63 V, and the cascode gates are now set by stacked diodes. Case labels such as 2p5ua were read by ngspice as numbers, and the labels now begin with a letter.
@@ -183,3 +187,11 @@ A range change mutes the outputs and repeats the enable preset, through the bias
 | 31 to 1 (range 1 to 4) | 54.2 | 14.11 | 29.7 | 55.6 | 81.1 |
 
 The 31 to 1 step was run on the tree of the code-1 step change (`signoff sim benches/blocks/blocks.toml osc_step --corner typ --at codea=31 --at codeb=1`, one core, 33 minutes), after the other two. After the step the oscillator reaches the state that code 1 reaches from enable (54.2 kHz and 14.11 uA in the osc run at code 1), so the mute and preset on a range change work, and the step carries the misses of range 4 (amplitude_code1 and overshoot_code1_4_8 in signoff/pending).
+
+## Range-1 preset and output enable on the extracted core
+
+With the core extracted, the overshoot at code 31 rose to 22.7 (typ), 35.3 (cold) and 37.1 % (fast). Two changes were tried, each over the osc run at codes 31 and 16 at the four corners (`signoff sim signoff/meaphase.toml osc --at code=31,16`, by hand on this tree), and both were kept.
+
+A unit steering source (xmx, 0.8 uA in range 1, switched by r16) now feeds the iba diode beside the pair in range 1 only, which lifts the preset iba from a fifth of the steered full scale to about 3.2 uA, near K = 1 at typical. The kick of the hold release then no longer decays to 1.6 uA before the integrator winds up, and settling at code 16 fell from 20.7 to 9.6 cycles at typical. The code-31 overshoot stayed at 24.5 (typ), 8.0 (slow), 35.0 (fast) and 36.1 % (cold), because it was never the loop's. The largest cycle amplitudes came from the first 8 cycles after enable, where pulses of up to 40 uA reach the pins at 1.4, 3.4 and 5.6 us, while vy sags by 0.25 V as the loops start and well before the holds release.
+
+The two output buffers are therefore enabled by the bias cell's outen, the hold release through two inverters, instead of ena. The outputs stay off until the holds release, 6.7 us after en at typical, and the code-31 overshoot fell to 0.02 (typ), 0.08 (slow), 0.0003 (fast) and 2.5 % (cold). At code 16 the frequency, THD and phase error are unchanged, the amplitude is 19.02 to 19.12 uA and settling takes 9.2 to 21.0 cycles. At code 8 the overshoot is under 0.03 % at every corner (up to 19.7 % before), and at code 4 it is 15.7 (fast), 16.4 (typ), 40.1 (slow) and 82.1 % (cold), which the loop itself makes in range 3 (open items). A pulse of up to 25 uA still reaches io2p for about 0.5 us when the buffers start, seen in a 20 us run at typical, code 31, with the buffers switched by the hold line directly. The chain benches keep the buffers on ena, so their operating points and the nodesets did not move, and `make nodesets` was run again for the two new nets.

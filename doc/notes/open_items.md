@@ -66,6 +66,8 @@ Codes 4 and 8 hold 18.2 to 19.0 uA at every corner on the schematic and on the e
 | 1 | the first build | 73 to 202 % |
 | 2 | a longer hold delay | 26 % at typ, 332 % at cold |
 | 3 | the osc run from the operating point with en low (commit 43af575, schematic) | 0.1 (slow), 5.1 (typ), 12.4 (cold) and 13.8 % (fast), met |
-| - | this tree, the same circuit with the core extracted | 5.7 (slow), 22.7 (typ), 35.3 (cold) and 37.1 % (fast) |
+| - | the same circuit with the core extracted (signoff run of commit d896a92) | 5.7 (slow), 22.7 (typ), 35.3 (cold) and 37.1 % (fast) |
+| 4 | a preset near K = 1 in range 1 alone (amplitude-loop notes, osc by hand) | 8.0 (slow), 24.5 (typ), 35.0 (fast) and 36.1 % (cold) |
+| 5 | the output buffers enabled at the hold release (amplitude-loop notes, osc by hand) | 0.02 (typ), 0.08 (slow), 0.0003 (fast) and 2.5 % (cold), met |
 
-The row was met on the schematic and is missed on the extracted core, so it stands in signoff/pending again. An extracted osc run at fast, code 31 with the earlier 200 steps a cycle gave 37.0 %, and the schematic at the new 100 steps a cycle 13.1 %, so the step is not the cause. The steering pair presets iba at a fifth of its full scale, which leaves K under 1 in range 1. After the kick of the hold release the oscillation decays before the integrator raises iba: to 1.5 uA a cycle on the schematic at fast, to 0.4 uA on the extracted core, whose parasitics lower K at the preset further, and the longer wind-up then overshoots. At cold the extracted run climbs slowly from 11 uA without a peak, and its figure comes from the cycles right after the release. A preset nearer K = 1 in range 1 alone, without moving range 4's, is the change to try; it was not run.
+The row was met on the schematic and missed on the extracted core. Attempt 4 showed that the loop was not the cause: the largest cycle amplitudes came from pulses at the pins during the start-up of the bias, vy and the loops, before the holds release. Attempt 5 keeps the outputs off until then, and the row is met again and taken out of signoff/pending.
