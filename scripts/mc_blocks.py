@@ -143,7 +143,7 @@ def figure_rows():
             for bench, names in FIGURES.items() for figure in names}
 
 
-def read_values(path, rows, codes, seeds):
+def read_values(path, rows, codes, seeds, alike=()):
     if not path.is_file():
         raise Failure(f"{path}: missing")
     with open(path, newline="") as handle:
@@ -173,6 +173,8 @@ def read_values(path, rows, codes, seeds):
     figures = {}
     for figure, row in rows.items():
         for code in codes:
+            if (figure, code) in alike:
+                continue
             pair = bounds.get((row, float(code)))
             if row is None or pair is None:
                 raise Failure(f"{path}: {figure} at code {code} missing")
@@ -211,12 +213,16 @@ def fallbacks(out):
                   if "Transient op started" in (text := path.read_text()) and "stepping failed" in text)
 
 
+# a block may leave one figure untouched (C1, C2 and Ra carry no dc into io2), which is a zero share;
+# a set whose every figure is alike shows that the edit missed its block
 def alike(name, samples):
+    same = {key for key, values in samples.items() if np.ptp(values) == 0}
     for (figure, code), values in samples.items():
-        if name == "none" and np.ptp(values) > 0:
+        if name == "none" and (figure, code) not in same:
             raise Failure(f"none: {figure} at code {code} varies with every mismatch off")
-        if name != "none" and np.ptp(values) == 0:
-            raise Failure(f"{name}: every sample of {figure} at code {code} is alike")
+    if name != "none" and same == set(samples):
+        raise Failure(f"{name}: every sample of every figure is alike")
+    return same
 
 
 # variance check
@@ -288,7 +294,7 @@ def main():
             print(statements[-1], flush=True)
             out = simulate(name, arguments.seeds, arguments.codes, arguments.jobs)
             samples = read_samples(out, arguments.codes, arguments.seeds)
-            alike(name, samples)
+            same = alike(name, samples)
             failed += [f"{name} {run}" for run in fallbacks(out)]
 
             # signoff leaves rows with every sample alike out of values.csv
@@ -296,7 +302,8 @@ def main():
             if name == "none":
                 results[name] = {key: (numbers[0], 0.0) for key, numbers in samples.items()}
             else:
-                results[name] = read_values(values, rows, arguments.codes, arguments.seeds)
+                results[name] = read_values(values, rows, arguments.codes, arguments.seeds, same)
+                results[name] |= {key: (samples[key][0], 0.0) for key in same}
     except Failure as error:
         print(f"mc_blocks: {error}", file=sys.stderr)
         return 1

@@ -102,6 +102,17 @@ def test_garbled_or_truncated_values_fail(tmp_path, change):
         read(garble(tmp_path, change))
 
 
+def test_alike_figure_may_be_missing(tmp_path):
+    text = (CASES / "mc_blocks_values.csv").read_text()
+    path = tmp_path / "values.csv"
+    path.write_text("".join(line for line in text.splitlines(keepends=True)
+                            if not (line.startswith("dc_io2p,") and "code=16.0" in line)))
+    with pytest.raises(mc_blocks.Failure, match="missing"):
+        read(path)
+    figures = mc_blocks.read_values(path, mc_blocks.figure_rows(), CODES, 100, {("chain_op.dc_io2p_ua", 16)})
+    assert len(figures) == 11
+
+
 def test_other_sample_count_fails():
     with pytest.raises(mc_blocks.Failure, match="not 30"):
         read(CASES / "mc_blocks_values.csv", seeds=30)
@@ -118,6 +129,14 @@ def test_alike_samples_fail_where_mismatch_acts():
     with pytest.raises(mc_blocks.Failure, match="alike"):
         mc_blocks.alike("ccdu", samples)
     mc_blocks.alike("none", samples)
+
+
+def test_one_untouched_figure_is_a_zero_share():
+    samples = {("chain_op.dc_io2p_ua", 16): np.array([-0.035, -0.035, -0.035]),
+               ("chain_op.dc_io1p_ua", 16): np.array([-0.054, -0.052, -0.057])}
+    assert mc_blocks.alike("core", samples) == {("chain_op.dc_io2p_ua", 16)}
+    reordered = dict(reversed(list(samples.items())))
+    assert mc_blocks.alike("core", reordered) == {("chain_op.dc_io2p_ua", 16)}
 
 
 def test_spread_fails_with_every_mismatch_off():
