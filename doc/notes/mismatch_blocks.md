@@ -95,3 +95,22 @@ The table above is the first build's. On the tree of this section (CCDU loops in
 | iout | 30 | 0.485 | -0.111 | 0.496 | 0.106 | 0.604 | -0.112 | 0.521 | -0.077 | 3.43 | 0.75 | 0.088 | 0.297 |
 
 The ccdu and iout variances add to 1.25, 1.61, 1.18 and 1.49 times that of all for the four pins, 1.18 times for the amplitude mismatch and 0.79 times for the quadrature error. With 30 seeds two standard errors of such a ratio reach about 0.6, so all six lie within their sampling error, but the check is a weak one at this count. Against the first build at code 16 the ccdu's share of the pin DC fell from 0.48 to 0.40 uA at io1p and its quadrature error from 0.81 to 0.32 degree one sigma, which the stronger inversion and the larger bias mirrors were for. The iout buffers, not redesigned, keep 0.48 to 0.60 uA of DC and 3.4 % of amplitude mismatch one sigma, and set both rows. The budget of the architecture's split, 0.19 uA for the CCDUs and 0.15 uA for the buffers at code 15, is not met by either. Code 15 and the 100-seed run were not made on this tree.
+
+## With the core drawn
+
+On the tree of this section (the output buffers enabled at the hold release, the range-1 preset, and the two new nets in the nodesets) `python3 scripts/mc_blocks.py --seeds 100 --sets all ccdu iout bias dac5 --jobs 3` was run to the end: 100 seeds at codes 15 and 16 at the typical corner, the schematic of every block (the per-block switch needs the cells' own netlists), with the chain benches' operating points from Newton and the nodesets. No run fell back to a transient operating point. The set core was left out. In an earlier start of the run, on the tree before the output enable and the range-1 preset, its C1, C2, Ra and range switches left dc_io2p at code 15 without spread to the digits that signoff reads, so signoff gave that figure no row and the set had no table. In the first build the same set held 0.002 degree and under 30 nA.
+
+| set | code | dc_io1p_ua sigma | dc_io1n_ua sigma | dc_io2p_ua sigma | dc_io2n_ua sigma | amp_mismatch_pct sigma | quad_error_deg sigma |
+|---|---|---:|---:|---:|---:|---:|---:|
+| all | 15 | 0.993 | 1.022 | 0.834 | 0.867 | 4.93 | 0.374 |
+| all | 16 | 0.704 | 0.724 | 0.600 | 0.630 | 3.88 | 0.285 |
+| ccdu | 15 | 0.569 | 0.568 | 0.659 | 0.659 | 0.51 | 0.389 |
+| ccdu | 16 | 0.360 | 0.360 | 0.408 | 0.408 | 0.41 | 0.307 |
+| iout | 15 | 0.561 | 0.639 | 0.625 | 0.641 | 4.56 | 0.193 |
+| iout | 16 | 0.479 | 0.544 | 0.505 | 0.524 | 3.60 | 0.088 |
+| bias | 15 | 0.0003 | 0.0003 | 0.0001 | 0.0001 | 0.030 | 0.025 |
+| bias | 16 | 0.0002 | 0.0001 | 0.0001 | 0.0001 | 0.021 | 0.009 |
+| dac5 | 15 | 0.00006 | 0.00006 | 0.00004 | 0.00004 | 0.004 | 0.036 |
+| dac5 | 16 | 0.0000007 | 0.0000007 | 0.0000005 | 0.0000005 | 0.002 | 0.031 |
+
+The sum of the four block variances lies within two standard errors of the variance of all for every figure but dc_io1p at code 15 (0.648 against a bound of 0.65). The pin DC is shared about equally by the CCDUs and the buffers at both codes, and both shares grow by about 1.2 to 1.6 times from code 16 to code 15, where range 2 doubles the buffers' gain. The amplitude mismatch stays the buffers' (3.6 of 3.9 % at code 16), and the quadrature error the CCDUs'. bias and dac5 stay under 1 nA of DC and 0.04 degree. The whole spread at code 16 is close to that of the signoff run on the extracted core (0.60 to 0.81 uA of DC one sigma), so the shares of the schematic carry over.
