@@ -1,4 +1,3 @@
-// meaphase behavioural model: two ccdu all-pass sections, the ccdu inverter and the amplitude loop
 // signals inside are currents carried as voltages on internal nodes, 1 V for 1 uA
 
 `include "disciplines.vams"

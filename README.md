@@ -25,28 +25,26 @@ Every figure in this table comes from the `signoff run signoff/meaphase.toml` of
 
 | figure | limit | typ | slow | fast | cold |
 |---|---|---|---|---|---|
-| frequency at code 1 (kHz) | at most 100 | 54.8 | 43.7 | 71.3 | 44.9 |
+| frequency at code 1 (kHz) | at most 100 | 54.8 | 43.7 | 71.2 | 39.8 |
 | frequency at code 16 (kHz) |  | 379.8 | 305.3 | 467.4 | 368.7 |
 | frequency at code 31 (kHz) | at least 400 | 552.3 | 443.0 | 680.6 | 534.3 |
 | phase error at code 16 (deg) | at most 1.5 at typ | 0.78 | 0.66 | 0.92 | 0.61 |
-| amplitude of Io1 at code 16 (uA) | 18 to 22 | 19.09 | 19.07 | 19.10 | 19.01 |
+| amplitude of Io1 at code 16 (uA) | 18 to 22 | 19.11 | 19.09 | 19.12 | 19.02 |
 | THD of Io1 at code 16 (%) | at most 1 | 0.83 | 0.67 | 1.45 | 1.22 |
-| settling at code 16 (cycles) | at most 100 | 20.7 | 24.3 | 29.1 | 20.6 |
-| overshoot at code 31 (%) | at most 20 | 22.7 | 5.7 | 37.1 | 35.3 |
-| supply current at code 16 (uA) | at most 500 at typ | 408 | 400 | 420 | 380 |
-| supply current at code 31 (uA) |  | 507 | 496 | 525 | 472 |
+| settling at code 16 (cycles) | at most 100 | 9.6 | 9.2 | 21.0 | 19.6 |
+| overshoot at code 31 (%) | at most 20 | 0.02 | 0.08 | 0.0003 | 2.48 |
+| supply current at code 16 (uA) | at most 500 at typ | 408 | 400 | 421 | 380 |
+| supply current at code 31 (uA) |  | 508 | 496 | 525 | 473 |
 | largest pin current with en low (nA) | at most 10 | 0.00038 | 0.019 | 0.00041 | 1.5e-06 |
 | amplitude of Io1 at code 4 (uA) | 18 to 22 | 18.37 | 18.24 | 18.47 | 18.36 |
 | amplitude of Io1 at code 8 (uA) | 18 to 22 | 18.97 | 18.95 | 18.98 | 18.88 |
-| amplitude of Io1 at code 1 (uA) | 18 to 22 | 14.24 | 13.73 | 14.96 | 1.01 |
-| overshoot at codes 1, 4 and 8 (%) | at most 20 | 90.9, 17.1, 0.0 | 78.3, 41.1, 0.0 | 107.8, 15.5, 19.7 | 54.7, 80.3, 5.7 |
-| model frequency against the transistors at code 16 (%) | -3 to 3 | 0.073 | 0.858 | -0.563 | 0.589 |
+| amplitude of Io1 at code 1 (uA) | 18 to 22 | 14.24 | 13.73 | 14.40 | 1.47 |
+| overshoot at codes 1, 4 and 8 (%) | at most 20 | 91.9, 16.4, 0.01 | 77.5, 40.1, 0.02 | 106.5, 15.7, 0.002 | 62.7, 82.1, 1.8 |
+| model frequency against the transistors at code 16 (%) | -3 to 3 | 0.028 | 0.729 | -0.535 | 0.469 |
 
-Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op, same run, extracted core), the quadrature error is 1.03 degrees at mean plus three sigma (limit 3, stretch 1), the amplitude mismatch of Io2 against Io1 13.7 % (limit 3 %) and the DC of the pins 1.83 to 2.52 uA (limit 1 uA). At codes 3, 7, 15 and 31 the pin DC is 3.63 to 4.87, 3.24 to 4.49, 2.52 to 3.47 and 2.04 to 2.73 uA at mean plus three sigma. The chain benches take their operating point by Newton from stored nodesets at the bench's full iba, except at code 3, where Newton does not converge and chain_op's transient from rest holds iba at half its value (doc/notes/core.md). The planted fault dac_bit4_units is caught by quadrature_error. The code-31 overshoot, met on the schematic (0.1 to 13.8 %), is missed on the extracted core and stands in signoff/pending with the other unmet rows.
+Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op, same run, extracted core), the quadrature error is 1.45 degrees at mean plus three sigma (limit 3, stretch 1), the amplitude mismatch of Io2 against Io1 13.3 % (limit 3 %) and the DC of the pins 1.94 to 2.16 uA (limit 1 uA). At codes 3, 7, 15 and 31 the pin DC is 3.83 to 4.38, 3.13 to 3.54, 2.40 to 2.83 and 2.12 to 2.33 uA at mean plus three sigma. Against the run of commit d896a92 these figures moved by up to 0.4 degree and 0.6 uA, because the four transistors added to the bias cell change the mismatch that every later device draws under the same seed, so the 30 samples are a new draw. The chain benches take their operating point by Newton from stored nodesets at the bench's full iba, except at code 3, where Newton does not converge and chain_op's transient from rest holds iba at half its value (doc/notes/core.md). The planted fault dac_bit4_units is caught by quadrature_error. The code-31 overshoot, missed on the extracted core in the run of d896a92 by start-up pulses at the pins, is met since the output buffers start at the hold release (doc/notes/amplitude_loop.md).
 
-The drawn core (signoff/core.toml, same tree) has zero DRC errors in the kit's deck and matches its schematic in LVS. Open at the code-31 bias on its extracted netlist, its 90-degree frequency is 537.4 (typ), 432.9 (slow), 658.8 (fast) and 523.7 kHz (cold), against at least 400. It measures 757.7 by 627.2 um.
-
-The model row compares the Verilog-A model, fitted from the CCDU block benches at each corner, with the transistors (the extracted core and the other blocks as schematics) from the same enable edge at code 16. The planted fault ccdu_loop_diode, the p-loop diode of the CCDU schematic at half width, moves the model 20.6 to 21.9 % away and is caught by model_frequency. doc/notes/model.md gives the model's equations, its fit and its sweep over all 32 codes.
+The model row compares the Verilog-A model, fitted from the CCDU block benches at each corner, with the transistors (the extracted core and the other blocks as schematics) from the same enable edge at code 16. The planted fault ccdu_loop_diode, the p-loop diode of the CCDU schematic at half width, moves the model 20.6 to 21.7 % away from the transistors and is caught by model_frequency. doc/notes/model.md gives the model's equations, its fit and its sweep over all 32 codes.
 
 The [datasheet](doc/datasheet.md) is generated by `make datasheet` from the signoff run and the model sweep, with each figure's view and run.
 
@@ -119,4 +117,4 @@ The script differs from the kit's deck in two places. The deck's wide-spacing ch
 
 ## Run time
 
-`.ci/run` on a clean clone of commit d896a92, with ../shared beside it and an empty HOME, took 26 minutes 39 seconds on 8 cores and 203 CPU minutes, with nothing else running. The whole circuit's configuration took about 25 minutes of it: 20 osc runs of 5 to 10 minutes each on the extracted core (126 CPU minutes), 120 chain_op runs at codes 7, 15, 16 and 31 and 30 chain_ac runs at code 16 of about 3 s each, whose operating point comes from Newton and stored nodesets, 30 chain_op runs at code 3 of about 2.2 minutes each (67 CPU minutes), whose operating point still comes from a 60 us transient from rest, and the planted fault's chain_ac runs (28 s). The core's configuration took about 40 seconds and pytest 2 seconds. On 2 cores (the same command under taskset on two of them, on a clean clone of commit f128b3d, which differs from d896a92 in docs and signoff/pending only) it took 97 minutes 38 seconds, within the 100 minutes that CI is allowed. The run before the chain benches moved to Newton and the osc bench to 100 steps a cycle took 53 minutes and 403 CPU minutes on the schematic.
+`.ci/run` on a clean clone of commit a5f242e, with ../shared beside it and an empty HOME, under taskset on two cores, took 93 minutes 4 seconds and 180 CPU minutes, with nothing else running, within the 100 minutes that CI is allowed on 2 cores. The whole circuit's configuration took about 86 minutes of it (5155 s of spec runs and 377 s of faults). Its parts are 20 osc runs on the extracted core (those at codes 1, 4 and 8 stop after 120 cycles), 30 chain_op runs at code 3 of about 2.2 CPU minutes each, whose operating point still comes from a 60 us transient from rest, 120 chain_op and 30 chain_ac runs of a few seconds each from Newton and stored nodesets, the model bench at four corners (about 80 s each, almost all of it the transistors' 40 cycles), and the two planted faults (the model bench again at four corners, and 30 chain_ac runs). The core's configuration took under a minute. That commit was not run on 8 cores. The run of commit d896a92, 203 CPU minutes, took 26 minutes 39 seconds on 8 cores, so about 24 minutes are expected for the 180 CPU minutes of this one, an estimate from the CPU minutes and not a run. After CI, `make model` (1 minute 55 seconds on 8 cores) and `make datasheet` ran in the same clone, and the committed doc/datasheet.md and its plots are what they wrote.

@@ -1,6 +1,6 @@
 # Rows not yet met, and the attempts on each
 
-Each row of signoff/pending that holds a figure has its attempts here, one line each with the change and the figure it gave, oldest first. A figure without another run named comes from the signoff run of the whole circuit on the tree that carried the change. Up to commit 43af575 those runs simulated the schematic of every block. "This tree" is the tree of this note. Its figures are from the signoff run (`signoff run signoff/meaphase.toml`) that `.ci/run` made on a clean clone of commit d896a92, which simulates the extracted core with the other blocks as schematics.
+Each row of signoff/pending that holds a figure has its attempts here, one line each with the change and the figure it gave, oldest first. A figure without another run named comes from the signoff run of the whole circuit on the tree that carried the change. Up to commit 43af575 those runs simulated the schematic of every block. "This tree" is the tree of this note. Its figures are from the signoff run (`signoff run signoff/meaphase.toml`) that `.ci/run` made on a clean clone of commit a5f242e, which simulates the extracted core with the other blocks as schematics.
 
 ## amplitude_mismatch (limit 3 % at mean plus three sigma, code 16, 30 seeds)
 
@@ -10,7 +10,8 @@ Each row of signoff/pending that holds a figure has its attempts here, one line 
 | 2 | the first complete build, as the first signoff run judged it | 10.9 % |
 | 3 | a mirror-ratio buffer in strong inversion (iout notes) | 2.59 %, but quadrature error 3.77 degrees, phase error 2.67 degrees and THD 3.10 %, so it was not taken |
 | 4 | the first-build buffer with its PMOS wells on their sources and every node parked, the CCDU loops in stronger inversion (commit 43af575, schematic) | 9.98 % (sigma 3.2 %) |
-| - | this tree, the same circuit with the core extracted | 13.7 % (sigma 3.7 %) |
+| - | commit d896a92, the same circuit with the core extracted | 13.7 % (sigma 3.7 %) |
+| - | commit a5f242e, a new draw of the 30 seeds | 13.3 % (sigma 3.7 %) |
 
 The per-block run of the first build put 3.84 of 3.88 % one sigma on the two iout buffers, whose gains rest on a current split between matched followers. What is left to try is a buffer whose gain comes from a mirror ratio but whose legs do not swing through the mirror poles: a class-A leg with its idle well above the signal, priced in DC and supply (iout notes).
 
@@ -22,7 +23,8 @@ The per-block run of the first build put 3.84 of 3.88 % one sigma on the two iou
 | 2 | the first complete build | 2.0 to 2.6 uA |
 | 3 | the mirror-ratio buffer of amplitude_mismatch attempt 3, not taken | 1.20 to 1.72 uA |
 | 4 | commit 43af575, schematic, with chain_op's transient from rest at half its iba | 1.51 (io1n), 1.73 (io1p), 1.83 (io2n) and 2.14 uA (io2p), sigma 0.46 to 0.70 uA; Ra carries 64 nA one sigma |
-| - | this tree, the same circuit with the core extracted and the operating point by Newton at the full iba (core notes) | 1.83 (io1p), 2.12 (io2n), 2.33 (io2p) and 2.52 uA (io1n), sigma 0.60 to 0.81 uA |
+| - | commit d896a92, the same circuit with the core extracted and the operating point by Newton at the full iba (core notes) | 1.83 (io1p), 2.12 (io2n), 2.33 (io2p) and 2.52 uA (io1n), sigma 0.60 to 0.81 uA |
+| - | commit a5f242e, a new draw of the 30 seeds (bias cell grown by four transistors) | 1.94 (io1n, io2n), 2.04 (io2p) and 2.16 uA (io1p), sigma 0.60 to 0.71 uA |
 
 In the first build the CCDUs and the buffers shared the DC about equally (0.48 uA one sigma each at io1p). Doubling the output diodes and taps at a fixed current and length did not lower their pair error (review case 34). The next step is a lower idle in the output diodes and taps, or longer devices at the same area, priced in headroom by ccdu_headroom.
 
@@ -32,7 +34,8 @@ In the first build the CCDUs and the buffers shared the DC about equally (0.48 u
 |---|---|---|
 | 1 | the first complete build | up to 5.4 uA, at code 3 |
 | 2 | commit 43af575, schematic, chain_op's transient from rest at half its iba | code 3: 3.16 to 4.44 uA; code 7: 2.46 to 3.59 uA; code 15: 1.75 to 2.75 uA (29 seeds each); code 31: 1.65 to 2.36 uA (30 seeds) |
-| - | this tree, the core extracted, Newton at the full iba at codes 7, 15 and 31 and the transient from rest at half iba at code 3 (core notes) | code 3: 3.63 to 4.87 uA; code 7: 3.24 to 4.49 uA; code 15: 2.52 to 3.47 uA; code 31: 2.04 to 2.73 uA (30 seeds each) |
+| - | commit d896a92, the core extracted, Newton at the full iba at codes 7, 15 and 31 and the transient from rest at half iba at code 3 (core notes) | code 3: 3.63 to 4.87 uA; code 7: 3.24 to 4.49 uA; code 15: 2.52 to 3.47 uA; code 31: 2.04 to 2.73 uA (30 seeds each) |
+| - | commit a5f242e, the same chain with four more transistors in the bias cell, so a new draw of the 30 seeds | code 3: 3.83 to 4.38 uA; code 7: 3.13 to 3.54 uA; code 15: 2.40 to 2.83 uA; code 31: 2.12 to 2.33 uA |
 
 The figures of attempt 2 come from the per-seed logs of that run, and `signoff sim signoff/meaphase.toml chain_op --corner typ --at code=3,7,15,16,31 --samples 30` by hand gave the same; one seed each at codes 3, 7 and 15 still stopped the transient from rest on a timestep failure at iref, so the rows have no figure of their own in the signoff run. In the signoff run before that change 15 of 120 seeds stopped there at 20 ns steps, and at codes 3 and 7 the bench gave no figure that stood for the product. Without mismatch chain_op gives -18 uA at io1p at code 3 and -38 uA at code 7, with 1.5 and 3.1 uA in Ra, against -0.04 uA at code 16, while the osc runs at code 4, in the same range as code 7, show 0.25 to 0.39 uA of DC at every corner. With the bench's iba at 0.8 times its value, code 7 still gave 23 to 63 uA on four seeds; at half its value seed 1 gave -0.86 uA. The inverter bench (inv_gain at typ, run by hand on this tree) puts K = 1 at about 0.52 uA in range 3 and 0.21 uA in range 4, above the bench's 0.42 and 0.18 uA, so the closed chain is not simply oscillating. The operating points at code 7 without mismatch, written out at the bench's iba and at half of it, differ most in the inverter: at the bench's iba its p terminal sits at 0.99 V against vy's 1.50 V, its top diode node at 1.04 V against 2.66 V, and Ra carries 3.1 uA, so the closed chain has a second DC state in which the inverter is driven out of its class-AB range, and the transient from rest falls into it. The osc runs at code 4 start from the operating point with en low and do not reach it at any corner, but a start that could reach it in the product was not looked for. Those runs were made by hand on copies of the signoff run's folders. chain_op now runs its transient from rest at half its iba for 30 us and at all of it from 35 us, with 10 ns steps. On ten seeds that had failed or fallen into the second state, copies with this start gave -0.69 to 1.51 uA at io1p, and two seeds that had run before gave the same figures to 1 nA (31, seed 4) and 60 nA lower (16, seed 3). A chain_op run takes 60 to 75 s against about 45 s.
 
@@ -44,7 +47,7 @@ The figures of attempt 2 come from the per-seed logs of that run, and `signoff s
 | 2 | the first complete build | 1.78 to 2.76 % |
 | 3 | the follower's well moved to vy, as a review proposed (core notes) | 9.7 % at typ, 10.7 % at cold, so it went back |
 | 4 | PMOS loop devices in wells on their sources, loop devices at NMOS 8/4 and PMOS 40/4, Ra at 28 kOhm in range 1 (commit 43af575, schematic) | 0.82 (typ), 0.92 (slow), 1.09 (cold) and 1.24 % (fast) |
-| - | this tree, the same circuit with the core extracted | 0.83 (typ), 0.67 (slow), 1.22 (cold) and 1.45 % (fast) |
+| - | commits d896a92 and a5f242e, the same circuit with the core extracted | 0.83 (typ), 0.67 (slow), 1.22 (cold) and 1.45 % (fast) |
 
 On the way to attempt 4, Ra of 20 kOhm with the OTA's full scale raised 1.5 times gave 0.81 % at typ, and 40 kOhm 1.73 %, but range 4 then failed to start at the fast corner (core notes). The open chain at the oscillator's amplitude put 1.2 % of third harmonic at APF1's output after attempt 4 (chain_thd). The first build's estimate of the amplitude loop's share, from the ripple of K, is 0.2 to 0.3 %, and it was not separated by a run on this tree. What is left is a smaller p-terminal swing, which the DC rows would pay for.
 
@@ -55,7 +58,8 @@ On the way to attempt 4, Ra of 20 kOhm with the OTA's full scale raised 1.5 time
 | 1 | the first complete build, typical corner only | 14.5 uA at code 1; overshoot 144, 212 and 224 % at codes 1, 4 and 8 |
 | 2 to 4 | Rz per range, three tries for the squegging of range 3 (amplitude-loop notes) | code 4 settled at 18.3 uA at typ; code 1 lost |
 | 5 | a defined disabled state, the osc run from the operating point with en low, Ra per range set for a preset near K = 1 (commit 43af575, schematic) | code 1: 9.1 to 14.9 uA, THD 11 to 30 %; overshoot 85 to 113 % at code 1, 20.4 to 90.8 % at code 4, at most 20.8 % at code 8 |
-| - | this tree, the core extracted | code 1: 1.0 uA at cold, 13.7 to 15.0 uA elsewhere, THD 19 to 68 %; overshoot 55 to 108 % at code 1, 15.5 to 80.3 % at code 4, at most 19.7 % at code 8 |
+| - | commit d896a92, the core extracted | code 1: 1.0 uA at cold, 13.7 to 15.0 uA elsewhere, THD 19 to 68 %; overshoot 55 to 108 % at code 1, 15.5 to 80.3 % at code 4, at most 19.7 % at code 8 |
+| - | commit a5f242e, output buffers started at the hold release and the range-1 preset (amplitude-loop notes) | code 1: 1.5 uA at cold, 13.7 to 14.4 uA elsewhere, THD 17 to 91 %; overshoot 63 to 107 % at code 1, 15.7 to 82.1 % at code 4, at most 1.8 % at code 8 |
 
 Codes 4 and 8 hold 18.2 to 19.0 uA at every corner on the schematic and on the extracted core. Range 4 does not hold its amplitude at any corner: it runs its rectifier and buffers near 0.16 uA of loop bias, and the osc run at code 1 takes 85 to 113 % of overshoot and settles in 11 to 196 cycles. A loop whose gain and zero follow the range is the fix left to try.
 
