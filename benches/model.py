@@ -29,8 +29,7 @@ def main():
         runs = {
             "model": model.osc_deck([header], code, CYCLES, model.model_lines(params), STEPS),
             "transistor": model.osc_deck([header, netlist, model.ROOT / "cells/meaphase.sp"], code, CYCLES,
-                                         "xdut vdd 0 iref en code4 code3 code2 code1 code0 io1p io1n io2p io2n meaphase",
-                                         STEPS),
+                                         f"xdut {model.PORTS} meaphase", STEPS),
         }
         found = {}
         for name, deck in runs.items():

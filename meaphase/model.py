@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit
+from . import fit, rawfile, waveform
 
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -64,7 +64,6 @@ def model_lines(params):
 
 
 def measure_osc(folder):
-    from . import rawfile, waveform
     plot = rawfile.read(folder / "osc.raw")
     vectors = plot.require("time", "i(vmio1p)", "i(vmio1n)", "i(vmio2p)", "i(vmio2n)", "i(vsup)", "v(en)")
     return waveform.measure(*vectors)

@@ -31,7 +31,10 @@ def simulate(folder, corner, code, params, header):
     place = folder / f"{corner}_code_{code}"
     deck = model.osc_deck([header], code, CYCLES, model.model_lines(params))
     # code 0 holds the oscillator stopped, so its run takes code 1's length
-    deck = deck.replace(".param fguess = {45e3 * pow(code, 0.8)}", ".param fguess = {45e3 * pow(max(code, 1), 0.8)}")
+    guess = ".param fguess = {45e3 * pow(code, 0.8)}"
+    if deck.count(guess) != 1:
+        raise model.RunError(f"benches/osc.sp has no line '{guess}'")
+    deck = deck.replace(guess, ".param fguess = {45e3 * pow(max(code, 1), 0.8)}")
     model.run(place, "osc", deck, 600)
     try:
         found = model.measure_osc(place)
