@@ -58,3 +58,17 @@ Against the osc runs of the same signoff run (build/model/sweep.md of the CI clo
 ## Planted fault
 
 tests/faults/ccdu_loop_diode.patch types the NMOS diode xmn1 of the CCDU's p-terminal loop at half its width in the schematic. The drawn core is not redrawn, so the whole circuit keeps its CCDUs, while the model's block benches see the slip. Rp at code 16 falls from 10.73 to 8.63 kOhm, and in the signoff run of commit a5f242e the model ran 20.6 to 21.7 % fast against the transistors at the four corners, which fails model_frequency.
+
+## Design failures
+
+### One tap pole
+
+A section with one tap pole missed the section bench's response by 20 to 30 % above f0, because the taps' mirror chain lags like a delay. Three equal poles fit within 4 %.
+
+### Time constants inside ddt
+
+With each state written as tau ddt(x) and tau a function of the bias, OpenVAF made implicit equations, and the first sweep stopped on timestep failures at cold code 5 and slow code 0 and hung at fast code 10. Each state is now ddt(x) = rate, with the rate divided by its time constant, and code 0 holds the states at rest with half an LSB of bias.
+
+### Fixed steering resistance
+
+The steering pair's resistance was first taken as one value, that of range 1. In range 2 the proportional gain then came out too high, and the model squegged at cold code 7. The 1/gm part now scales with the range's currents.
