@@ -4,16 +4,20 @@
 .include ../cells/iout.sp
 .include ../cells/bias.sp
 .include ../cells/dac5.sp
+.include ../cells/rect.sp
+.include ../cells/ota5t.sp
+.include ../cells/meaphase_open.sp
 .option method=gear reltol=1e-4
 
-* iba where the inverter gives k = 1 at the typical corner in each range (inv_gain)
+* iba a range, the inverter bias of this bench since its first build; the post script prints the open loop's
+* gain at the crossing (loop_gain), which is one at the oscillator's own point
 .param iba = {(2.4u * floor(code / 16) + 0.92u * (min(1, floor(code / 8)) - floor(code / 16)) + 0.42u * (min(1, floor(code / 4)) - min(1, floor(code / 8))) + 0.18u * (1 - min(1, floor(code / 4))))}
 
 vsup vdd 0 {vdd}
 vhalf half 0 {vdd / 2}
+* reference current and digital inputs through real source impedances, as in the osc run
 iiref 0 iref 10u
-* the reference's output resistance, to vdd as for a pmos source
-rsrc iref vdd 10meg
+rsrc iref 0 10meg
 ven enx 0 {vdd}
 ren enx en 1k
 vc4 c4x 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
@@ -27,11 +31,9 @@ rc2 c2x code2 1k
 rc1 c1x code1 1k
 rc0 c0x code0 1k
 
-xbias vdd 0 iref en code4 code3 code2 code1 code0 vy p1 p2 ena enb r16 r8 r4 r16b r8b r4b idac ibn1 ibn2 ibo1 ibo2 irect ibota iset imax outen outenb bias
-xdac vdd 0 idac code0 code1 code2 code3 code4 ib1 ib2 enb dac5
-xcore vdd 0 vy ib1 ib2 ibn1 ibn2 iba1 iba2 r16 r8 r4 r16b r8b r4b p1 p2 pf2 pa rc1 rc2 o1 o2p o2n ena enb core
-xio1 vdd 0 vy ibo1 o1 nio1 io1p io1n r16 r8 r4 r16b r8b r4b ena enb iout
-xio2 vdd 0 vy ibo2 o2p o2n io2n io2p r16 r8 r4 r16b r8b r4b ena enb iout
+* the product with its signal loop opened between pf2 and pa and its amplitude loop open
+* the ota's outputs sink from vdd, so the inverter takes its bias from the bench alone
+xdut vdd 0 iref en code4 code3 code2 code1 code0 io1p io1n io2p io2n pf2 pa vdd vdd iba1 iba2 meaphase_open
 
 * iba from the bench, in place of the amplitude loop
 iiba1 iba1 0 {iba}
@@ -41,7 +43,7 @@ riba2 iba2 vdd 10meg
 
 * loop opened at pa: apf2 drives a replica of the inverter input, the bench drives pa
 vmloop pf2 pr 0
-xrep vdd 0 vy iba3 iba4 pr nr vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 ena enb ccdu
+xrep vdd 0 xdut.vy iba3 iba4 pr nr vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 xdut.ena xdut.enb ccdu
 xrra pr nr 0 rppd w=1u l=108.5u
 iiba3 iba3 0 {iba}
 iiba4 iba4 0 {iba}
@@ -49,9 +51,7 @@ riba3 iba3 vdd 10meg
 riba4 iba4 vdd 10meg
 iloop 0 pa dc 0 ac 1
 
-* rectifier inputs held at vy's level, loads as in the oscillator
-vrc1 rc1 half 0
-vrc2 rc2 half 0
+* loads as in the oscillator
 vmio1p io1p l1p 0
 vmio1n io1n l1n 0
 vmio2p io2p l2p 0
@@ -69,17 +69,17 @@ rr1n r1n half 100
 rr2p r2p half 100
 rr2n r2n half 100
 
+.csparam code = {code}
 .include nodesets/chain_ac.inc
 .control
-* newton starts from the nominal operating point at the same code, where the nodesets hold one, since
-* from zero it misses the enabled state; elsewhere the point comes from a 60 us transient from rest,
-* which holds every source at its value at time 0 (doc/notes/core.md)
-if nodesets = 1
-  optran 1 0 0 20n 60u 0
-else
-  optran 0 0 0 20n 60u 0
+* newton from the nominal operating point at the same code, which make nodesets stores; from zero newton misses
+* the enabled state, and with iref's return to vss as in the osc run the transient from rest stops at iref
+if nodesets = 0
+  echo "chain_ac: no newton starting point is stored for code $&code, so this code has no figure"
+  quit 1
 end
+optran 1 0 0 10n 10n 0
 ac dec 100 10k 2meg
-write chain_ac.raw i(vmloop) i(vmio1p) i(vmio2p) i(vmio1n) i(vmio2n) i(vrc1) i(vrc2)
+write chain_ac.raw i(vmloop) i(vmio1p) i(vmio2p) i(vmio1n) i(vmio2n)
 .endc
 .end

@@ -16,7 +16,7 @@ def main():
     try:
         plot = rawfile.read(Path(folder) / "chain_ac.raw")
         frequency, loop, io1, io2 = plot.require("frequency", "i(vmloop)", "i(vmio1p)", "i(vmio2p)")
-        crossing = chain.zero_phase(frequency, loop, {"io1": io1, "io2": io2})
+        crossing = chain.zero_phase(frequency, loop, {"io1": io1, "io2": io2, "loop": loop})
         quad_error, mismatch = chain.quadrature(crossing.values["io1"], crossing.values["io2"])
     except (rawfile.RawFileError, waveform.MeasurementError) as error:
         print(f"chain_ac_post: {error}", file=sys.stderr)
@@ -26,6 +26,8 @@ def main():
         "freq_zero_phase_khz": crossing.frequency / 1e3,
         "quad_error_deg": quad_error,
         "amp_mismatch_pct": mismatch,
+        # the open loop's gain at the crossing, iloop being 1 a; the oscillator's own point is 1
+        "loop_gain": abs(crossing.values["loop"]),
     }
     for name, value in figures.items():
         text = f"{value:.4f}"

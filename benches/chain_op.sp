@@ -4,16 +4,20 @@
 .include ../cells/iout.sp
 .include ../cells/bias.sp
 .include ../cells/dac5.sp
+.include ../cells/rect.sp
+.include ../cells/ota5t.sp
+.include ../cells/meaphase_open.sp
 .option method=gear reltol=1e-4
 
 * iba where the inverter gives k = 1 at the typical corner in each range (inv_gain)
-.param iba = {(2.4u * floor(code / 16) + 0.92u * (min(1, floor(code / 8)) - floor(code / 16)) + 0.42u * (min(1, floor(code / 4)) - min(1, floor(code / 8))) + 0.18u * (1 - min(1, floor(code / 4))))}
+.param iba = {3.39u * floor(code / 16) + 1.21u * (min(1, floor(code / 8)) - floor(code / 16)) + 0.519u * (min(1, floor(code / 4)) - min(1, floor(code / 8))) + 0.2105u * (1 - min(1, floor(code / 4)))}
 
 vsup vdd 0 {vdd}
 vhalf half 0 {vdd / 2}
+
+* reference current and digital inputs through real source impedances, as in the osc run
 iiref 0 iref 10u
-* the reference's output resistance, to vdd as for a pmos source
-rsrc iref vdd 10meg
+rsrc iref 0 10meg
 ven enx 0 {vdd}
 ren enx en 1k
 vc4 c4x 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
@@ -27,26 +31,19 @@ rc2 c2x code2 1k
 rc1 c1x code1 1k
 rc0 c0x code0 1k
 
-xbias vdd 0 iref en code4 code3 code2 code1 code0 vy p1 p2 ena enb r16 r8 r4 r16b r8b r4b idac ibn1 ibn2 ibo1 ibo2 irect ibota iset imax outen outenb bias
-xdac vdd 0 idac code0 code1 code2 code3 code4 ib1 ib2 enb dac5
-xcore vdd 0 vy ib1 ib2 ibn1 ibn2 iba1 iba2 r16 r8 r4 r16b r8b r4b p1 p2 pf2 pa rc1 rc2 o1 o2p o2n ena enb core
-xio1 vdd 0 vy ibo1 o1 nio1 io1p io1n r16 r8 r4 r16b r8b r4b ena enb iout
-xio2 vdd 0 vy ibo2 o2p o2n io2n io2p r16 r8 r4 r16b r8b r4b ena enb iout
+* the product with its signal loop closed and its amplitude loop open
+* the ota's outputs sink from vdd, so the inverter takes its bias from the bench alone
+xdut vdd 0 iref en code4 code3 code2 code1 code0 io1p io1n io2p io2n pf2 pa vdd vdd iba1 iba2 meaphase_open
+vmloop pf2 pa 0
 
-* iba from the bench, in place of the amplitude loop; the transient from rest runs at half of it for
-* 30 us and at all of it from 35 us, since at full iba it fell into a second dc state at codes 3 and 7,
-* the inverter's p terminal 0.5 v below vy (doc/notes/open_items.md); the op takes the dc value
-iiba1 iba1 0 dc {iba} pwl(0 {iba / 2} 30u {iba / 2} 35u {iba})
-iiba2 iba2 0 dc {iba} pwl(0 {iba / 2} 30u {iba / 2} 35u {iba})
+* inverter bias in place of the amplitude loop, iba2 a copy of iba1
+iiba1 iba1s 0 dc {iba}
+vmiba iba1 iba1s 0
+fiba2 iba2 0 vmiba 1
 riba1 iba1 vdd 10meg
 riba2 iba2 vdd 10meg
 
-* signal loop closed as in the oscillator
-vmloop pf2 pa 0
-
-* rectifier inputs held at vy's level, loads as in the oscillator
-vrc1 rc1 half 0
-vrc2 rc2 half 0
+* loads, 1 kohm parallel 10 pf returned to vdd/2 through 100 ohm
 vmio1p io1p l1p 0
 vmio1n io1n l1n 0
 vmio2p io2p l2p 0
@@ -64,28 +61,39 @@ rr1n r1n half 100
 rr2p r2p half 100
 rr2n r2n half 100
 
+.csparam code = {code}
 .csparam ibaset = {iba}
+.csparam ibastart = {iba / 2}
+.csparam ibastep = {iba / 20}
 * ra by range
 .csparam raset = {28e3 * floor(code / 16) + 56e3 * (min(1, floor(code / 8)) - floor(code / 16)) + 112e3 * (min(1, floor(code / 4)) - min(1, floor(code / 8))) + 320e3 * (1 - min(1, floor(code / 4)))}
 .include nodesets/chain_op.inc
 .control
-* newton starts from the nominal operating point at the same code, where the nodesets hold one, since
-* from zero it misses the enabled state; elsewhere the point comes from a 60 us transient from rest,
-* which holds every source at its value at time 0 (doc/notes/core.md)
-if nodesets = 1
-  optran 1 0 0 10n 60u 0
-else
-  optran 0 0 0 10n 60u 0
+* the closed chain at half its inverter bias by newton from the stored point of this code, then the bias
+* stepped to its full value, each step by newton from the one before; at full bias from rest the chain fell
+* into a second dc state at codes 3 and 7 (doc/notes/open_items.md)
+if nodesets = 0
+* range 4 has no stored point: newton does not converge there even from the point of a transient from rest,
+* and at full bias the closed chain oscillates, so no transient gives its dc (doc/notes/open_items.md)
+  echo "chain_op: no newton starting point is stored for code $&code, so this code has no dc figure"
+  quit 1
 end
-op
-let dc_io1p_ua = i(vmio1p) * 1e6
-let dc_io1n_ua = i(vmio1n) * 1e6
-let dc_io2p_ua = i(vmio2p) * 1e6
-let dc_io2n_ua = i(vmio2n) * 1e6
-let dc_inv_in_na = i(vmloop) * 1e9
-let dc_ra_na = (v(pa) - v(xcore.na)) / raset * 1e9
-let iba_ua = ibaset * 1e6
-let vy_v = v(vy)
+optran 1 0 0 10n 10n 0
+dc iiba1 $&ibastart $&ibaset $&ibastep
+let last = length(i(vmiba)) - 1
+let iba_ua = i(vmiba)[last] * 1e6
+let inv_bias_ua = (i(vmiba)[last] - (v(vdd)[last] - v(iba1)[last]) / 10e6) * 1e6
+if abs(iba_ua - ibaset * 1e6) > 1e-6
+  echo "chain_op: the sweep of the inverter bias stopped at $&iba_ua ua"
+  quit 1
+end
+let dc_io1p_ua = i(vmio1p)[last] * 1e6
+let dc_io1n_ua = i(vmio1n)[last] * 1e6
+let dc_io2p_ua = i(vmio2p)[last] * 1e6
+let dc_io2n_ua = i(vmio2n)[last] * 1e6
+let dc_inv_in_na = i(vmloop)[last] * 1e9
+let dc_ra_na = (v(pa)[last] - v(xdut.xcore.na)[last]) / raset * 1e9
+let vy_v = v(xdut.vy)[last]
 echo "dc_io1p_ua = $&dc_io1p_ua"
 echo "dc_io1n_ua = $&dc_io1n_ua"
 echo "dc_io2p_ua = $&dc_io2p_ua"
@@ -93,6 +101,7 @@ echo "dc_io2n_ua = $&dc_io2n_ua"
 echo "dc_inv_in_na = $&dc_inv_in_na"
 echo "dc_ra_na = $&dc_ra_na"
 echo "iba_ua = $&iba_ua"
+echo "inv_bias_ua = $&inv_bias_ua"
 echo "vy_v = $&vy_v"
 .endc
 .end

@@ -28,7 +28,8 @@ def main():
         # tuning law at 50 steps a cycle, a quarter of the osc run
         runs = {
             "model": model.osc_deck([header], code, CYCLES, model.model_lines(params), STEPS),
-            "transistor": model.osc_deck([header, netlist, model.ROOT / "cells/meaphase.sp"], code, CYCLES,
+            "transistor": model.osc_deck([header, netlist, model.ROOT / "cells/meaphase_open.sp",
+                                          model.ROOT / "cells/meaphase.sp"], code, CYCLES,
                                          f"xdut {model.PORTS} meaphase", STEPS),
         }
         found = {}

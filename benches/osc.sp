@@ -6,6 +6,7 @@
 .include ../cells/dac5.sp
 .include ../cells/rect.sp
 .include ../cells/ota5t.sp
+.include ../cells/meaphase_open.sp
 .include ../cells/meaphase.sp
 * klu: the sparse solver takes a third off the run time and carries the cold corner through the start-up
 .option method=gear reltol=1e-4 klu

@@ -2,8 +2,10 @@ import argparse
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -12,7 +14,14 @@ from meaphase import rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "meaphase.toml"
-HELD = {"vdd", "half", "enx", "c0x", "c1x", "c2x", "c3x", "c4x", "0"}
+HELD = {"vdd", "half", "enx", "c0x", "c1x", "c2x", "c3x", "c4x", "rret", "0"}
+CORE = "xdut.xcore"
+# seconds that signoff sim may take to extract the core and write the decks
+DECK_POLLS = 1800
+# the transient from rest, which ends where the slowest node of the chain at typ has settled (doc/notes/core.md)
+REST_STEP, REST_STOP = "10n", "60u"
+# volts a step of the reference's return from vdd to vss
+RETURN_STEP = 0.1
 
 
 class Failure(Exception):
@@ -32,16 +41,45 @@ def first_in_control(text, commands):
     return text.replace(".control\n", ".control\n" + commands + "\nquit\n", 1)
 
 
+def start(text):
+    # a bench that steps its inverter bias starts from the first step, elsewhere from its operating point
+    match = re.search(r"(?m)^\s*dc (\S+) (\S+) \S+ (\S+)$", text)
+    if match:
+        source, first, step = match.groups()
+        return f"dc {source} {first} {first} {step}"
+    return "op"
+
+
+def with_return(text):
+    # the reference's source resistance returns to vdd through a source of its own, because to vss it
+    # stopped the transient from rest on a timestep failure at iref, and newton alone did not reach the
+    # bench's own return from there
+    text, count = re.subn(r"(?m)^rsrc iref 0 (\S+)$", r"rsrc iref rret \1\nvret rret 0 {vdd}\n.csparam rettop = {vdd}",
+                          text)
+    if count != 1:
+        raise Failure("the deck has no line 'rsrc iref 0 R' for the reference's source resistance")
+
+    # a bench that steps its inverter bias starts from its first step
+    sweep = re.search(r"(?m)^\s*dc (\S+) (\S+) \S+ \S+$", text)
+    bias = f"alter @{sweep[1]}[dc] = {sweep[2]}\n" if sweep else ""
+    return without(text), bias
+
+
 def from_rest(text):
-    match = re.search(r"(?m)^\s*optran 0 0 0 (\S+) (\S+) 0$", text)
-    if not match:
-        raise Failure("the deck has no optran line for its transient from rest")
-    step, stop = match.groups()
-    return first_in_control(without(text), f"optran 0 0 0 {step} {stop} 0\nop\nwrite nodeset.raw")
+    # a dc analysis does not take this transient, so it is the op's
+    text, bias = with_return(text)
+    return first_in_control(text, f"optran 0 0 0 {REST_STEP} {REST_STOP} 0\n{bias}op\nwrite nodeset.raw")
+
+
+def to_vss(text, body):
+    # from the transient's point the return is moved to vss in steps, each by newton from the one before
+    text, bias = with_return(text)
+    text = first_in_control(text, f"optran 1 0 0 10n 10n 0\n{bias}dc vret $&rettop 0 {-RETURN_STEP}\nwrite return.raw")
+    return text.replace(".control\n", body + ".control\n", 1)
 
 
 def newton_only(text, body):
-    text = first_in_control(without(text), "optran 1 0 0 10n 10n 0\nop\nwrite newton.raw")
+    text = first_in_control(without(text), f"optran 1 0 0 10n 10n 0\n{start(text)}\nwrite newton.raw")
     return text.replace(".control\n", body + ".control\n", 1)
 
 
@@ -57,7 +95,7 @@ def node_voltages(path):
         # device internals of the kit's subcircuits and nodes held by the bench's sources
         if re.search(r"\.\d+$|\.dt$", node) or "." not in node and node in HELD:
             continue
-        values[node] = float(vector[0].real)
+        values[node] = float(vector[-1].real)
     if not values:
         raise Failure(f"{path}: no node voltages")
     return values
@@ -81,61 +119,99 @@ def newton(folder, deck, spice, lines):
     return result.stdout + result.stderr
 
 
-def simulate(bench, codes, jobs, build, schematic):
-    # the bench's own operating point may fail here, since its nodesets are what is being made,
-    # so only its decks are taken
+def simulate(bench, codes, build, schematic):
+    # only the decks are taken: signoff sim writes them, and is stopped once every code's deck is there,
+    # since the bench's own start would run without nodesets, which are what is being made
     command = ["signoff", "sim", str(CONFIG), bench, "--corner", "typ", "--at",
-               "code=" + ",".join(str(code) for code in codes), "--samples", "0", "-j", str(jobs), "--out", str(build)]
-    subprocess.run(command + (["--schematic"] if schematic else []), cwd=ROOT, capture_output=True, timeout=7200)
+               "code=" + ",".join(str(code) for code in codes), "--samples", "0", "-j", str(len(codes)),
+               "--out", str(build)]
     spice = build / "spice"
+    process = subprocess.Popen(command + (["--schematic"] if schematic else []), cwd=ROOT, start_new_session=True,
+                               stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    try:
+        for _ in range(DECK_POLLS):
+            folders = decks(build, bench, codes)
+            if folders is not None and (spice / ".spiceinit").is_file():
+                # a last second for the files being written
+                time.sleep(1)
+                break
+            if process.poll() is not None:
+                folders = decks(build, bench, codes)
+                break
+            time.sleep(1)
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGTERM)
+        process.wait()
     if not (spice / ".spiceinit").is_file():
         raise Failure(f"signoff sim wrote no {spice / '.spiceinit'}")
+    if folders is None:
+        raise Failure(f"signoff sim did not write a deck for every code under {build}")
+    return folders, spice
+
+
+def decks(build, bench, codes):
     folders = {}
     for code in codes:
         matches = [folder for folder in (build / "spec" / bench).glob(f"typ_code_{code}*")
                    if re.fullmatch(rf"typ_code_{code}(\.0)?", folder.name)]
-        if len(matches) != 1 or not (matches[0] / "run.sp").is_file():
-            raise Failure(f"no single run folder for code {code} under {build}")
+        if len(matches) != 1 or not all((matches[0] / name).is_file() for name in ("run.sp", "cells.spice")):
+            return None
         folders[code] = matches[0]
-    return folders, spice
+    return folders
 
 
-def from_rest_all(folders, spice, jobs):
+def run_decks(folders, spice, jobs, deck):
+    # the codes whose run failed
+    failed = set()
     processes = {}
     pending = list(folders.items())
-    for code, folder in pending:
-        (folder / "rest.sp").write_text(from_rest((folder / "run.sp").read_text()))
     try:
-        run_all(folders, spice, jobs, pending, processes)
+        while pending or processes:
+            while pending and len(processes) < jobs:
+                code, folder = pending.pop(0)
+                env = dict(os.environ, SPICE_USERINIT_DIR=str(spice))
+                log = open(folder / f"{deck}.log", "w")
+                processes[code] = (subprocess.Popen(["ngspice", "-b", f"{deck}.sp"], cwd=folder, env=env,
+                                                    stdout=log, stderr=subprocess.STDOUT), log)
+            for code, (process, log) in list(processes.items()):
+                if process.poll() is not None:
+                    log.close()
+                    del processes[code]
+                    text = (folders[code] / f"{deck}.log").read_text()
+                    if process.returncode != 0 or "Error" in text or "failed" in text:
+                        failed.add(code)
+            if processes:
+                next(iter(processes.values()))[0].wait()
     finally:
         # a failed run ends the script, so the runs still going are stopped with it
         for process, log in processes.values():
             process.kill()
             process.wait()
             log.close()
+    return failed
 
 
-def run_all(folders, spice, jobs, pending, processes):
-    while pending or processes:
-        while pending and len(processes) < jobs:
-            code, folder = pending.pop(0)
-            env = dict(os.environ, SPICE_USERINIT_DIR=str(spice))
-            log = open(folder / "rest.log", "w")
-            processes[code] = (subprocess.Popen(["ngspice", "-b", "rest.sp"], cwd=folder, env=env,
-                                                stdout=log, stderr=subprocess.STDOUT), log)
-        for code, (process, log) in list(processes.items()):
-            if process.poll() is not None:
-                log.close()
-                del processes[code]
-                text = (folders[code] / "rest.log").read_text()
-                if process.returncode != 0 or "Error" in text or "failed" in text:
-                    raise Failure(f"{folders[code] / 'rest.log'}: the transient from rest failed")
-        if processes:
-            next(iter(processes.values()))[0].wait()
+def start_points(folders, spice, jobs):
+    # a code whose transient or return fails has no starting point (None)
+    for folder in folders.values():
+        (folder / "rest.sp").write_text(from_rest((folder / "run.sp").read_text()))
+    failed = run_decks(folders, spice, jobs, "rest")
+    for code in sorted(failed):
+        print(f"code {code}: the transient from rest failed ({folders[code] / 'rest.log'})")
+    rested = {code: folder for code, folder in folders.items() if code not in failed}
+    for folder in rested.values():
+        lines = lines_of(node_voltages(folder / "nodeset.raw"))
+        (folder / "return.sp").write_text(to_vss((folder / "run.sp").read_text(), "\n".join(lines) + "\n"))
+    returned = run_decks(rested, spice, jobs, "return")
+    for code in sorted(returned):
+        print(f"code {code}: newton did not take the reference's return to vss ({folders[code] / 'return.log'})")
+    failed |= returned
+    return {code: None if code in failed else node_voltages(folder / "return.raw") for code, folder in folders.items()}
 
 
 def flattened(values, instance):
-    # the extracted core is flat, so xcore.xapf1.vcn becomes xcore.xapf1_vcn
+    # the extracted core is flat, so xdut.xcore.xapf1.vcn becomes xdut.xcore.xapf1_vcn
     prefix = instance + "."
     return {prefix + node[len(prefix):].replace(".", "_"): value
             for node, value in values.items() if node.startswith(prefix) and "." in node[len(prefix):]}
@@ -165,21 +241,21 @@ def main():
         target.write_text(".csparam nodesets = 0\n")
 
     try:
-        schematic, schematic_spice = simulate(args.bench, args.codes, args.jobs, build / "schematic", True)
-        layout, layout_spice = simulate(args.bench, args.codes, args.jobs, build / "layout", False)
-        from_rest_all(schematic, schematic_spice, args.jobs)
+        schematic, schematic_spice = simulate(args.bench, args.codes, build / "schematic", True)
+        layout, layout_spice = simulate(args.bench, args.codes, build / "layout", False)
+        starts = start_points(schematic, schematic_spice, args.jobs)
 
         blocks = []
         missed = []
         for code in args.codes:
             # the transient from rest holds every source at its value at time 0, so newton then moves
             # the point to the sources' dc values, on the schematic and then on the extracted core
-            values = refined(schematic[code], schematic_spice, node_voltages(schematic[code] / "nodeset.raw"))
+            values = None if starts[code] is None else refined(schematic[code], schematic_spice, starts[code])
             if values is None:
-                print(f"code {code}: newton does not converge from the transient's point, so the bench keeps its transient from rest")
+                print(f"code {code}: newton does not converge from the transient's point, so no point is stored and the bench takes its own course there")
                 missed.append(code)
                 continue
-            extracted = refined(layout[code], layout_spice, values | flattened(values, "xcore"))
+            extracted = refined(layout[code], layout_spice, values | flattened(values, CORE))
             if extracted is None:
                 raise Failure(f"code {code}: newton on the extracted core does not converge from the schematic's point")
             values |= extracted
@@ -188,11 +264,11 @@ def main():
             print(f"code {code}: {len(values)} nodesets, newton converges from them on the schematic and the extracted core")
 
         covered = [code for code in args.codes if code not in missed]
-        header = (f"* generated by scripts/nodesets.py: the operating point of {args.bench} at typ without mismatch,\n"
-                  f"* from its transient from rest and then newton, at codes {', '.join(map(str, covered))}, with\n"
+        header = (f"* generated by scripts/nodesets.py: the starting point of {args.bench} at typ without mismatch,\n"
+                  f"* from a transient from rest and then newton, at codes {', '.join(map(str, covered))}, with\n"
                   f"* the names of both the schematic and the extracted core; regenerate it after a change of either\n")
         if missed:
-            header += f"* newton did not converge at codes {', '.join(map(str, missed))}, which keep the transient from rest\n"
+            header += f"* newton did not converge at codes {', '.join(map(str, missed))}, which have no point here\n"
         if blocks:
             text = header + "\n".join(blocks) + "\n.else\n.csparam nodesets = 0\n.endif\n"
         else:

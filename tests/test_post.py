@@ -98,7 +98,7 @@ def test_osc_post_fails_without_a_run_folder(tmp_path):
 def test_chain_ac_post_prints_the_deck_figures(raw):
     run, figures = post("chain_ac_post.py", raw)
     assert run.returncode == 0, run.stderr
-    assert list(figures) == ["freq_zero_phase_khz", "quad_error_deg", "amp_mismatch_pct"]
+    assert list(figures) == ["freq_zero_phase_khz", "quad_error_deg", "amp_mismatch_pct", "loop_gain"]
 
     # components of chain_sources.sp
     f0 = 1 / (2 * math.pi * math.sqrt(1e-3 * 280e-12))
@@ -110,6 +110,8 @@ def test_chain_ac_post_prints_the_deck_figures(raw):
     assert figures["quad_error_deg"] == pytest.approx(quad_error, abs=0.01)
     assert figures["amp_mismatch_pct"] == pytest.approx(mismatch, abs=0.01)
     assert quad_error > 1 and mismatch > 1
+    # at resonance the loop current is the source's 1 v over rloop's 1 kohm
+    assert figures["loop_gain"] == pytest.approx(1e-3, abs=1e-4)
 
 
 def test_chain_ac_post_fails_on_a_truncated_file(raw, tmp_path):
