@@ -2,13 +2,21 @@ CORNER ?= typ
 CODE ?= 16
 CONFIG = signoff/meaphase.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PYTHON ?= python3
-JOBS ?= $(shell $(PYTHON) scripts/cores.py)
+JOBS ?= $(shell $(HOST_PYTHON) scripts/cores.py)
 
-.PHONY: sim corners mc mc-blocks code-step nodesets test check layout rules osdi model datasheet clean
+# python environment
+HOST_PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
+
+# signoff runs the benches' post scripts as python3 from PATH, so the environment comes first in every recipe
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: sim corners mc mc-blocks dcmatch code-step nodesets test check layout rules osdi model datasheet clean venv
 
 # the whole circuit simulates the drawn core's extracted netlist
-sim: layout
+sim: venv layout osdi
 	$(PYTHON) scripts/sim.py --config $(CONFIG) --corner $(CORNER) --code $(CODE)
 
 corners: layout
@@ -34,15 +42,21 @@ SETS ?= all ccdu core iout bias dac5
 mc-blocks:
 	$(PYTHON) scripts/mc_blocks.py --seeds $(SEEDS) --sets $(SETS) --jobs 3
 
+# linear mismatch of the open chain, device by device, at typ on the extracted core, by hand only; its sums are
+# checked against the seeds of the signoff run in build/signoff/meaphase where it holds them (make mc or make check)
+DCMATCH_CODES ?= 16 7 15 31 3
+dcmatch: osdi layout
+	$(PYTHON) scripts/dcmatch.py --codes $(DCMATCH_CODES) --ac-code 16 --jobs $(JOBS)
+
 # newton's starting points for the chain benches, after a change of the circuit or the core's layout
 nodesets: layout
 	$(PYTHON) scripts/nodesets.py chain_op --codes 1 3 7 8 15 16 31 --jobs $(JOBS)
 	$(PYTHON) scripts/nodesets.py chain_ac --codes 15 16 --jobs $(JOBS)
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: test layout rules osdi
+check: venv test layout rules osdi
 	@test -n "$(CONFIGS)" || { echo "no signoff configuration"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -61,6 +75,19 @@ osdi: build/model/meaphase.osdi
 build/model/meaphase.osdi: model/meaphase.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
+
+# made once, and again when pyproject.toml changes
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	@test -x $(PYTHON) || $(HOST_PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || \
+	  { echo "the environment needs Python 3.11 or newer as HOST_PYTHON, and $(HOST_PYTHON) is not"; exit 1; }
+	test -x $(PYTHON) || $(HOST_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --disable-pip-version-check --no-input -e ".[test]"
+	@touch $@
+
+# the other targets that run python or signoff
+rules corners mc mc-blocks dcmatch code-step nodesets model datasheet: venv
 
 # the model fitted from the ccdu block benches at each corner, then all 32 codes on it; signoff sim exits
 # non-zero on a missed model_frequency too, so a failed fit is told by the sweep, which needs every fit
