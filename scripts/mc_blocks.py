@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "mc_blocks"
 CONFIG = ROOT / "signoff" / "meaphase.toml"
-KIT_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim")
+KIT_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rhigh", "cap_cmim")
 FIGURES = {
     "chain_op": ("dc_io1p_ua", "dc_io1n_ua", "dc_io2p_ua", "dc_io2n_ua"),
     "chain_ac": ("amp_mismatch_pct", "quad_error_deg"),

@@ -4,7 +4,7 @@ The open signal chain is the bench on which the pin DC, the amplitude mismatch o
 
 ## Method
 
-`make mc-blocks` copies the cell netlists and the two chain decks into build/mc_blocks/SET/ and gives `mm_ok=0` to every kit instance (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim) outside the set's block, which turns its mismatch off, as the kit and tool notes describe in their IHP SG13G2 section. The product netlists are not touched. Each set then runs both benches under signoff's fixed seeds at the typical corner.
+`make mc-blocks` copies the cell netlists and the two chain decks into build/mc_blocks/SET/ and gives `mm_ok=0` to every kit instance (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim) outside the set's block, which turns its mismatch off, as the kit and tool notes describe in their IHP SG13G2 section. The product netlists are not touched. Each set then runs both benches under signoff's fixed seeds at the typical corner.
 
 | set | kit instances with mismatch on |
 |---|---|
@@ -18,6 +18,8 @@ The open signal chain is the bench on which the pin DC, the amplitude mismatch o
 The bench loads are the rppd and cap_cmim loads of the four pins and, in chain_ac, the replica's Ra. They keep their mismatch only in the set all.
 
 Before the full run, `make mc-blocks SETS=none SEEDS=3` ran a set with `mm_ok=0` on every kit instance. All three samples gave the same figures, equal to the nominal ones (a quadrature error of 0.146 degree and an amplitude mismatch of 0.887 % at code 16), so the edit reaches every device that acts on these figures.
+
+When the chain benches moved onto the product's open-loop cell (core notes, the chain benches on the product), `make mc-blocks SETS=none SEEDS=2` gave two samples of chain_op at code 15 that differed by 0.24 pA at io1p, and the script stopped: the bias cell's rhigh resistors, which the list of kinds did not name, kept their mismatch. With rhigh in the list the two samples agreed at both codes (on the tree of this note's change, schematic).
 
 ## The run
 
