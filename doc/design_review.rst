@@ -293,6 +293,41 @@ A second reviewer with no part in the plan, given only the specification and the
      - No change: the holds tie C1 and C2 to the buffered vy itself, and while en is low vy rests on the divider that the buffer follows.
      - ``osc`` from the operating point with en low.
 
+Review of the landed circuits: the chain benches and a fresh clone
+------------------------------------------------------------------
+
+A review of the circuits and benches as landed at commit ed6f5af, made by running them and reading their decks, found the cases below. Its mismatch measurements (the linear analysis and the group runs) are in doc/notes/dcmatch.md and the mismatch-by-block notes; the cases here concern the benches that judge the rows and the first command of the README. The runs named in the last column were made on the tree that closes them, at typ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 38
+     - chain_op at code 3 judged the pin DC off the product's bias. ngspice's transient operating point holds every source at its value at time zero, so iba stayed at half its value there, and the bench's iba in every range (2.4, 0.92, 0.42 and 0.18 uA) sat below the K = 1 point of inv_gain on the same tree (3.39, 1.21, 0.519 and 0.2105 uA).
+     - serious
+     - chain_op takes each range's K = 1 point, steps iba from half to full by a DC sweep with Newton at each step, prints the inverter's bias (iba_ua, inv_bias_ua) and stops when the sweep ends short of it. In range 4 (codes 1 and 3) Newton does not converge, and at full bias the closed chain oscillates in a transient, so chain_op gives no figure there and says why; the code-3 rows stay open.
+     - ``chain_op`` at codes 7, 15, 16 and 31: iba_ua at the K = 1 point of each range, by Newton. Code 3: no figure (signoff/pending, dc_io1p_codes to dc_io2n_codes; attempts in the open-item notes).
+   * - 39
+     - The stored nodesets choose the DC state, and on the schematic chain_op at code 16, seed 1 no longer found an operating point from them ("trouble with node xbias.vyd").
+     - serious
+     - Nodesets made again for the open-loop cell by make nodesets, on both views: a transient from rest at half iba with iref's source resistance returned to vdd, the return moved to vss by Newton in 0.1 V steps, then Newton at the bench's own deck on the schematic and on the extracted core. Codes 7, 8, 15, 16 and 31 (chain_op) and 15 and 16 (chain_ac) converge on both; the point at code 7 is the class-AB state (Ra 0.2 nA, pins 0.05 uA without mismatch), not the second state of the open-item notes.
+     - ``signoff sim --schematic`` by hand at typ, 30 seeds: chain_op at codes 7, 15, 16 and 31 and chain_ac at codes 15 and 16, 180 runs, every one by Newton from the stored points, seed 1 at code 16 included (0.42 uA at io1p). make dcmatch ran its 1772 chain_op analyses at each of codes 7, 15, 16 and 31 and 1968 chain_ac analyses at code 16 on the schematic, each by Newton (doc/notes/dcmatch.md).
+   * - 40
+     - The chain benches wired the blocks themselves and differed from the top cell: rc1 and rc2 held at vdd/2 (the product has them on the rectifier near vy), iref's 10 MOhm returned to vdd (to vss in osc), and iout enabled by ena (outen in the product).
+     - serious
+     - cells/meaphase_open.sp holds the whole product with both ends of the signal loop (pf2 and pa) and the OTA's outputs as ports; the top cell closes it in one line. chain_op and chain_ac instantiate it, so every connection is the product's; the bench sets only iba (the OTA's outputs sink to vdd), the loop (closed in chain_op, opened into a replica of the inverter input in chain_ac), iref's source as in osc, and the loads.
+     - ``chain_ac`` at code 16 without mismatch: amplitude mismatch 2.39 %, quadrature error 0.54 degree and crossing at 376.3 kHz, against 1.70 %, 0.29 degree and 381.1 kHz from the bench of commit ed6f5af on the same circuit, which held rc1 and rc2 at vdd/2; the rectifier now loads the taps as in the oscillator. chain_ac prints the open loop's gain at its crossing, 0.81 at its iba of 2.4 uA (signoff/pending, chain_ac_loop_gain).
+   * - 41
+     - The README's first command, ``make sim CORNER=typ CODE=16``, failed on a fresh clone: signoff/meaphase.toml names build/model/meaphase.osdi, which make sim did not build, and the Python packages existed only after .ci/run had made its environment.
+     - moderate
+     - The Makefile makes build/venv from pyproject.toml and the model file as prerequisites of every target that needs them. .ci/run runs ``make sim CORNER=typ CODE=16`` on its clean clone beside ``make check`` and fails if it fails.
+     - A fresh clone of commit f277b73, with an empty HOME and on PATH only the system's folders and those of signoff, ngspice, OpenVAF and KLayout, ran ``make sim CORNER=typ CODE=16`` alone: it made build/venv with the host's Python, drew the core, compiled the model file and ran the oscillator, exit 0 in 7 min 38 s, 379.8 kHz and 0.83 % THD as in the signoff run of commit a5f242e. The clean-clone run of .ci/run in the README's section Run time ran it again beside ``make check``.
+
 Logic and model
 ---------------
 

@@ -57,7 +57,7 @@ make sim CORNER=typ CODE=16    # the whole oscillator from enable, its figures a
 make check                     # what CI runs: pytest, make layout, make rules, then signoff run on each configuration in signoff/
 ```
 
-`make sim` exits 0 when the simulation ran and its figures were measured, whether or not they meet their rows, and non-zero when either failed. `make corners` repeats the oscillator at every corner and at codes 1, 16 and 31, and `make mc` runs the open-chain benches under 30 fixed mismatch seeds at code 16, then the pin DC at codes 1, 8 and 31. `make mc-blocks` reruns the open chain at codes 15 and 16 under 100 fixed seeds, once with every device's mismatch and once with only one block's, and writes the table of each block's share to build/mc_blocks/table.md. `make code-step` runs the oscillator with the code stepped 16 to 15, 15 to 16 and 31 to 1 while running. The block benches run through their own configuration, for example `signoff sim benches/blocks/blocks.toml ccdu_headroom --corner slow`, which also defines the crossing corners. `make layout` draws the core with its three CCDUs, the capacitor array and Ra (layout/core.py) into build/layout/core.gds and doc/layout_core.png, and `signoff run signoff/core.toml` checks its DRC and LVS and runs the open core at the code-31 bias on the extracted netlist at the four corners. `make nodesets` writes the starting points of Newton for the chain benches (benches/nodesets, scripts/nodesets.py), and must be run again after a change of a cell or of the core's layout. `make model` compiles model/meaphase.va with OpenVAF, fits it from the CCDU block benches at the four corners (the model bench, into build/model/fit), and runs it at all 32 codes, which gives build/model/sweep.md, sweep.csv and sweep.png. After `make check` and `make model`, `make datasheet` writes doc/datasheet.md and its plots in doc/datasheet/ from build/signoff/meaphase and the sweep.
+Both work on a fresh clone with nothing built: the Makefile makes its Python environment in build/venv (from pyproject.toml, with the host's python3, 3.11 or newer, or HOST_PYTHON), the model file build/model/meaphase.osdi that signoff/meaphase.toml names, and the core's layout. `make sim` exits 0 when the simulation ran and its figures were measured, whether or not they meet their rows, and non-zero when either failed. `make corners` repeats the oscillator at every corner and at codes 1, 16 and 31, and `make mc` runs the open-chain benches under 30 fixed mismatch seeds at code 16, then the pin DC at codes 1, 8 and 31. `make dcmatch` is the design tool for mismatch: a linear analysis of the open chain at typ, in which every kit transistor's threshold and then its current factor is moved by its one-sigma Pelgrom value from the nominal operating point, one at a time and by Newton, several ngspice runs in parallel with one thread each (scripts/dcmatch.py). It gives chain_op's four pin DCs at codes 3, 7, 15, 16 and 31 and chain_ac's amplitude mismatch and quadrature error at code 16, each ranked by device, by block instance and by cell device, checks each sum against the seeds of the signoff run in build/signoff/meaphase within their sampling error, and fails on an analysis that did not converge by Newton; its tables are in doc/notes/dcmatch.md. `make mc-blocks` reruns the open chain at codes 15 and 16 under 100 fixed seeds, once with every device's mismatch and once with only one block's, and writes the table of each block's share to build/mc_blocks/table.md. `make code-step` runs the oscillator with the code stepped 16 to 15, 15 to 16 and 31 to 1 while running. The block benches run through their own configuration, for example `signoff sim benches/blocks/blocks.toml ccdu_headroom --corner slow`, which also defines the crossing corners. `make layout` draws the core with its three CCDUs, the capacitor array and Ra (layout/core.py) into build/layout/core.gds and doc/layout_core.png, and `signoff run signoff/core.toml` checks its DRC and LVS and runs the open core at the code-31 bias on the extracted netlist at the four corners. `make nodesets` writes the starting points of Newton for the chain benches (benches/nodesets, scripts/nodesets.py), and must be run again after a change of a cell or of the core's layout. `make model` compiles model/meaphase.va with OpenVAF, fits it from the CCDU block benches at the four corners (the model bench, into build/model/fit), and runs it at all 32 codes, which gives build/model/sweep.md, sweep.csv and sweep.png. After `make check` and `make model`, `make datasheet` writes doc/datasheet.md and its plots in doc/datasheet/ from build/signoff/meaphase and the sweep.
 
 meaphase has no synthesised logic. The two range gates and the enable inverters are hv transistors in the bias netlist, so there is no RTL, no OpenROAD flow and no logic fault.
 
@@ -105,11 +105,11 @@ The script differs from the kit's deck in two places. The deck's wide-spacing ch
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: ccdu, core, iout, bias, dac5, rect, ota5t and the top cell meaphase |
-| benches/ | the osc, chain_ac and chain_op decks with their Python post scripts, the model bench (model.py) with its CCDU block benches in benches/model/, and design-time block benches in benches/blocks/ |
+| cells/ | one SPICE subcircuit a block: ccdu, core, iout, bias, dac5, rect, ota5t, the product with both loops open (meaphase_open), which the chain benches instantiate, and the top cell meaphase, which closes them |
+| benches/ | the osc, chain_ac and chain_op decks with their Python post scripts, the chain benches' Newton starting points in benches/nodesets/ (generated by make nodesets), the model bench (model.py) with its CCDU block benches in benches/model/, and design-time block benches in benches/blocks/ |
 | model/ | meaphase.va, the Verilog-A model |
 | meaphase/ | the waveform and AC measurement, the raw-file reader, and the model's fit and decks |
-| scripts/ | make targets' scripts, among them model_sweep.py and datasheet.py |
+| scripts/ | make targets' scripts, among them dcmatch.py, nodesets.py, model_sweep.py and datasheet.py |
 | layout/ | core.py, the script that draws the core, and rules.py, which measures LU.b and the wide-metal spacing on its GDS |
 | signoff/ | the configuration, the copied limits and the pending list |
 | tests/ | pytest, with tests/cases/ for the project's own inputs |

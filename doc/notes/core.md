@@ -102,7 +102,17 @@ ngspice's transient operating point holds every source at its value at time 0. c
 
 Newton from zero still misses the enabled state, but from the nominal operating point at the same code it converges in about 2 s. Under 30 seeds at codes 7, 15, 16 and 31 every chain_op run and every chain_ac run at code 16 converged this way on the extracted core (`signoff sim` by hand, 120 chain_op runs in 47 s on 8 cores). scripts/nodesets.py (`make nodesets`) writes that point into benches/nodesets as .nodeset lines. It runs the bench's transient from rest at typ without mismatch, moves the point with Newton to the sources' DC values, maps the names into the extracted core (xcore.xapf1.vcn becomes xcore.xapf1_vcn), runs Newton on the extracted core from there, and keeps the names of both views. The benches take Newton where the file holds a point for their code and the transient from rest elsewhere. At code 3 Newton does not converge from the transient's point even without mismatch, and gmin and source stepping from it fail too, so chain_op keeps the transient from rest there, at half its iba. That point is not settled either: with 20 ns steps over 40 us the 30 seeds at code 3 on the extracted core moved by up to 1.5 uA at a pin against the 60 us run at 10 ns. A DC sweep of iba from half to full with the second inverter bias slaved to the first, started from the transient's point, failed at its first point on the extracted core, with and without mismatch, so the code-3 figures stand only as the transient's. The file must be made again after a change of any cell or of the core's layout, because stale nodesets make Newton fail, and a failed Newton can leave the fallback transient a point that it cannot start from (iref at NaN at code 3). Such a run stops with an error rather than giving a wrong figure.
 
+The transient from rest as the benches' fallback, and chain_op's start at half iba by a PWL, were later replaced (next section).
+
 KLU is no longer used in the chain benches. With it, Newton from the same nodesets failed on seed 3 at code 16, where Sparse 1.3 converged, and it refuses a nodeset on a node that no device stamps on its diagonal (the inner nodes of Ra). Without KLU the transient from rest took 109 s on the extracted core at code 16, against the 13 to 27 minutes a seed of the layout notes, which were run with KLU.
+
+## The chain benches on the product
+
+The chain benches wired the blocks themselves and differed from the top cell in three ways: rc1 and rc2 were held at vdd/2, where the product has them on the rectifier's inputs near vy; iref's 10 MOhm source resistance returned to vdd, where osc returns it to vss; and iout was enabled by ena instead of outen. cells/meaphase_open.sp now holds the whole product with its signal loop open between pf2 and pa and the OTA's outputs as ports, and cells/meaphase.sp closes both loops in one line. chain_op closes the signal loop through a 0 V source and chain_ac drives pa and loads pf2 with a replica of the inverter input, as before; both sink the OTA's outputs to vdd and set iba from the bench, and take iref through 10 MOhm to vss as osc does. With the rectifier on the taps, chain_ac at code 16 without mismatch gives 2.39 % of amplitude mismatch and 0.54 degree of quadrature error, against 1.70 % and 0.29 degree from the bench of commit ed6f5af on the same circuit (both signoff sim at typ on the extracted core).
+
+chain_op's iba in each range is now the K = 1 point of inv_gain on this tree (3.39, 1.21, 0.519 and 0.2105 uA), above the bench's earlier 2.4, 0.92, 0.42 and 0.18 uA. It starts at half of that by Newton from the stored point and steps to the full value in 20 steps of a DC sweep, each by Newton from the one before, and prints iba_ua and inv_bias_ua, the current into the inverter's bias port (iba less what its 10 MOhm source resistance takes). A DC analysis does not take ngspice's transient operating point (it stopped on a timestep failure at iref at its first point even where the op's transient passed), so the sweep must start by Newton. chain_ac keeps its iba of 2.4 uA at code 16, where its open loop's gain at the crossing is 0.81; at 3.0, 3.39 and 3.8 uA the gain is 0.87, 0.91 and 0.94, the nominal quadrature error 0.33, 0.23 and 0.15 degree and the amplitude mismatch 2.34, 2.32 and 2.30 % (copies of the code-16 folder by hand). The oscillator's own point is a loop gain of one, at its full signal level, and the oscillator itself gives 1.69 % of amplitude mismatch and a phase of Io2 of -90.78 degrees at typical, code 16 without mismatch (make sim on a fresh clone of commit f277b73), so chain_ac's figures are taken at a bias and a level that are not yet the product's (signoff/pending, chain_ac_loop_gain).
+
+make nodesets now moves iref's return to vss in steps: the transient from rest (10 ns steps, 60 us) runs with the return at vdd through a source of its own, because to vss it stops on a timestep failure at iref; a DC sweep of that source to 0 V then takes the point to the bench's own return by Newton, and Newton at the bench's deck on the schematic and then on the extracted core gives the stored point. Codes 7, 8, 15, 16 and 31 of chain_op and 15 and 16 of chain_ac converge on both views. In range 4 no point could be made (open-item notes, code 3 at the product's bias), and both benches now stop with a message where the file holds no point, instead of a transient from rest, which at full bias in range 4 oscillates and gave no DC, and which with iref's return at vss stopped at iref.
 
 ## Code 1 stopped at iref
 

@@ -116,3 +116,26 @@ On the tree of this section (the output buffers enabled at the hold release, the
 | dac5 | 16 | 0.0000007 | 0.0000007 | 0.0000005 | 0.0000005 | 0.002 | 0.031 |
 
 The sum of the four block variances lies within two standard errors of the variance of all for every figure but dc_io1p at code 15 (0.648 against a bound of 0.65). The pin DC is shared about equally by the CCDUs and the buffers at both codes, and both shares grow by about 1.2 to 1.6 times from code 16 to code 15, where range 2 doubles the buffers' gain. The amplitude mismatch stays the buffers' (3.6 of 3.9 % at code 16), and the quadrature error the CCDUs'. bias and dac5 stay under 1 nA of DC and 0.04 degree. The whole spread at code 16 is close to that of the signoff run on the extracted core (0.60 to 0.81 uA of DC one sigma), so the shares of the schematic carry over.
+
+## Linear analysis, device by device (make dcmatch)
+
+`make dcmatch` replaces the block runs above as the design tool. It takes the nominal operating point of chain_op at each code and of chain_ac at code 16 (typical corner, without mismatch) and then moves each kit transistor's threshold (the PSP instance parameter delvto, by `alter`) and then its current factor (factuo) by its one-sigma Pelgrom value, A_vt of 7 mV um (NMOS) and 4.5 mV um (PMOS) and A_beta of 0.5 % um and 0.4 % um over the square root of the device's whole gate area, one at a time, each by Newton alone from the nominal point; an analysis that needs ngspice's fallback stops the run. Each figure's one-sigma spread is the quadrature sum of the shifts. Resistors, capacitors and the spread of w and l are left out, and the response is taken as linear. The script runs on the schematic, where every device has its name: the core's extraction adds wiring capacitance only, which carries no DC, and the extractor's devices are unnamed units (`--extracted` runs them as such).
+
+The runs below were made on the circuits and benches of commit 3297232 (unchanged since), six ngspice runs at a time with one thread each, 5 to 6 minutes a DC code and 8 to 10 minutes for chain_ac, and each sum was checked against 30 seeds of `signoff sim` at typ on the extracted core made by hand on the same tree (chain_op at codes 7, 15, 16 and 31, chain_ac at code 16), whose sample sigma has a 95 % interval from the chi-square law. Every sum lies within its interval. doc/notes/dcmatch.md holds each run's tables by device, by block instance and by cell device.
+
+| figure | code | linear sigma | seeds sigma | 95 % interval of the seeds |
+|---|---|---:|---:|---|
+| dc_io1p, dc_io1n (uA) | 16 | 0.680, 0.680 | 0.617, 0.658 | 0.49 to 0.83, 0.52 to 0.88 |
+| dc_io2p, dc_io2n (uA) | 16 | 0.649, 0.649 | 0.664, 0.738 | 0.53 to 0.89, 0.59 to 0.99 |
+| dc_io1p, dc_io1n (uA) | 7 | 1.101, 1.100 | 1.068, 1.011 | 0.85 to 1.44, 0.81 to 1.36 |
+| dc_io2p, dc_io2n (uA) | 7 | 1.035, 1.035 | 1.047, 1.165 | 0.83 to 1.41, 0.93 to 1.57 |
+| dc_io1p, dc_io1n (uA) | 15 | 0.917, 0.916 | 0.894, 0.850 | 0.71 to 1.20, 0.68 to 1.14 |
+| dc_io2p, dc_io2n (uA) | 15 | 0.864, 0.864 | 0.869, 0.988 | 0.69 to 1.17, 0.79 to 1.33 |
+| dc_io1p, dc_io1n (uA) | 31 | 0.751, 0.750 | 0.660, 0.709 | 0.53 to 0.89, 0.56 to 0.95 |
+| dc_io2p, dc_io2n (uA) | 31 | 0.708, 0.708 | 0.719, 0.810 | 0.57 to 0.97, 0.65 to 1.09 |
+| quad_error_deg (deg) | 16 | 0.352 | 0.422 | 0.34 to 0.57 |
+| amp_mismatch_pct (%) | 16 | 3.52 | 3.91 | 3.11 to 5.26 |
+
+The threshold terms carry 98 to 99.7 % of every variance. At code 16 a pin's DC comes from its own iout buffer (0.50 uA one sigma) and from the three CCDUs (APF1 0.33, the inverter 0.27 and APF2 0.18 uA at io1p), and the buffers' NMOS crossing mirrors (6/1) rank first, 0.27 to 0.28 uA each, as in the review measurement at commit ed6f5af (0.64 to 0.67 uA in all there, at the bench's former iba). At codes 7, 15 and 31 APF1 grows to 0.69, 0.56 and 0.43 uA at io1p and its NMOS output diode and taps (xmdb, xmpfn1, xmpfn2 and xmnfn, 12/4) rank first at 0.16 to 0.25 uA each, while the buffer gives 0.72, 0.61 and 0.50 uA; why the CCDUs' share grows off code 16 more than the buffer's was not separated by a run. The amplitude mismatch is the buffers' (3.01 % from iout1 and 1.78 % from iout2 one sigma, iout1's NMOS crossing mirrors xmxbp1 and xmxbp 1.72 and 1.70 % each), the CCDUs give 0.2 to 0.3 % each, and the quadrature error is the CCDUs' (0.24, 0.21 and 0.11 degree from APF1, APF2 and the inverter). Code 3 has no table, since chain_op has no Newton point in range 4 (signoff/pending, dcmatch_code3).
+
+These are the tables before the output path is rebuilt.

@@ -39,6 +39,20 @@ In the first build the CCDUs and the buffers shared the DC about equally (0.48 u
 
 The figures of attempt 2 come from the per-seed logs of that run, and `signoff sim signoff/meaphase.toml chain_op --corner typ --at code=3,7,15,16,31 --samples 30` by hand gave the same; one seed each at codes 3, 7 and 15 still stopped the transient from rest on a timestep failure at iref, so the rows have no figure of their own in the signoff run. In the signoff run before that change 15 of 120 seeds stopped there at 20 ns steps, and at codes 3 and 7 the bench gave no figure that stood for the product. Without mismatch chain_op gives -18 uA at io1p at code 3 and -38 uA at code 7, with 1.5 and 3.1 uA in Ra, against -0.04 uA at code 16, while the osc runs at code 4, in the same range as code 7, show 0.25 to 0.39 uA of DC at every corner. With the bench's iba at 0.8 times its value, code 7 still gave 23 to 63 uA on four seeds; at half its value seed 1 gave -0.86 uA. The inverter bench (inv_gain at typ, run by hand on this tree) puts K = 1 at about 0.52 uA in range 3 and 0.21 uA in range 4, above the bench's 0.42 and 0.18 uA, so the closed chain is not simply oscillating. The operating points at code 7 without mismatch, written out at the bench's iba and at half of it, differ most in the inverter: at the bench's iba its p terminal sits at 0.99 V against vy's 1.50 V, its top diode node at 1.04 V against 2.66 V, and Ra carries 3.1 uA, so the closed chain has a second DC state in which the inverter is driven out of its class-AB range, and the transient from rest falls into it. The osc runs at code 4 start from the operating point with en low and do not reach it at any corner, but a start that could reach it in the product was not looked for. Those runs were made by hand on copies of the signoff run's folders. chain_op now runs its transient from rest at half its iba for 30 us and at all of it from 35 us, with 10 ns steps. On ten seeds that had failed or fallen into the second state, copies with this start gave -0.69 to 1.51 uA at io1p, and two seeds that had run before gave the same figures to 1 nA (31, seed 4) and 60 nA lower (16, seed 3). A chain_op run takes 60 to 75 s against about 45 s.
 
+### Code 3 at the product's bias
+
+chain_op now judges every code at the K = 1 point of its range (inv_gain on this tree: 3.39, 1.21, 0.519 and 0.2105 uA in ranges 1 to 4), reached by a DC sweep of iba from half to full with Newton at each step from the stored nodesets. In range 4 (codes 1 and 3) no Newton starting point could be made, so chain_op stops there with a message and the code-3 rows have no figure. Each attempt below ran by hand at typ without mismatch on the schematic, on copies of the decks that make nodesets writes:
+
+| attempt | start | result |
+|---|---|---|
+| 1 | nodesets from the 60 us transient from rest at half and at full iba (10 ns steps), Newton alone | no convergence; ngspice's fallback then stops on a timestep failure, every node at NaN |
+| 2 | the same with 3000 Newton iterations, then with gmin stepping, then with rshunt of 1e10 and 1e12 Ohm and with gmin of 1e-10 | no convergence in any |
+| 3 | nodesets from code 7's point (range 3), at half and at full iba | no convergence |
+| 4 | a 600 us transient from rest at 100 ns steps, for a point that has settled further | the transient stops on a timestep failure at iref |
+| 5 | the transient from rest at half iba, then iba ramped to full from 5 to 10 us and held to 40 us (chain_op by signoff sim, extracted core) | the closed chain oscillates: 30.7 uA at io1p at 40 us, moving by 47.6 uA over the last 10 us |
+
+Nodesets on the kit devices' inner nodes, the only ones that the files leave out besides the inner nodes of the capacitors and the thermal nodes, are refused by ngspice ("nodeset on non-existent node"); the inner nodes of the capacitors and the thermal nodes added nothing (attempt 1 with them). Attempt 5 shows that at the K = 1 point of range 4 the closed chain's loop gain is at or above one, so only Newton can give its DC, which is why range 4 needs a working starting point rather than a longer transient. The best figures at code 3 remain those of commit a5f242e at half the bench's iba (3.83 to 4.38 uA), which are not the product's.
+
 ## thd (limit 1 % at code 16, every corner)
 
 | attempt | change | figure |
