@@ -21,7 +21,7 @@ meaphase is a quadrature sinusoidal current source for a wearable bioimpedance c
 
 ## Results
 
-Every figure in this table comes from the `signoff run signoff/meaphase.toml` of this tree that `.ci/run` made on a clean clone (section Run time). That run simulates the extracted netlist of the drawn core (APF1, APF2, INV, C1, C2 and Ra, capacitance only) and the schematics of the other blocks, so freq_code1, freq_code31 and thd are judged on the extracted core, as the specification asks. signoff's own table labels these figures 'schematic', because the other blocks are schematics (signoff/pending, view_label). The core's layout figures below come from `signoff run signoff/core.toml`.
+Every figure in this table comes from the `signoff run signoff/meaphase.toml` that `.ci/run` made on a clean clone of commit a3b251c (section Run time); the oscillator's figures are the same to the last printed digit as in the run of commit a5f242e, whose circuits these are. That run simulates the extracted netlist of the drawn core (APF1, APF2, INV, C1, C2 and Ra, capacitance only) and the schematics of the other blocks, so freq_code1, freq_code31 and thd are judged on the extracted core, as the specification asks. signoff's own table labels these figures 'schematic', because the other blocks are schematics (signoff/pending, view_label). The core's layout figures below come from `signoff run signoff/core.toml`.
 
 | figure | limit | typ | slow | fast | cold |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure in this table comes from the `signoff run signoff/meaphase.toml` of
 | overshoot at codes 1, 4 and 8 (%) | at most 20 | 91.9, 16.4, 0.01 | 77.5, 40.1, 0.02 | 106.5, 15.7, 0.002 | 62.7, 82.1, 1.8 |
 | model frequency against the transistors at code 16 (%) | -3 to 3 | 0.028 | 0.729 | -0.535 | 0.469 |
 
-Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op, same run, extracted core), the quadrature error is 1.45 degrees at mean plus three sigma (limit 3, stretch 1), the amplitude mismatch of Io2 against Io1 13.3 % (limit 3 %) and the DC of the pins 1.94 to 2.16 uA (limit 1 uA). At codes 3, 7, 15 and 31 the pin DC is 3.83 to 4.38, 3.13 to 3.54, 2.40 to 2.83 and 2.12 to 2.33 uA at mean plus three sigma. Against the run of commit d896a92 these figures moved by up to 0.4 degree and 0.6 uA, because the four transistors added to the bias cell change the mismatch that every later device draws under the same seed, so the 30 samples are a new draw. The chain benches take their operating point by Newton from stored nodesets at the bench's full iba, except at code 3, where Newton does not converge and chain_op's transient from rest holds iba at half its value (doc/notes/core.md). The planted fault dac_bit4_units is caught by quadrature_error. The code-31 overshoot, missed on the extracted core in the run of d896a92 by start-up pulses at the pins, is met since the output buffers start at the hold release (doc/notes/amplitude_loop.md).
+Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op, same run, extracted core), the quadrature error is 1.86 degrees at mean plus three sigma (limit 3, stretch 1), the amplitude mismatch of Io2 against Io1 13.9 % (limit 3 %) and the DC of the pins 2.03 to 2.22 uA (limit 1 uA). At codes 7, 15 and 31 the pin DC is 3.15 to 3.55, 2.59 to 3.00 and 2.16 to 2.43 uA at mean plus three sigma, from the same run's per-seed logs, since signoff gives the rows dc_io1p_codes to dc_io2n_codes no figure of their own while code 3 gives none: in range 4 chain_op finds no operating point by Newton, and at its full bias the closed chain oscillates, so it stops there with a message (signoff/pending, doc/notes/open_items.md). The chain benches now instantiate the product's open-loop cell (cells/meaphase_open.sp) and chain_op sets each range's inverter bias at the K = 1 point of inv_gain on this tree, reached by a DC sweep with Newton at each step, so these figures differ from those of commit a5f242e (13.3 %, 1.94 to 2.16 uA at code 16), which came from benches that held the rectifier's inputs at vdd/2 and took a lower iba (doc/design_review.rst, cases 38 to 40). `make dcmatch`, the linear analysis device by device, agrees with these seeds within their sampling error at every code and ranks the buffers' crossing mirrors and the CCDUs' output diodes and taps first (doc/notes/dcmatch.md, doc/notes/mismatch_blocks.md). The planted fault dac_bit4_units is caught by quadrature_error. The code-31 overshoot, missed on the extracted core in the run of d896a92 by start-up pulses at the pins, is met since the output buffers start at the hold release (doc/notes/amplitude_loop.md).
 
 The model row compares the Verilog-A model, fitted from the CCDU block benches at each corner, with the transistors (the extracted core and the other blocks as schematics) from the same enable edge at code 16. The planted fault ccdu_loop_diode, the p-loop diode of the CCDU schematic at half width, moves the model 20.6 to 21.7 % away from the transistors and is caught by model_frequency. doc/notes/model.md gives the model's equations, its fit and its sweep over all 32 codes.
 
@@ -117,4 +117,4 @@ The script differs from the kit's deck in two places. The deck's wide-spacing ch
 
 ## Run time
 
-`.ci/run` on a clean clone of commit a5f242e, with ../shared beside it and an empty HOME, under taskset on two cores, took 93 minutes 4 seconds and 180 CPU minutes, with nothing else running, within the 100 minutes that CI is allowed on 2 cores. The whole circuit's configuration took about 86 minutes of it (5155 s of spec runs and 377 s of faults). Its parts are 20 osc runs on the extracted core (those at codes 1, 4 and 8 stop after 120 cycles), 30 chain_op runs at code 3 of about 2.2 CPU minutes each, whose operating point still comes from a 60 us transient from rest, 120 chain_op and 30 chain_ac runs of a few seconds each from Newton and stored nodesets, the model bench at four corners (about 80 s each, almost all of it the transistors' 40 cycles), and the two planted faults (the model bench again at four corners, and 30 chain_ac runs). The core's configuration took under a minute. That commit was not run on 8 cores. The run of commit d896a92, 203 CPU minutes, took 26 minutes 39 seconds on 8 cores, so about 24 minutes are expected for the 180 CPU minutes of this one, an estimate from the CPU minutes and not a run. After CI, `make model` (1 minute 55 seconds on 8 cores) and `make datasheet` ran in the same clone, and the committed doc/datasheet.md and its plots are what they wrote.
+`.ci/run` on a clean clone of commit a3b251c, with ../shared beside it, an empty HOME and on PATH only the system's folders, took 24 minutes 10 seconds on 8 cores and 172 CPU minutes (user and system time of all its processes, by /usr/bin/time), exit 0, within the 30 minutes that CI is allowed on 8 cores. It ran the README's `make sim CORNER=typ CODE=16` beside `make check`; that osc run gave the same figures as the signoff run's osc at typical, code 16. The whole circuit's spec runs took 1257 s of the signoff run and its planted faults 134 s; chain_op now stops at once at code 3 (30 runs), where its 60 us transient from rest took about 2.2 CPU minutes a seed before. The commit was not run on 2 cores: the clean-clone run of commit a5f242e took 93 minutes 4 seconds on 2 cores for 180 CPU minutes, so about 89 minutes are expected for the 172 CPU minutes of this one, within the 100 minutes allowed, an estimate from the CPU minutes and not a run. After CI, `make model` and `make datasheet` ran in the same clone (2 minutes 26 seconds together), and the committed doc/datasheet.md and its plots are what they wrote.

@@ -61,13 +61,13 @@ The figures come from the signoff run build/signoff/meaphase. Min and Max are ta
 |---|---|---|---|---|---|---|---|---|---|
 | oscillation frequency at code 1, extracted core (freq_code1) | at most 100 | 39.8 | 54.8 | 71.15 | kHz | typ, slow, fast and cold, code 1 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_1 | met |
 | oscillation frequency at code 31, extracted core (freq_code31) | at least 400 | 443 | 552.3 | 680.6 | kHz | typ, slow, fast and cold, code 31 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_31 | met |
-| phase of Io2 against Io1 less 90 degrees at the loop's 180-degree frequency, mean plus and minus three sigma (quadrature_error) | at least -3, at most 3 | -0.8153 |  | 1.454 | deg | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_ac/typ_code_16_sample_{1..30} | met |
-| stretch: quadrature error of 1 degree (quadrature_error_stretch) | at least -1, at most 1 | -0.8153 |  | 1.454 | deg | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_ac/typ_code_16_sample_{1..30} | missed (stretch) |
-| amplitude of Io2 over Io1, less one, at the loop's 180-degree frequency (amplitude_mismatch) | at least -3, at most 3 | -8.73 |  | 13.28 | % | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_ac/typ_code_16_sample_{1..30} | missed |
-| DC current of output Io1 into its load (dc_io1p) | at least -1, at most 1 | -2.16 |  | 2.115 | uA | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_op/typ_code_16_sample_{1..30} | missed |
-| DC current of output -Io1 into its load (dc_io1n) | at least -1, at most 1 | -1.942 |  | 1.642 | uA | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_op/typ_code_16_sample_{1..30} | missed |
-| DC current of output Io2 into its load (dc_io2p) | at least -1, at most 1 | -2.039 |  | 1.891 | uA | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_op/typ_code_16_sample_{1..30} | missed |
-| DC current of output -Io2 into its load (dc_io2n) | at least -1, at most 1 | -1.86 |  | 1.944 | uA | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_op/typ_code_16_sample_{1..30} | missed |
+| phase of Io2 against Io1 less 90 degrees at the loop's 180-degree frequency, mean plus and minus three sigma (quadrature_error) | at least -3, at most 3 | -0.6761 |  | 1.856 | deg | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_ac/typ_code_16_sample_{1..30} | met |
+| stretch: quadrature error of 1 degree (quadrature_error_stretch) | at least -1, at most 1 | -0.6761 |  | 1.856 | deg | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_ac/typ_code_16_sample_{1..30} | missed (stretch) |
+| amplitude of Io2 over Io1, less one, at the loop's 180-degree frequency (amplitude_mismatch) | at least -3, at most 3 | -9.521 |  | 13.93 | % | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_ac/typ_code_16_sample_{1..30} | missed |
+| DC current of output Io1 into its load (dc_io1p) | at least -1, at most 1 | -2.06 |  | 1.645 | uA | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_op/typ_code_16_sample_{1..30} | missed |
+| DC current of output -Io1 into its load (dc_io1n) | at least -1, at most 1 | -1.881 |  | 2.064 | uA | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_op/typ_code_16_sample_{1..30} | missed |
+| DC current of output Io2 into its load (dc_io2p) | at least -1, at most 1 | -2.026 |  | 1.955 | uA | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_op/typ_code_16_sample_{1..30} | missed |
+| DC current of output -Io2 into its load (dc_io2n) | at least -1, at most 1 | -2.216 |  | 2.212 | uA | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_op/typ_code_16_sample_{1..30} | missed |
 | THD of Io1 over the last 20 cycles with the amplitude loop closed, extracted core (thd) | at most 1 | 0.6665 | 0.8324 | 1.453 | % | typ, slow, fast and cold, code 16 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_16 | missed |
 | stretch: THD of 0.3 % (thd_stretch) | at most 0.3 | 0.6665 | 0.8324 | 1.453 | % | typ, slow, fast and cold, code 16 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_16 | missed (stretch) |
 | cycles from the enable edge until the amplitude of Io1 stays within 5 % of its final value (settling) | at most 100 | 9.186 | 9.599 | 21.02 | cycles | typ, slow, fast and cold, code 16 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_16 | met |
@@ -80,32 +80,30 @@ The figures come from the signoff run build/signoff/meaphase. Min and Max are ta
 | peak amplitude of Io1 at code 4 (amplitude_code4) | at least 18, at most 22 | 18.24 | 18.37 | 18.47 | uA | typ, slow, fast and cold, code 4 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_4 | met |
 | peak amplitude of Io1 at code 8 (amplitude_code8) | at least 18, at most 22 | 18.88 | 18.97 | 18.98 | uA | typ, slow, fast and cold, code 8 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_8 | met |
 | largest cycle amplitude of Io1 after enable over its final amplitude, less one, codes 1, 4 and 8 (overshoot_code1_4_8) | at most 20 | 0.0023 |  | 106.5 | % | typ, slow, fast and cold, codes 1, 4 and 8 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_{1,4,8} | missed |
-| DC current of output io1p at the top code of each range and code 31, mean plus and minus three sigma (dc_io1p_codes) | at least -1, at most 1 | -3.341 |  | 4.341 | uA | typ, codes 3, 7, 15 and 31, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_op/typ_code_{3,7,15,31}_sample_{1..30} | missed |
-| DC current of output io1n at the top code of each range and code 31, mean plus and minus three sigma (dc_io1n_codes) | at least -1, at most 1 | -3.479 |  | 3.831 | uA | typ, codes 3, 7, 15 and 31, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_op/typ_code_{3,7,15,31}_sample_{1..30} | missed |
-| DC current of output io2p at the top code of each range and code 31, mean plus and minus three sigma (dc_io2p_codes) | at least -1, at most 1 | -3.461 |  | 4.38 | uA | typ, codes 3, 7, 15 and 31, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_op/typ_code_{3,7,15,31}_sample_{1..30} | missed |
-| DC current of output io2n at the top code of each range and code 31, mean plus and minus three sigma (dc_io2n_codes) | at least -1, at most 1 | -3.31 |  | 3.991 | uA | typ, codes 3, 7, 15 and 31, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_op/typ_code_{3,7,15,31}_sample_{1..30} | missed |
+| DC current of output io1p at the top code of each range and code 31, mean plus and minus three sigma (dc_io1p_codes) | at least -1, at most 1 |  |  |  | uA |  |  |  | not measured |
+| DC current of output io1n at the top code of each range and code 31, mean plus and minus three sigma (dc_io1n_codes) | at least -1, at most 1 |  |  |  | uA |  |  |  | not measured |
+| DC current of output io2p at the top code of each range and code 31, mean plus and minus three sigma (dc_io2p_codes) | at least -1, at most 1 |  |  |  | uA |  |  |  | not measured |
+| DC current of output io2n at the top code of each range and code 31, mean plus and minus three sigma (dc_io2n_codes) | at least -1, at most 1 |  |  |  | uA |  |  |  | not measured |
 | largest pin current with en low, from the operating point that the osc run starts from, since a disabled source must not drive the patient (disabled_current) | at most 10 | 1.501e-06 | 0.0003824 | 0.01893 | nA | typ, slow, fast and cold, code 16 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_16 | met |
 
 ### Unmet rows
 
-14 rows are missed in this run, given with the worst figure and the point where it was taken. A stretch row is a goal beyond its limit.
+10 rows are missed in this run, given with the worst figure and the point where it was taken. A stretch row is a goal beyond its limit.
 
 | Row | Worst | Limit | At | View |
 |---|---|---|---|---|
-| quadrature_error_stretch, stretch | 1.4544 deg | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
-| amplitude_mismatch | 13.283 % | at least -3, at most 3 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
-| dc_io1p | -2.1603 uA | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
-| dc_io1n | -1.9416 uA | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
-| dc_io2p | -2.0391 uA | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
-| dc_io2n | 1.944 uA | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
+| quadrature_error_stretch, stretch | 1.856 deg | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
+| amplitude_mismatch | 13.934 % | at least -3, at most 3 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
+| dc_io1p | -2.06 uA | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
+| dc_io1n | 2.0645 uA | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
+| dc_io2p | -2.0263 uA | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
+| dc_io2n | -2.2163 uA | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
 | thd | 1.453 % | at most 1 | fast, code 16 | extracted core |
 | thd_stretch, stretch | 1.453 % | at most 0.3 | fast, code 16 | extracted core |
 | amplitude_code1 | 1.4713 uA | at least 18, at most 22 | cold, code 1 | extracted core |
 | overshoot_code1_4_8 | 106.52 % | at most 20 | fast, code 1 | extracted core |
-| dc_io1p_codes | 4.3411 uA | at least -1, at most 1 | typ, code 3, mean plus and minus 3 sigma of 30 samples | extracted core |
-| dc_io1n_codes | 3.8305 uA | at least -1, at most 1 | typ, code 3, mean plus and minus 3 sigma of 30 samples | extracted core |
-| dc_io2p_codes | 4.3803 uA | at least -1, at most 1 | typ, code 3, mean plus and minus 3 sigma of 30 samples | extracted core |
-| dc_io2n_codes | 3.9914 uA | at least -1, at most 1 | typ, code 3, mean plus and minus 3 sigma of 30 samples | extracted core |
+
+Not measured in this run: dc_io1p_codes, dc_io1n_codes, dc_io2p_codes and dc_io2n_codes.
 
 ## Typical performance
 

@@ -12,6 +12,7 @@ Each row of signoff/pending that holds a figure has its attempts here, one line 
 | 4 | the first-build buffer with its PMOS wells on their sources and every node parked, the CCDU loops in stronger inversion (commit 43af575, schematic) | 9.98 % (sigma 3.2 %) |
 | - | commit d896a92, the same circuit with the core extracted | 13.7 % (sigma 3.7 %) |
 | - | commit a5f242e, a new draw of the 30 seeds | 13.3 % (sigma 3.7 %) |
+| - | commit a3b251c, the same circuit, chain_ac on the product's open-loop cell with the rectifier on the taps | 13.9 % (sigma 3.9 %, nominal 2.4 %); make dcmatch gives 3.52 % one sigma, 3.01 % of it from iout1 |
 
 The per-block run of the first build put 3.84 of 3.88 % one sigma on the two iout buffers, whose gains rest on a current split between matched followers. What is left to try is a buffer whose gain comes from a mirror ratio but whose legs do not swing through the mirror poles: a class-A leg with its idle well above the signal, priced in DC and supply (iout notes).
 
@@ -25,6 +26,7 @@ The per-block run of the first build put 3.84 of 3.88 % one sigma on the two iou
 | 4 | commit 43af575, schematic, with chain_op's transient from rest at half its iba | 1.51 (io1n), 1.73 (io1p), 1.83 (io2n) and 2.14 uA (io2p), sigma 0.46 to 0.70 uA; Ra carries 64 nA one sigma |
 | - | commit d896a92, the same circuit with the core extracted and the operating point by Newton at the full iba (core notes) | 1.83 (io1p), 2.12 (io2n), 2.33 (io2p) and 2.52 uA (io1n), sigma 0.60 to 0.81 uA |
 | - | commit a5f242e, a new draw of the 30 seeds (bias cell grown by four transistors) | 1.94 (io1n, io2n), 2.04 (io2p) and 2.16 uA (io1p), sigma 0.60 to 0.71 uA |
+| - | commit a3b251c, the same circuit, chain_op on the product's open-loop cell at the K = 1 bias of range 1 (3.39 uA against 2.4 uA) by a Newton sweep | 2.03 (io2p), 2.06 (io1p, io1n) and 2.22 uA (io2n), sigma 0.62 to 0.74 uA; make dcmatch gives 0.65 to 0.68 uA one sigma, within the seeds' interval |
 
 In the first build the CCDUs and the buffers shared the DC about equally (0.48 uA one sigma each at io1p). Doubling the output diodes and taps at a fixed current and length did not lower their pair error (review case 34). The next step is a lower idle in the output diodes and taps, or longer devices at the same area, priced in headroom by ccdu_headroom.
 
@@ -36,6 +38,7 @@ In the first build the CCDUs and the buffers shared the DC about equally (0.48 u
 | 2 | commit 43af575, schematic, chain_op's transient from rest at half its iba | code 3: 3.16 to 4.44 uA; code 7: 2.46 to 3.59 uA; code 15: 1.75 to 2.75 uA (29 seeds each); code 31: 1.65 to 2.36 uA (30 seeds) |
 | - | commit d896a92, the core extracted, Newton at the full iba at codes 7, 15 and 31 and the transient from rest at half iba at code 3 (core notes) | code 3: 3.63 to 4.87 uA; code 7: 3.24 to 4.49 uA; code 15: 2.52 to 3.47 uA; code 31: 2.04 to 2.73 uA (30 seeds each) |
 | - | commit a5f242e, the same chain with four more transistors in the bias cell, so a new draw of the 30 seeds | code 3: 3.83 to 4.38 uA; code 7: 3.13 to 3.54 uA; code 15: 2.40 to 2.83 uA; code 31: 2.12 to 2.33 uA |
+| - | commit a3b251c, chain_op on the product's open-loop cell at each range's K = 1 bias by a Newton sweep | code 3: no figure (below); code 7: 3.15 to 3.55 uA; code 15: 2.59 to 3.00 uA; code 31: 2.16 to 2.43 uA |
 
 The figures of attempt 2 come from the per-seed logs of that run, and `signoff sim signoff/meaphase.toml chain_op --corner typ --at code=3,7,15,16,31 --samples 30` by hand gave the same; one seed each at codes 3, 7 and 15 still stopped the transient from rest on a timestep failure at iref, so the rows have no figure of their own in the signoff run. In the signoff run before that change 15 of 120 seeds stopped there at 20 ns steps, and at codes 3 and 7 the bench gave no figure that stood for the product. Without mismatch chain_op gives -18 uA at io1p at code 3 and -38 uA at code 7, with 1.5 and 3.1 uA in Ra, against -0.04 uA at code 16, while the osc runs at code 4, in the same range as code 7, show 0.25 to 0.39 uA of DC at every corner. With the bench's iba at 0.8 times its value, code 7 still gave 23 to 63 uA on four seeds; at half its value seed 1 gave -0.86 uA. The inverter bench (inv_gain at typ, run by hand on this tree) puts K = 1 at about 0.52 uA in range 3 and 0.21 uA in range 4, above the bench's 0.42 and 0.18 uA, so the closed chain is not simply oscillating. The operating points at code 7 without mismatch, written out at the bench's iba and at half of it, differ most in the inverter: at the bench's iba its p terminal sits at 0.99 V against vy's 1.50 V, its top diode node at 1.04 V against 2.66 V, and Ra carries 3.1 uA, so the closed chain has a second DC state in which the inverter is driven out of its class-AB range, and the transient from rest falls into it. The osc runs at code 4 start from the operating point with en low and do not reach it at any corner, but a start that could reach it in the product was not looked for. Those runs were made by hand on copies of the signoff run's folders. chain_op now runs its transient from rest at half its iba for 30 us and at all of it from 35 us, with 10 ns steps. On ten seeds that had failed or fallen into the second state, copies with this start gave -0.69 to 1.51 uA at io1p, and two seeds that had run before gave the same figures to 1 nA (31, seed 4) and 60 nA lower (16, seed 3). A chain_op run takes 60 to 75 s against about 45 s.
 
