@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from meaphase import chain, rawfile, waveform  # noqa: E402
-from nodesets import HELD, without  # noqa: E402
+from nodesets import Failure as NodesetFailure, node_voltages, without  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "meaphase.toml"
 INNER = {"sg13_hv_nmos": "nsg13_hv_nmos", "sg13_hv_pmos": "nsg13_hv_pmos"}
@@ -335,22 +335,13 @@ def nominal(folder, spice, work, bench):
 
 
 def operating_point(path):
-    plot = rawfile.read(path)
-    if plot.is_complex:
+    # the nodes that newton may start from, as make nodesets takes them
+    if rawfile.read(path).is_complex:
         raise Failure(f"{path}: the last analysis is no dc one")
-    values = {}
-    for name, vector in plot.vectors.items():
-        match = re.fullmatch(r"v\((.+)\)", name)
-        if not match or "#" in name:
-            continue
-        node = match.group(1)
-        # device internals of the kit's subcircuits and nodes held by the bench's sources
-        if re.search(r"\.\d+$|\.dt$", node) or "." not in node and node in HELD:
-            continue
-        values[node] = float(vector[-1].real)
-    if not values:
-        raise Failure(f"{path}: no node voltages")
-    return values
+    try:
+        return node_voltages(path)
+    except NodesetFailure as error:
+        raise Failure(str(error)) from None
 
 
 # worker decks
