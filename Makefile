@@ -42,7 +42,7 @@ SETS ?= all ccdu core iout bias dac5
 mc-blocks:
 	$(PYTHON) scripts/mc_blocks.py --seeds $(SEEDS) --sets $(SETS) --jobs 3
 
-# linear mismatch of the open chain, device by device, at typ on the extracted core, by hand only; its sums are
+# linear mismatch of the open chain, device by device, at typ on the schematic, by hand only; its sums are
 # checked against the seeds of the signoff run in build/signoff/meaphase where it holds them (make mc or make check)
 DCMATCH_CODES ?= 16 7 15 31 3
 dcmatch: osdi layout

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from meaphase import chain, rawfile, waveform  # noqa: E402
-from nodesets import Failure as NodesetFailure, node_voltages, without  # noqa: E402
+from nodesets import Failure as NodesetFailure, decks, node_voltages, without  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "meaphase.toml"
 INNER = {"sg13_hv_nmos": "nsg13_hv_nmos", "sg13_hv_pmos": "nsg13_hv_pmos"}
@@ -215,15 +215,9 @@ def block_of(chain_of, library):
 # configuration
 def configuration():
     config = tomllib.loads(CONFIG.read_text())
-    rows = config.get("spec", [])
-    if "include" in config:
-        rows = tomllib.loads((ROOT / config["include"]).read_text()).get("spec", []) + rows
-    library = config.get("library", {})
     return {
-        "cells": library.get("cells", []),
-        "schematic": library.get("schematic", ""),
+        "cells": config.get("library", {}).get("cells", []),
         "layouts": [cell["name"] for cell in config.get("cell", []) if cell.get("layout")],
-        "rows": rows,
     }
 
 
@@ -257,13 +251,12 @@ def nominal_run(bench, code, out, jobs, schematic):
     (out.parent / "signoff.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
 
     # signoff sim exits non-zero on a missed row, so the files tell
-    matches = [path for path in (out / "spec" / bench).glob(f"typ_code_{code}*")
-               if re.fullmatch(rf"typ_code_{code}(\.0)?", path.name)]
-    if len(matches) != 1:
-        raise Failure(f"signoff sim {bench} at code {code} left no single run folder (see {out.parent / 'signoff.log'})")
-    folder = matches[0]
+    found = decks(out, bench, [code])
+    if found is None:
+        raise Failure(f"signoff sim {bench} at code {code} left no single run folder with its deck (see {out.parent / 'signoff.log'})")
+    folder = found[code]
     spice = out / "spice"
-    for path in (folder / "run.sp", folder / "cells.spice", folder / "run.log", spice / ".spiceinit"):
+    for path in (folder / "run.log", spice / ".spiceinit"):
         if not path.is_file():
             raise Failure(f"{path} is missing (see {out.parent / 'signoff.log'})")
     libraries = re.findall(r"(?im)^\.lib\s+(\S+)\s+(\S+)", (folder / "run.sp").read_text())
@@ -725,7 +718,7 @@ def markdown(result, code, view, checks, run):
              f"{result.analyses} analyses in {result.workers} ngspice runs, {result.seconds:.0f} s.", ""]
     if result.note:
         lines += [result.note + ".", ""]
-    lines += [f"Nominal: " + ", ".join(f"{figure} = {result.nominal[figure]:.6g}" for figure in figures) + ".", ""]
+    lines += ["Nominal: " + ", ".join(f"{figure} = {result.nominal[figure]:.6g}" for figure in figures) + ".", ""]
 
     lines += [f"## Largest {min(TOP, len(result.devices))} devices", "", "One sigma of each device, both terms in quadrature.", ""]
     rows = []

@@ -41,11 +41,17 @@ def first_in_control(text, commands):
     return text.replace(".control\n", ".control\n" + commands + "\nquit\n", 1)
 
 
+def bias_sweep(text):
+    # the source, first value and step of a bench's dc sweep of its inverter bias, or None
+    match = re.search(r"(?m)^\s*dc (\S+) (\S+) \S+ (\S+)$", text)
+    return match.groups() if match else None
+
+
 def start(text):
     # a bench that steps its inverter bias starts from the first step, elsewhere from its operating point
-    match = re.search(r"(?m)^\s*dc (\S+) (\S+) \S+ (\S+)$", text)
-    if match:
-        source, first, step = match.groups()
+    sweep = bias_sweep(text)
+    if sweep:
+        source, first, step = sweep
         return f"dc {source} {first} {first} {step}"
     return "op"
 
@@ -60,8 +66,8 @@ def with_return(text):
         raise Failure("the deck has no line 'rsrc iref 0 R' for the reference's source resistance")
 
     # a bench that steps its inverter bias starts from its first step
-    sweep = re.search(r"(?m)^\s*dc (\S+) (\S+) \S+ \S+$", text)
-    bias = f"alter @{sweep[1]}[dc] = {sweep[2]}\n" if sweep else ""
+    sweep = bias_sweep(text)
+    bias = f"alter @{sweep[0]}[dc] = {sweep[1]}\n" if sweep else ""
     return without(text), bias
 
 
@@ -184,7 +190,7 @@ def run_decks(folders, spice, jobs, deck):
             if processes:
                 next(iter(processes.values()))[0].wait()
     finally:
-        # a failed run ends the script, so the runs still going are stopped with it
+        # an exception ends the script, so the runs still going are stopped with it
         for process, log in processes.values():
             process.kill()
             process.wait()
