@@ -43,7 +43,7 @@ riba2 iba2 vdd 10meg
 
 * loop opened at pa: apf2 drives a replica of the inverter input, the bench drives pa
 vmloop pf2 pr 0
-xrep vdd 0 xdut.vy iba3 iba4 pr nr vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 xdut.ena xdut.enb ccdu
+xrep vdd 0 xdut.vy iba3 iba4 pr nr vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd xdut.ena xdut.enb ccdu
 xrra pr nr 0 rppd w=1u l=108.5u
 iiba3 iba3 0 {iba}
 iiba4 iba4 0 {iba}

@@ -70,9 +70,9 @@ rr2n r2n half 100
 
 .control
 * pin currents while disabled, from the operating point that the transient starts from
-* on the extracted core at cold this point needs ngspice's transient fallback, and its default of
-* 100 ns steps over 10 us stopped on a timestep failure at codes 1 and 8
-optran 1 1 1 50n 20u 0
+* this point can need ngspice's transient fallback (extracted core at cold, and with klu at fast), whose
+* default of 100 ns steps over 10 us stopped on a timestep failure at codes 1 and 8, and 50 ns steps at fast
+optran 1 1 1 10n 20u 0
 op
 let disabled_io1p_na = i(vmio1p) * 1e9
 let disabled_io1n_na = i(vmio1n) * 1e9

@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref en code4 code3 code2 code1 code0 vy hold1 hold2 ena enb r16 r8 r4 r16b r8b r4b idac ibn1 ibn2 ibo1 ibo2 irect ibota iset imax outen outenb
+.subckt bias vdd vss iref en code4 code3 code2 code1 code0 vy hold1 hold2 ena enb r16 r8 r4 r16b r8b r4b idac ibn1 ibn2 ibo1 ibo2 ibo3 ibo4 irect ibota iset imax outen outenb
 
 * internal enable: en, a non-zero code and no range change in the last few us
 * a range change or a code leaving 0 then restarts the core as the enable edge does, with the
@@ -146,15 +146,16 @@ xq_idac idac pcasc didac vdd sg13_hv_pmos w=64u l=1u ng=16 $ 16 cascode units
 xs_idacoff idac enb vss vss sg13_hv_nmos w=1u l=0.5u $ holds the dac diode off while disabled
 xw_didac didac vss cparasitic c=5f $ wire
 
-* iset, 6.25 uA source, range scaled
-xp_iset_a diseta pgate vdd vdd sg13_hv_pmos w=2.5u l=8u $ 0.78 uA group, 1.25 pmos units
-xq_iset_a iset pcasc diseta vdd sg13_hv_pmos w=5u l=1u $ cascode at unit density
-xp_iset_b disetb pgate vdd vdd sg13_hv_pmos w=2.5u l=8u $ 1 group
-xq_iset_b iset pcasc4 disetb vdd sg13_hv_pmos w=5u l=1u $ 1 group
-xp_iset_c disetc pgate vdd vdd sg13_hv_pmos w=5u l=8u ng=2 $ 2 groups
-xq_iset_c iset pcasc8 disetc vdd sg13_hv_pmos w=10u l=1u ng=2 $ 2 groups
-xp_iset_d disetd pgate vdd vdd sg13_hv_pmos w=10u l=8u ng=4 $ 4 groups
-xq_iset_d iset pcasc16 disetd vdd sg13_hv_pmos w=20u l=1u ng=4 $ 4 groups
+* iset, 5 uA source, range scaled
+* 5 ua rather than 6.25: a smaller core swing for less distortion, and the buffers' gain of 2.5 makes up the pins
+xp_iset_a diseta pgate vdd vdd sg13_hv_pmos w=2u l=8u $ 0.625 uA group, 1 pmos unit
+xq_iset_a iset pcasc diseta vdd sg13_hv_pmos w=4u l=1u $ cascode at unit density
+xp_iset_b disetb pgate vdd vdd sg13_hv_pmos w=2u l=8u $ 1 group
+xq_iset_b iset pcasc4 disetb vdd sg13_hv_pmos w=4u l=1u $ 1 group
+xp_iset_c disetc pgate vdd vdd sg13_hv_pmos w=4u l=8u ng=2 $ 2 groups
+xq_iset_c iset pcasc8 disetc vdd sg13_hv_pmos w=8u l=1u ng=2 $ 2 groups
+xp_iset_d disetd pgate vdd vdd sg13_hv_pmos w=8u l=8u ng=4 $ 4 groups
+xq_iset_d iset pcasc16 disetd vdd sg13_hv_pmos w=16u l=1u ng=4 $ 4 groups
 xs_isetoff iset enb vss vss sg13_hv_nmos w=1u l=0.5u $ minimum switch
 xw_diseta diseta vss cparasitic c=2f $ wire
 xw_disetb disetb vss cparasitic c=2f $ wire
@@ -194,13 +195,13 @@ xw_dibn2c dibn2c vss cparasitic c=2f $ wire
 xw_dibn2d dibn2d vss cparasitic c=2f $ wire
 
 * ibo1, 2.5 uA sink, range scaled
-xm_ibo1_a dibo1a ngate vss vss sg13_hv_nmos w=1.5u l=24u $ 1 unit, pair error sets the iout1 pin dc
+xm_ibo1_a dibo1a ngate vss vss sg13_hv_nmos w=1.5u l=24u $ 1 unit, io1p buffer idle
 xc_ibo1_a ibo1 iref dibo1a vss sg13_hv_nmos w=2u l=2u $ 1 cascode unit
-xm_ibo1_b dibo1b ngate vss vss sg13_hv_nmos w=1.5u l=24u $ 1 unit, pair error sets the iout1 pin dc
+xm_ibo1_b dibo1b ngate vss vss sg13_hv_nmos w=1.5u l=24u $ 1 unit, io1p buffer idle
 xc_ibo1_b ibo1 ncasc4 dibo1b vss sg13_hv_nmos w=2u l=2u $ 1 cascode unit
-xm_ibo1_c dibo1c ngate vss vss sg13_hv_nmos w=3u l=24u ng=2 $ 2 units, pair error sets the iout1 pin dc
+xm_ibo1_c dibo1c ngate vss vss sg13_hv_nmos w=3u l=24u ng=2 $ 2 units, io1p buffer idle
 xc_ibo1_c ibo1 ncasc8 dibo1c vss sg13_hv_nmos w=4u l=2u ng=2 $ 2 cascode units
-xm_ibo1_d dibo1d ngate vss vss sg13_hv_nmos w=6u l=24u ng=4 $ 4 units, pair error sets the iout1 pin dc
+xm_ibo1_d dibo1d ngate vss vss sg13_hv_nmos w=6u l=24u ng=4 $ 4 units, io1p buffer idle
 xc_ibo1_d ibo1 ncasc16 dibo1d vss sg13_hv_nmos w=8u l=2u ng=4 $ 4 cascode units
 xs_ibo1off ibo1 ena vdd vdd sg13_hv_pmos w=1u l=0.5u $ minimum switch
 xw_dibo1a dibo1a vss cparasitic c=2f $ wire
@@ -209,19 +210,49 @@ xw_dibo1c dibo1c vss cparasitic c=2f $ wire
 xw_dibo1d dibo1d vss cparasitic c=2f $ wire
 
 * ibo2, 2.5 uA sink, range scaled
-xm_ibo2_a dibo2a ngate vss vss sg13_hv_nmos w=1.5u l=24u $ 1 unit, pair error sets the iout2 pin dc
+xm_ibo2_a dibo2a ngate vss vss sg13_hv_nmos w=1.5u l=24u $ 1 unit, io1n buffer idle
 xc_ibo2_a ibo2 iref dibo2a vss sg13_hv_nmos w=2u l=2u $ 1 cascode unit
-xm_ibo2_b dibo2b ngate vss vss sg13_hv_nmos w=1.5u l=24u $ 1 unit, pair error sets the iout2 pin dc
+xm_ibo2_b dibo2b ngate vss vss sg13_hv_nmos w=1.5u l=24u $ 1 unit, io1n buffer idle
 xc_ibo2_b ibo2 ncasc4 dibo2b vss sg13_hv_nmos w=2u l=2u $ 1 cascode unit
-xm_ibo2_c dibo2c ngate vss vss sg13_hv_nmos w=3u l=24u ng=2 $ 2 units, pair error sets the iout2 pin dc
+xm_ibo2_c dibo2c ngate vss vss sg13_hv_nmos w=3u l=24u ng=2 $ 2 units, io1n buffer idle
 xc_ibo2_c ibo2 ncasc8 dibo2c vss sg13_hv_nmos w=4u l=2u ng=2 $ 2 cascode units
-xm_ibo2_d dibo2d ngate vss vss sg13_hv_nmos w=6u l=24u ng=4 $ 4 units, pair error sets the iout2 pin dc
+xm_ibo2_d dibo2d ngate vss vss sg13_hv_nmos w=6u l=24u ng=4 $ 4 units, io1n buffer idle
 xc_ibo2_d ibo2 ncasc16 dibo2d vss sg13_hv_nmos w=8u l=2u ng=4 $ 4 cascode units
 xs_ibo2off ibo2 ena vdd vdd sg13_hv_pmos w=1u l=0.5u $ minimum switch
 xw_dibo2a dibo2a vss cparasitic c=2f $ wire
 xw_dibo2b dibo2b vss cparasitic c=2f $ wire
 xw_dibo2c dibo2c vss cparasitic c=2f $ wire
 xw_dibo2d dibo2d vss cparasitic c=2f $ wire
+
+* ibo3, 2.5 uA sink, range scaled
+xm_ibo3_a dibo3a ngate vss vss sg13_hv_nmos w=1.5u l=24u $ 1 unit, io2p buffer idle
+xc_ibo3_a ibo3 iref dibo3a vss sg13_hv_nmos w=2u l=2u $ 1 cascode unit
+xm_ibo3_b dibo3b ngate vss vss sg13_hv_nmos w=1.5u l=24u $ 1 unit, io2p buffer idle
+xc_ibo3_b ibo3 ncasc4 dibo3b vss sg13_hv_nmos w=2u l=2u $ 1 cascode unit
+xm_ibo3_c dibo3c ngate vss vss sg13_hv_nmos w=3u l=24u ng=2 $ 2 units, io2p buffer idle
+xc_ibo3_c ibo3 ncasc8 dibo3c vss sg13_hv_nmos w=4u l=2u ng=2 $ 2 cascode units
+xm_ibo3_d dibo3d ngate vss vss sg13_hv_nmos w=6u l=24u ng=4 $ 4 units, io2p buffer idle
+xc_ibo3_d ibo3 ncasc16 dibo3d vss sg13_hv_nmos w=8u l=2u ng=4 $ 4 cascode units
+xs_ibo3off ibo3 ena vdd vdd sg13_hv_pmos w=1u l=0.5u $ minimum switch
+xw_dibo3a dibo3a vss cparasitic c=2f $ wire
+xw_dibo3b dibo3b vss cparasitic c=2f $ wire
+xw_dibo3c dibo3c vss cparasitic c=2f $ wire
+xw_dibo3d dibo3d vss cparasitic c=2f $ wire
+
+* ibo4, 2.5 uA sink, range scaled
+xm_ibo4_a dibo4a ngate vss vss sg13_hv_nmos w=1.5u l=24u $ 1 unit, io2n buffer idle
+xc_ibo4_a ibo4 iref dibo4a vss sg13_hv_nmos w=2u l=2u $ 1 cascode unit
+xm_ibo4_b dibo4b ngate vss vss sg13_hv_nmos w=1.5u l=24u $ 1 unit, io2n buffer idle
+xc_ibo4_b ibo4 ncasc4 dibo4b vss sg13_hv_nmos w=2u l=2u $ 1 cascode unit
+xm_ibo4_c dibo4c ngate vss vss sg13_hv_nmos w=3u l=24u ng=2 $ 2 units, io2n buffer idle
+xc_ibo4_c ibo4 ncasc8 dibo4c vss sg13_hv_nmos w=4u l=2u ng=2 $ 2 cascode units
+xm_ibo4_d dibo4d ngate vss vss sg13_hv_nmos w=6u l=24u ng=4 $ 4 units, io2n buffer idle
+xc_ibo4_d ibo4 ncasc16 dibo4d vss sg13_hv_nmos w=8u l=2u ng=4 $ 4 cascode units
+xs_ibo4off ibo4 ena vdd vdd sg13_hv_pmos w=1u l=0.5u $ minimum switch
+xw_dibo4a dibo4a vss cparasitic c=2f $ wire
+xw_dibo4b dibo4b vss cparasitic c=2f $ wire
+xw_dibo4c dibo4c vss cparasitic c=2f $ wire
+xw_dibo4d dibo4d vss cparasitic c=2f $ wire
 
 * irect, 0.5 uA sink, range scaled
 * a fifth of the unit is made by five times the length at unit width, because a narrow device

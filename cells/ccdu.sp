@@ -1,6 +1,6 @@
 * current-controlled current differencing unit
 
-.subckt ccdu vdd vss vy ib ibn p n tnfp tnfn tpfp tpfn trcp trcn tap tan tbp tbn tcp tcn ena enb
+.subckt ccdu vdd vss vy ib ibn p n tnfp tnfn tpfp tpfn trcp trcn tap tan tbp tbn tcp tcn tdp tdn dsp dsn ldp ldn ena enb
 
 * p-loop bias, ib pulled out by the dac
 xmib   ib   ib   vdd vdd sg13_hv_pmos w=128u l=4u   $ 512 um2, the iq copies set rp and so the quadrature error
@@ -29,7 +29,7 @@ xmn3n  dtn  gnn  n   vss sg13_hv_nmos w=8u l=4u
 xmp4n  dbn  gpn  n   n   sg13_hv_pmos w=40u l=4u
 
 * cascode gates of the wide-swing mirrors
-xmcbp  vcp  vcp  vdd vdd sg13_hv_pmos w=2u l=12u  $ weak diode sets every pmos mirror device near 0.3 v vds
+xmcbp  vcp  vcp  vdd vdd sg13_hv_pmos w=1.2u l=12u  $ weak diode sets every pmos mirror device near 0.4 v vds, 50 mv over vdsat at the code-31 peak
 xmcbp1 vcp  bnn  vss vss sg13_hv_nmos w=32u l=1u
 xmcbn  vcn  vcn  vss vss sg13_hv_nmos w=1u l=12u
 xmcbn1 vcn  ibn  vdd vdd sg13_hv_pmos w=32u l=1u
@@ -71,18 +71,54 @@ xmrcp  srcp dtop vdd vdd sg13_hv_pmos w=24u l=3u
 xmcrcp trcp vcp  srcp vdd sg13_hv_pmos w=12u l=1u
 xmrcn  srcn dbot vss vss sg13_hv_nmos w=12u l=4u
 xmcrcn trcn vcn  srcn vss sg13_hv_nmos w=6u l=1u
+
+* direct taps a and b, each with a lag matched to a crossing
+* the cascode is the common-gate stage, and gate area on its source sets the pole of the crossing diode of the other kind
 xmap   sap  dtop vdd vdd sg13_hv_pmos w=24u l=3u
 xmcap  tap  vcp  sap  vdd sg13_hv_pmos w=12u l=1u
+xmlap  sap  vss  sap  vdd sg13_hv_pmos w=10u l=10u  $ inverted, trimmed so that the lag of c less a is near zero at code 31, typ
 xman   san  dbot vss vss sg13_hv_nmos w=12u l=4u
 xmcan  tan  vcn  san  vss sg13_hv_nmos w=6u l=1u
+xmlan  san  vdd  san  vss sg13_hv_nmos w=13.3u l=10u  $ gate to vdd, since only that keeps it inverted near 0.6 v
 xmbp   sbp  dtop vdd vdd sg13_hv_pmos w=24u l=3u
 xmcbp2 tbp  vcp  sbp  vdd sg13_hv_pmos w=12u l=1u
+xmlbp  sbp  vss  sbp  vdd sg13_hv_pmos w=10u l=10u
 xmbn4  sbn4 dbot vss vss sg13_hv_nmos w=12u l=4u
 xmcbn4 tbn  vcn  sbn4 vss sg13_hv_nmos w=6u l=1u
-xmcp5  scp  dtop vdd vdd sg13_hv_pmos w=24u l=3u
-xmccp  tcp  vcp  scp  vdd sg13_hv_pmos w=12u l=1u
-xmcn5  scn  dbot vss vss sg13_hv_nmos w=12u l=4u
-xmccn  tcn  vcn  scn  vss sg13_hv_nmos w=6u l=1u
+xmlbn  sbn4 vdd  sbn4 vss sg13_hv_nmos w=13.3u l=10u
+
+* crossed tap c: the top current sinks at tcn, the bottom current sources at tcp
+* first-stage copies and crossing diodes run at half the tap's current, the output copies are two units
+* the nmos crossing diode is not cascoded: at vcn its cascode would sit in triode
+xmcp5  scp  dtop vdd vdd sg13_hv_pmos w=12u l=3u
+xmccp  dcn  vcp  scp  vdd sg13_hv_pmos w=6u l=1u
+xmdcn  dcn  dcn  vss vss sg13_hv_nmos w=2.5u l=5u  $ gm/id 4.9, pole 23 mhz at code 16, pair 1.2 %
+xmxcn  sxcn dcn  vss vss sg13_hv_nmos w=5.06u l=5u ng=2  $ 1 % over two units, for the diode's 0.36 v higher vds
+xmcxcn tcn  vcn  sxcn vss sg13_hv_nmos w=6u l=1u
+xmcn5  scn  dbot vss vss sg13_hv_nmos w=6.1u l=4u  $ at 6u it copied 0.493 of xmdb
+xmccn  dcp  vcn  scn  vss sg13_hv_nmos w=3u l=1u
+xmdcp  sdcp dcp  vdd vdd sg13_hv_pmos w=7.3u l=2.2u  $ gm/id 6.6 for 70 mv of headroom at ss, -20 c, pole 23 mhz at code 16, pair 0.9 %
+xmcdcp dcp  vcp  sdcp vdd sg13_hv_pmos w=6u l=1u
+xmxcp  sxcp dcp  vdd vdd sg13_hv_pmos w=14.6u l=2.2u ng=2
+xmcxcp tcp  vcp  sxcp vdd sg13_hv_pmos w=12u l=1u
+
+* crossed tap d, as c with its crossing on dsp and dsn
+* parked with dsp and tdp at vss and dsn and tdn at vdd, it carries no current
+xmdp5  sdp  dtop vdd vdd sg13_hv_pmos w=12u l=3u
+xmcdp  ddn  vcp  sdp  vdd sg13_hv_pmos w=6u l=1u
+xmddn  ddn  ddn  dsn  vss sg13_hv_nmos w=2.5u l=5u
+xmxdn  sxdn ddn  dsn  vss sg13_hv_nmos w=5.06u l=5u ng=2
+xmcxdn tdn  vcn  sxdn vss sg13_hv_nmos w=6u l=1u
+xmdn5  sdn  dbot vss vss sg13_hv_nmos w=6.1u l=4u
+xmcdn  ddp  vcn  sdn  vss sg13_hv_nmos w=3u l=1u
+xmddp  sddp ddp  dsp  vdd sg13_hv_pmos w=7.3u l=2.2u
+xmcddp ddp  vcp  sddp vdd sg13_hv_pmos w=6u l=1u
+xmxdp  sxdp ddp  dsp  vdd sg13_hv_pmos w=14.6u l=2.2u ng=2
+xmcxdp tdp  vcp  sxdp vdd sg13_hv_pmos w=12u l=1u
+
+* line dummies, parked in apf1 and off elsewhere, so that apf1's lines see the load of apf2's parked taps
+xmldp  ldp  dtop ldp  vdd sg13_hv_pmos w=18u l=3u  $ 0.75 of a tap, from the lag of apf2's tap a against apf1's
+xmldn  ldn  dbot ldn  vss sg13_hv_nmos w=9u l=4u
 
 * followers and mirrors parked off while disabled, so the held capacitor nodes see no load
 xsgnp  gnp  enb  vss vss sg13_hv_nmos w=1u l=0.5u
@@ -108,6 +144,10 @@ xssbp sbp ena vdd vdd sg13_hv_pmos w=1u l=0.5u
 xsscp scp ena vdd vdd sg13_hv_pmos w=1u l=0.5u
 xsstn stn ena vdd vdd sg13_hv_pmos w=1u l=0.5u
 xssxp sxp ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsdcp dcp ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xssdcp sdcp ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xssxcp sxcp ena vdd vdd sg13_hv_pmos w=1u l=0.5u
+xssdp sdp ena vdd vdd sg13_hv_pmos w=1u l=0.5u
 xssdb sdb enb vss vss sg13_hv_nmos w=1u l=0.5u
 xssnfn snfn enb vss vss sg13_hv_nmos w=1u l=0.5u
 xsspfn1 spfn1 enb vss vss sg13_hv_nmos w=1u l=0.5u
@@ -118,11 +158,21 @@ xssbn4 sbn4 enb vss vss sg13_hv_nmos w=1u l=0.5u
 xsscn scn enb vss vss sg13_hv_nmos w=1u l=0.5u
 xssbn sbn enb vss vss sg13_hv_nmos w=1u l=0.5u
 xssxn sxn enb vss vss sg13_hv_nmos w=1u l=0.5u
+xsdcn dcn enb vss vss sg13_hv_nmos w=1u l=0.5u
+xssxcn sxcn enb vss vss sg13_hv_nmos w=1u l=0.5u
+xssdn sdn enb vss vss sg13_hv_nmos w=1u l=0.5u
 xsib   ib   ena vdd vdd sg13_hv_pmos w=1u l=0.5u
 xsibn  ibn  ena vdd vdd sg13_hv_pmos w=1u l=0.5u
 xsbnp  bnp  enb vss vss sg13_hv_nmos w=1u l=0.5u
 xsbnn  bnn  enb vss vss sg13_hv_nmos w=1u l=0.5u
 xsp    p    enb vy  vss sg13_hv_nmos w=1u l=0.5u
 xsn    n    enb vy  vss sg13_hv_nmos w=1u l=0.5u
+
+* tap d's crossing nodes go to its own rails, so that no switch conducts in a parked instance
+xsddp ddp ena dsp vdd sg13_hv_pmos w=1u l=0.5u
+xssddp sddp ena dsp vdd sg13_hv_pmos w=1u l=0.5u
+xssxdp sxdp ena dsp vdd sg13_hv_pmos w=1u l=0.5u
+xsddn ddn enb dsn vss sg13_hv_nmos w=1u l=0.5u
+xssxdn sxdn enb dsn vss sg13_hv_nmos w=1u l=0.5u
 
 .ends ccdu

@@ -1,17 +1,18 @@
 * oscillator core: apf1, apf2 and the inverting amplifier
 
-.subckt core vdd vss vy ib1 ib2 ibn1 ibn2 iba1 iba2 r16 r8 r4 r16b r8b r4b p1 p2 pf2 pa rc1 rc2 o1 o2p o2n ena enb
+.subckt core vdd vss vy ib1 ib2 ibn1 ibn2 iba1 iba2 r16 r8 r4 r16b r8b r4b p1 p2 pf2 pa rc1 rc2 o1p o1n o2p o2n ena enb
 
-* apf1: feeds apf2, the rectifier and iout1
-xapf1 vdd vss vy ib1 ibn1 p1 n1 n2 n2 p2 p2 rc1 rc1 o1 o1 o1 o1 vdd vss ena enb ccdu
+* apf1: feeds apf2, the rectifier and both io1 pins, its dummies on
+xapf1 vdd vss vy ib1 ibn1 p1 n1 n2 n2 p2 p2 rc1 rc1 o1p o1p o1p o1p o1n o1n o1n o1n vdd vss vdd vss ena enb ccdu
 
-* apf2: feeds the inverter through pf2, the rectifier and iout2
-xapf2 vdd vss vy ib2 ibn2 p2 n2 vdd vss pf2 pf2 rc2 rc2 o2p o2p vdd vss vdd vss ena enb ccdu
+* apf2: feeds the inverter through pf2, the rectifier and one tap of each io2 pin
+xapf2 vdd vss vy ib2 ibn2 p2 n2 vdd vss pf2 pf2 rc2 rc2 o2n o2n vdd vss o2p o2p vss vdd vss vdd vss vdd ena enb ccdu
 
 * inverting amplifier, fed at its p terminal so that every tap stays one mirror stage
-xinv vdd vss vy iba1 iba2 pa na n1 n1 p1 p1 vdd vss vdd vss vdd vss o2n o2n ena enb ccdu
+* io2p takes the inverter's direct tap and apf2's crossed one, so that io2 lags io1
+xinv vdd vss vy iba1 iba2 pa na n1 n1 p1 p1 vdd vss o2p o2p vdd vss o2n o2n vss vdd vss vdd vss vdd ena enb ccdu
 
-* c1 and c2, 8 units of 8.2 pf each, centred between f(31) at slow and f(1) at fast
+* c1 and c2, 8 units of 4.28 pf each, centred between f(31) at slow and f(1) at fast
 xc1a p1 vss cap_cmim w=53.4u l=53.4u
 xc1b p1 vss cap_cmim w=53.4u l=53.4u
 xc1c p1 vss cap_cmim w=53.4u l=53.4u

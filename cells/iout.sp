@@ -1,157 +1,72 @@
-* class-ab output buffer, op = r (ip - in), on = -r (ip - in), r = 2, 4, 8, 16 by range
+* class-ab output stage of one pin: current into out = r x current into in, r = 2.5, 5, 10, 20 by range
 
-.subckt iout vdd vss vy ib p n op on r16 r8 r4 r16b r8b r4b ena enb
+.subckt iout vdd vss vy ib in out r16 r8 r4 r16b r8b r4b ena enb
 
-* loop bias from ib
-xmib   ib   ib   vdd vdd sg13_hv_pmos w=32u l=1u
-xmbp1  gnp  ib   vdd vdd sg13_hv_pmos w=32u l=1u
-xmbp2  bn   ib   vdd vdd sg13_hv_pmos w=32u l=1u
-xmbn   bn   bn   vss vss sg13_hv_nmos w=16u l=2u
-xmbn1  gpp  bn   vss vss sg13_hv_nmos w=16u l=2u
-xmbp3  gnn  ib   vdd vdd sg13_hv_pmos w=32u l=1u
-xmbn2  gpn  bn   vss vss sg13_hv_nmos w=16u l=2u
+* loop bias, half of ib
+xmib   ib   ib   vdd vdd sg13_hv_pmos w=4u l=4u ng=2
+xmbp   gn   ib   vdd vdd sg13_hv_pmos w=2u l=4u
+xmbq   bn   ib   vdd vdd sg13_hv_pmos w=2u l=4u
+xmbn   bn   bn   vss vss sg13_hv_nmos w=2u l=4u
+xmbs   gp   bn   vss vss sg13_hv_nmos w=2u l=4u
 
-* translinear loops, each terminal drives a direct and a crossed follower pair at half the loop current
-* pmos wells on their own sources, as in the ccdu, for headroom at vy near 0.46 vdd
-xmn1   gnp  gnp  vy  vss sg13_hv_nmos w=20u l=2u
-xmp1   gpp  gpp  vy  vy  sg13_hv_pmos w=55u l=2u
-xmn1n  gnn  gnn  vy  vss sg13_hv_nmos w=20u l=2u
-xmp1n  gpn  gpn  vy  vy  sg13_hv_pmos w=55u l=2u
-xmnpa  dta  gnp  p   vss sg13_hv_nmos w=10u l=2u
-xmppa  dba  gpp  p   p   sg13_hv_pmos w=27.5u l=2u
-xmnpb  xtp  gnp  p   vss sg13_hv_nmos w=10u l=2u
-xmppb  xbp  gpp  p   p   sg13_hv_pmos w=27.5u l=2u
-xmnna  xtn  gnn  n   vss sg13_hv_nmos w=10u l=2u
-xmpna  xbn  gpn  n   n   sg13_hv_pmos w=27.5u l=2u
-xmnnb  dtb  gnn  n   vss sg13_hv_nmos w=10u l=2u
-xmpnb  dbb  gpn  n   n   sg13_hv_pmos w=27.5u l=2u
+* translinear input loop, 4.8 to 1 from the loop devices to the followers
+* the nmos loop device runs at four times the density of its follower and the pmos loop device at a third
+* of its follower's, so that the input node sits about 80 mv above vy; at vy the pmos follower leaves
+* saturation on its leg diode at ss, 3.0 v and 85 c
+xmln   gn   gn   vy  vss sg13_hv_nmos w=0.75u l=2u
+xmlp   gp   gp   vy  vy  sg13_hv_pmos w=18u l=2u
+xmfn   top  gn   in  vss sg13_hv_nmos w=14.4u l=2u ng=6  $ gm/id 12 at 6 ua, room for the leg diodes
+xmfp   bot  gp   in  in  sg13_hv_pmos w=28.8u l=2u ng=6  $ gm/id 10, well on the input node
 
-* crossing mirrors at the density of the diode units, cascoded like them
-* short, because their lag is the phase error between op and on
-xmxtp  sxtp xtp  vdd vdd sg13_hv_pmos w=12u l=1u
-xmcxtp xtp  vcp  sxtp vdd sg13_hv_pmos w=6u l=1u
-xmxtp1 sxtp1 xtp vdd vdd sg13_hv_pmos w=12u l=1u
-xmcxt1 dbb  vcp  sxtp1 vdd sg13_hv_pmos w=6u l=1u
-xmxbp  sxbp xbp  vss vss sg13_hv_nmos w=6u l=1u
-xmcxbp xbp  vcn  sxbp vss sg13_hv_nmos w=3u l=1u
-xmxbp1 sxbp1 xbp vss vss sg13_hv_nmos w=6u l=1u
-xmcxb1 dtb  vcn  sxbp1 vss sg13_hv_nmos w=3u l=1u
-xmxtn  sxtn xtn  vdd vdd sg13_hv_pmos w=12u l=1u
-xmcxtn xtn  vcp  sxtn vdd sg13_hv_pmos w=6u l=1u
-xmxtn1 sxtn1 xtn vdd vdd sg13_hv_pmos w=12u l=1u
-xmcxt2 dba  vcp  sxtn1 vdd sg13_hv_pmos w=6u l=1u
-xmxbn  sxbn xbn  vss vss sg13_hv_nmos w=6u l=1u
-xmcxbn xbn  vcn  sxbn vss sg13_hv_nmos w=3u l=1u
-xmxbn1 sxbn1 xbn vss vss sg13_hv_nmos w=6u l=1u
-xmcxb2 dta  vcn  sxbn1 vss sg13_hv_nmos w=3u l=1u
+* top leg diode, 1 fixed unit and groups of 1, 2 and 4 joined by range
+* a group that is off has its gates held at vdd, off the diode node
+* unit 1.6/5: gm/id 4.8, 0.77 % of current a unit, pole near 6 mhz with 20 output units at range 1
+xdt0   top  top  vdd vdd sg13_hv_pmos w=1.6u l=5u
+xdt1   top  gt1  vdd vdd sg13_hv_pmos w=1.6u l=5u
+xdt2   top  gt2  vdd vdd sg13_hv_pmos w=3.2u l=5u ng=2
+xdt3   top  gt3  vdd vdd sg13_hv_pmos w=6.4u l=5u ng=4
+xst1n  top  r4   gt1 vss sg13_hv_nmos w=1u l=0.5u
+xst1p  top  r4b  gt1 vdd sg13_hv_pmos w=2u l=0.5u
+xst1o  gt1  r4   vdd vdd sg13_hv_pmos w=1u l=0.5u
+xst2n  top  r8   gt2 vss sg13_hv_nmos w=1u l=0.5u
+xst2p  top  r8b  gt2 vdd sg13_hv_pmos w=2u l=0.5u
+xst2o  gt2  r8   vdd vdd sg13_hv_pmos w=1u l=0.5u
+xst3n  top  r16  gt3 vss sg13_hv_nmos w=1u l=0.5u
+xst3p  top  r16b gt3 vdd sg13_hv_pmos w=2u l=0.5u
+xst3o  gt3  r16  vdd vdd sg13_hv_pmos w=1u l=0.5u
 
-* diodes of set a (-z) and set b (+z): one fixed unit plus 1, 2 and 4 units enabled by r4, r8 and r16
-* the range switches sit below the diode cascode, so their drop never reaches an output
-xdta0 sdta dta vdd vdd sg13_hv_pmos w=6u l=2u
-xdta1 udta1 dta vdd vdd sg13_hv_pmos w=6u l=2u
-xsdta1 udta1 r4b sdta vdd sg13_hv_pmos w=2u l=0.4u
-xdta2 udta2 dta vdd vdd sg13_hv_pmos w=12u l=2u ng=2
-xsdta2 udta2 r8b sdta vdd sg13_hv_pmos w=4u l=0.4u
-xdta3 udta3 dta vdd vdd sg13_hv_pmos w=24u l=2u ng=4
-xsdta3 udta3 r16b sdta vdd sg13_hv_pmos w=8u l=0.4u
-xcdta dta vcp sdta vdd sg13_hv_pmos w=6u l=1u
-xdba0 sdba dba vss vss sg13_hv_nmos w=3u l=2u
-xdba1 udba1 dba vss vss sg13_hv_nmos w=3u l=2u
-xsdba1 udba1 r4 sdba vss sg13_hv_nmos w=2u l=0.45u
-xdba2 udba2 dba vss vss sg13_hv_nmos w=6u l=2u ng=2
-xsdba2 udba2 r8 sdba vss sg13_hv_nmos w=4u l=0.45u
-xdba3 udba3 dba vss vss sg13_hv_nmos w=12u l=2u ng=4
-xsdba3 udba3 r16 sdba vss sg13_hv_nmos w=8u l=0.45u
-xcdba dba vcn sdba vss sg13_hv_nmos w=3u l=1u
-xdtb0 sdtb dtb vdd vdd sg13_hv_pmos w=6u l=2u
-xdtb1 udtb1 dtb vdd vdd sg13_hv_pmos w=6u l=2u
-xsdtb1 udtb1 r4b sdtb vdd sg13_hv_pmos w=2u l=0.4u
-xdtb2 udtb2 dtb vdd vdd sg13_hv_pmos w=12u l=2u ng=2
-xsdtb2 udtb2 r8b sdtb vdd sg13_hv_pmos w=4u l=0.4u
-xdtb3 udtb3 dtb vdd vdd sg13_hv_pmos w=24u l=2u ng=4
-xsdtb3 udtb3 r16b sdtb vdd sg13_hv_pmos w=8u l=0.4u
-xcdtb dtb vcp sdtb vdd sg13_hv_pmos w=6u l=1u
-xdbb0 sdbb dbb vss vss sg13_hv_nmos w=3u l=2u
-xdbb1 udbb1 dbb vss vss sg13_hv_nmos w=3u l=2u
-xsdbb1 udbb1 r4 sdbb vss sg13_hv_nmos w=2u l=0.45u
-xdbb2 udbb2 dbb vss vss sg13_hv_nmos w=6u l=2u ng=2
-xsdbb2 udbb2 r8 sdbb vss sg13_hv_nmos w=4u l=0.45u
-xdbb3 udbb3 dbb vss vss sg13_hv_nmos w=12u l=2u ng=4
-xsdbb3 udbb3 r16 sdbb vss sg13_hv_nmos w=8u l=0.45u
-xcdbb dbb vcn sdbb vss sg13_hv_nmos w=3u l=1u
+* bottom leg diode, as the top
+* unit 0.8/8: gm/id 4.8, 1.3 % a unit; gm/id 4 would lift the diode 0.15 v, which the pmos follower lacks
+xdb0   bot  bot  vss vss sg13_hv_nmos w=0.8u l=8u
+xdb1   bot  gb1  vss vss sg13_hv_nmos w=0.8u l=8u
+xdb2   bot  gb2  vss vss sg13_hv_nmos w=1.6u l=8u ng=2
+xdb3   bot  gb3  vss vss sg13_hv_nmos w=3.2u l=8u ng=4
+xsb1n  bot  r4   gb1 vss sg13_hv_nmos w=1u l=0.5u
+xsb1p  bot  r4b  gb1 vdd sg13_hv_pmos w=2u l=0.5u
+xsb1o  gb1  r4b  vss vss sg13_hv_nmos w=1u l=0.5u
+xsb2n  bot  r8   gb2 vss sg13_hv_nmos w=1u l=0.5u
+xsb2p  bot  r8b  gb2 vdd sg13_hv_pmos w=2u l=0.5u
+xsb2o  gb2  r8b  vss vss sg13_hv_nmos w=1u l=0.5u
+xsb3n  bot  r16  gb3 vss sg13_hv_nmos w=1u l=0.5u
+xsb3p  bot  r16b gb3 vdd sg13_hv_pmos w=2u l=0.5u
+xsb3o  gb3  r16b vss vss sg13_hv_nmos w=1u l=0.5u
 
-* outputs, 32 cascoded units against 8 diode units at range 1
-xmopt sopt dtb vdd vdd sg13_hv_pmos w=192u l=2u ng=32
-xmcopt op  vcp sopt vdd sg13_hv_pmos w=48u l=1u
-xmopb sopb dbb vss vss sg13_hv_nmos w=96u l=2u ng=32
-xmcopb op  vcn sopb vss sg13_hv_nmos w=24u l=1u
-xmont sont dta vdd vdd sg13_hv_pmos w=192u l=2u ng=32
-xmcont on  vcp sont vdd sg13_hv_pmos w=48u l=1u
-xmonb sonb dba vss vss sg13_hv_nmos w=96u l=2u ng=32
-xmconb on  vcn sonb vss sg13_hv_nmos w=24u l=1u
+* output banks, 20 units each
+* not cascoded: the pin sits within 0.2 v of vdd/2 and the units are long
+xmot   out  top  vdd vdd sg13_hv_pmos w=32u l=5u ng=20
+xmob   out  bot  vss vss sg13_hv_nmos w=16u l=8u ng=20
 
-* cascode gates
-xmcbp vcp  vcp  vdd vdd sg13_hv_pmos w=1u l=3u  $ weak diode, every mirror unit near 0.2 v vds
-xmcbp1 vcp bn   vss vss sg13_hv_nmos w=16u l=2u
-xmcbn vcn  vcn  vss vss sg13_hv_nmos w=1u l=6u
-xmcbn1 vcn ib   vdd vdd sg13_hv_pmos w=32u l=1u
-
-* followers and mirrors parked off while disabled
-xsgnp  gnp  enb  vss vss sg13_hv_nmos w=1u l=0.5u
-xsgpp  gpp  enb  vy  vss sg13_hv_nmos w=1u l=0.5u
-xsgnn  gnn  enb  vss vss sg13_hv_nmos w=1u l=0.5u
-xsgpn  gpn  enb  vy  vss sg13_hv_nmos w=1u l=0.5u
-xsdta  dta  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
-xsdtb  dtb  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
-xsxtp  xtp  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
-xsxtn  xtn  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
-xsvcp  vcp  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
-xsdba  dba  enb  vss vss sg13_hv_nmos w=1u l=0.5u
-xsdbb  dbb  enb  vss vss sg13_hv_nmos w=1u l=0.5u
-xsxbp  xbp  enb  vss vss sg13_hv_nmos w=1u l=0.5u
-xsxbn  xbn  enb  vss vss sg13_hv_nmos w=1u l=0.5u
-xsvcn  vcn  enb  vss vss sg13_hv_nmos w=1u l=0.5u
-
-* middle nodes, bias input and terminals, parked while disabled; the pins are left alone, since
-* they drive 1 kohm to vdd/2
-xssdta sdta ena vdd vdd sg13_hv_pmos w=1u l=0.5u
-xssdtb sdtb ena vdd vdd sg13_hv_pmos w=1u l=0.5u
-xsudta1 udta1 ena vdd vdd sg13_hv_pmos w=1u l=0.5u
-xsudta2 udta2 ena vdd vdd sg13_hv_pmos w=1u l=0.5u
-xsudta3 udta3 ena vdd vdd sg13_hv_pmos w=1u l=0.5u
-xsudtb1 udtb1 ena vdd vdd sg13_hv_pmos w=1u l=0.5u
-xsudtb2 udtb2 ena vdd vdd sg13_hv_pmos w=1u l=0.5u
-xsudtb3 udtb3 ena vdd vdd sg13_hv_pmos w=1u l=0.5u
-xssxtp sxtp ena vdd vdd sg13_hv_pmos w=1u l=0.5u
-xssxtp1 sxtp1 ena vdd vdd sg13_hv_pmos w=1u l=0.5u
-xssxtn sxtn ena vdd vdd sg13_hv_pmos w=1u l=0.5u
-xssxtn1 sxtn1 ena vdd vdd sg13_hv_pmos w=1u l=0.5u
-xssopt sopt ena vdd vdd sg13_hv_pmos w=1u l=0.5u
-xssont sont ena vdd vdd sg13_hv_pmos w=1u l=0.5u
-xssdba sdba enb vss vss sg13_hv_nmos w=1u l=0.5u
-xssdbb sdbb enb vss vss sg13_hv_nmos w=1u l=0.5u
-xsudba1 udba1 enb vss vss sg13_hv_nmos w=1u l=0.5u
-xsudba2 udba2 enb vss vss sg13_hv_nmos w=1u l=0.5u
-xsudba3 udba3 enb vss vss sg13_hv_nmos w=1u l=0.5u
-xsudbb1 udbb1 enb vss vss sg13_hv_nmos w=1u l=0.5u
-xsudbb2 udbb2 enb vss vss sg13_hv_nmos w=1u l=0.5u
-xsudbb3 udbb3 enb vss vss sg13_hv_nmos w=1u l=0.5u
-xssxbp sxbp enb vss vss sg13_hv_nmos w=1u l=0.5u
-xssxbp1 sxbp1 enb vss vss sg13_hv_nmos w=1u l=0.5u
-xssxbn sxbn enb vss vss sg13_hv_nmos w=1u l=0.5u
-xssxbn1 sxbn1 enb vss vss sg13_hv_nmos w=1u l=0.5u
-xssopb sopb enb vss vss sg13_hv_nmos w=1u l=0.5u
-xssonb sonb enb vss vss sg13_hv_nmos w=1u l=0.5u
-xsbn bn enb vss vss sg13_hv_nmos w=1u l=0.5u
-xsib   ib   ena vdd vdd sg13_hv_pmos w=1u l=0.5u
-xsp    p    enb vy  vss sg13_hv_nmos w=1u l=0.5u
-xsn    n    enb vy  vss sg13_hv_nmos w=1u l=0.5u
+* parked while disabled, the pin is left alone
+xsib   ib   ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsgn   gn   enb  vss vss sg13_hv_nmos w=1u l=0.5u
+xsgp   gp   enb  vy  vss sg13_hv_nmos w=1u l=0.5u
+xsbn   bn   enb  vss vss sg13_hv_nmos w=1u l=0.5u
+xstop  top  ena  vdd vdd sg13_hv_pmos w=1u l=0.5u
+xsbot  bot  enb  vss vss sg13_hv_nmos w=1u l=0.5u
+xsin   in   enb  vy  vss sg13_hv_nmos w=1u l=0.5u
 
 * wire
-xw1 dta vss cparasitic c=30f
-xw2 dba vss cparasitic c=30f
-xw3 dtb vss cparasitic c=30f
-xw4 dbb vss cparasitic c=30f
-xw5 op  vss cparasitic c=50f
-xw6 on  vss cparasitic c=50f
+xw1 top vss cparasitic c=30f
+xw2 bot vss cparasitic c=30f
+xw3 out vss cparasitic c=50f
 .ends iout

@@ -19,14 +19,19 @@ layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 # a device appears once for each of its equal parallel units
 CCDU_ROWS = [
     ("n", 32, "mbn mbn1 mbn1 mbn mbn2 mbn3 mbn3 mbn2 mn1 mn3 mn1n mn3n mn3n mn1n mn3 mn1"),
-    ("n", 12, "mdb mnfn mpfn1 mpfn2 mrcn man mbn4 mcn5 mcn5 mbn4 man mrcn mpfn2 mpfn1 mnfn mdb "
+    ("n", 12, "mldn mdb mnfn mpfn1 mpfn2 mrcn man mbn4 mcn5 mdn5 mdn5 mcn5 mbn4 man mrcn mpfn2 mpfn1 mnfn mdb mldn "
               "mdbn mxn mxn mdbn"),
-    ("n", 8, "mcdb mcnfn mcpn1 mcpn2 mcrcn mcan mcbn4 mccn mcbn2 mcxn mcbp1 mcbn sgnp sgpp sgnn sgpn "
-             "sdb sdbn svcn ssdb ssnfn sspfn1 sspfn2 ssrcn ssan ssbn4 sscn ssbn ssxn sbnp sbnn sp sn"),
-    ("p", 8, "mcdt mcnfp mcpp1 mcpp2 mcrcp mcap mcbp2 mccp mctn mcxp mcbn1 mcbp sdt sdtn svcp ssdt "
-             "ssnfp sspfp1 sspfp2 ssrcp ssap ssbp sscp sstn ssxp sib sibn"),
-    ("p", 12, "mdt mnfp mpfp1 mpfp2 mrcp map mbp mcp5 mcp5 mbp map mrcp mpfp2 mpfp1 mnfp mdt "
-              "mdtn mxp mxp mdtn"),
+    ("n", 15, "mdcn mxcn mddn mxdn mxdn mddn mxcn mdcn"),
+    ("n", 9, "mlan mcan mlan mlbn mcbn4 mlbn"),
+    ("n", 8, "mcdb mcnfn mcpn1 mcpn2 mcrcn mccn mcdn mcxcn mcxdn mcbn2 mcxn mcbp1 mcbn sgnp sgpp sgnn sgpn "
+             "sdb sdbn svcn ssdb ssnfn sspfn1 sspfn2 ssrcn ssan ssbn4 sscn ssdn ssbn ssxn sdcn ssxcn sddn ssxdn "
+             "sbnp sbnn sp sn"),
+    ("p", 8, "mcdt mcnfp mcpp1 mcpp2 mcrcp mccp mcdp mcdcp mcxcp mcddp mcxdp mctn mcxp mcbn1 mcbp sdt sdtn svcp "
+             "ssdt ssnfp sspfp1 sspfp2 ssrcp ssap ssbp sscp ssdp sstn ssxp sdcp ssdcp ssxcp sddp ssddp ssxdp "
+             "sib sibn"),
+    ("p", 12, "mlap mcap mlap mlbp mcbp2 mlbp mdcp mxcp mddp mxdp mxdp mddp mxcp mdcp"),
+    ("p", 18.6, "mldp mdt mnfp mpfp1 mpfp2 mrcp map mbp mcp5 mdp5 mdp5 mcp5 mbp map mrcp mpfp2 mpfp1 mnfp mdt mldp "
+                "mdtn mxp mxp mdtn"),
     ("islands", 10, "mp1 mp4 mp1n mp4n mp4n mp1n mp4 mp1"),
     ("p", 32, "mib mbp1 mbp2 mbp2 mbp1 mib mibn mbp3 mbp4 mbp4 mbp3 mibn"),
     ("cap", 0, "cvcp cvcn"),
@@ -293,6 +298,9 @@ blocked = []
 bus_spots = {}
 ports, core = subckt(root / "cells/core.sp", "core")
 ccdu_ports, ccdu = subckt(root / "cells/ccdu.sp", "ccdu")
+drawn = {name for _, _, sequence in CCDU_ROWS for name in sequence.split()}
+if drawn != set(ccdu):
+    raise RuntimeError(f"ccdu rows and netlist differ in {', '.join(sorted(drawn ^ set(ccdu)))}")
 instances = {name: device for name, device in core.items() if device["model"] == "ccdu"}
 shared = set(ports).union(*(device["nets"] for device in instances.values()))
 order = ports + sorted(shared - set(ports))

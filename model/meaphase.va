@@ -36,7 +36,7 @@ module meaphase_va(vdd, vss, iref, en, code4, code3, code2, code1, code0, io1p, 
     parameter real ra4 = 11.43;
 
     // amplitude loop, values of the rect and ota5t netlists in range 1
-    parameter real iset = 6.25e-6;
+    parameter real iset = 5e-6;
     parameter real rdet = 100e3;
     parameter real tau_det = 0.25e-6;
     parameter real tau_filter = 0.16e-6;
@@ -96,7 +96,7 @@ module meaphase_va(vdd, vss, iref, en, code4, code3, code2, code1, code0, io1p, 
         m8 = b4 + b3 - b4 * b3;
         m4 = m8 + b2 - m8 * b2;
         scale = 0.125 + 0.125 * m4 + 0.25 * m8 + 0.5 * b4;
-        r_gain = 2.0 / scale;
+        r_gain = 2.5 / scale;
         ra_range = b4 + (1 - b4) * (m8 * ra2 + (1 - m8) * (m4 * ra3 + (1 - m4) * ra4));
 
         // dac: ib = code x iref / 32

@@ -50,8 +50,9 @@ The all-pass sections have grounded capacitors (C1, C2) and the inverter a resis
 loop (a full-wave current rectifier and a five-transistor OTA) sets the inverter's bias, which holds the \
 loop gain at one and Io1 at 20 uA peak.
 
-Two output buffers deliver Io1 and -Io1 from the first section and Io2 and -Io2 in quadrature, so the \
-four outputs stand at 0, 90, 180 and 270 degrees. A 5-bit code scales the bias of the two all-pass \
+Each output pin has its own buffer, fed by two core taps of the pin's own sign: Io1 and -Io1 from the \
+first section, Io2 and -Io2 from the second section less the inverter, so the four outputs stand at 0, \
+90, 180 and 270 degrees. A 5-bit code scales the bias of the two all-pass \
 sections and tunes the frequency over 100 to 400 kHz. The source runs from 3.0 to 3.6 V over -20 to \
 85 C. Every figure in this datasheet is untrimmed."""
 
@@ -62,15 +63,15 @@ DIAGRAM = """\
    +------------------------------------------------+
    |                                                |
    +--> APF1 (C1) ----> APF2 (C2) ----> INV (Ra) ---+
-          |               |               ^
-          |               |               | IBa
-          +---> rect <----+               |
-          |      |        |               |
-          v      |        v               |
-        iout     |      iout              |
-   io1p, io1n    |   io2p, io2n           |
-                 v                        |
-             ota5t, Cint -----------------+
+          |  |            |  |            |  ^
+          |  |            |  +--- taps ---+  | IBa
+          |  +--> rect <--+       |          |
+          |        |              |          |
+          v        |              v          |
+     iout, iout    |         iout, iout      |
+    io1p, io1n     |         io2p, io2n      |
+                   v                         |
+               ota5t, Cint ------------------+
 ```"""
 
 PINS = """\

@@ -6,6 +6,7 @@ import signal
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -80,7 +81,8 @@ def from_rest(text):
 def to_vss(text, body):
     # from the transient's point the return is moved to vss in steps, each by newton from the one before
     text, bias = with_return(text)
-    text = first_in_control(text, f"optran 1 0 0 10n 10n 0\n{bias}dc vret $&rettop 0 {-RETURN_STEP}\nwrite return.raw")
+    # at codes 7 and 15 newton needs more than the default 100 iterations at the first point
+    text = first_in_control(text, f"option itl1=1000 itl2=200\noptran 1 0 0 10n 10n 0\n{bias}dc vret $&rettop 0 {-RETURN_STEP}\nwrite return.raw")
     return text.replace(".control\n", body + ".control\n", 1)
 
 
@@ -251,20 +253,37 @@ def main():
         layout, layout_spice = simulate(args.bench, args.codes, build / "layout", False)
         starts = start_points(schematic, schematic_spice, args.jobs)
 
-        blocks = []
+        # the transient from rest holds every source at its value at time 0, so newton then moves
+        # the point to the sources' dc values, on the schematic and then on the extracted core
+        points = {}
         missed = []
         for code in args.codes:
-            # the transient from rest holds every source at its value at time 0, so newton then moves
-            # the point to the sources' dc values, on the schematic and then on the extracted core
             values = None if starts[code] is None else refined(schematic[code], schematic_spice, starts[code])
             if values is None:
                 print(f"code {code}: newton does not converge from the transient's point, so no point is stored and the bench takes its own course there")
                 missed.append(code)
-                continue
-            extracted = refined(layout[code], layout_spice, values | flattened(values, CORE))
-            if extracted is None:
-                raise Failure(f"code {code}: newton on the extracted core does not converge from the schematic's point")
-            values |= extracted
+            else:
+                points[code] = values
+
+        # the extraction names only some inner nets of the ccdus, so where the schematic's point leaves newton
+        # short on the extracted core, that view gets its own transient from rest and return
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            extracted = dict(zip(points, pool.map(
+                lambda code: refined(layout[code], layout_spice, points[code] | flattened(points[code], CORE)), points)))
+            own = [code for code, values in extracted.items() if values is None]
+            if own:
+                own_starts = start_points({code: layout[code] for code in own}, layout_spice, args.jobs)
+                ready = [code for code in own if own_starts[code] is not None]
+                extracted.update(zip(ready, pool.map(
+                    lambda code: refined(layout[code], layout_spice, own_starts[code]), ready)))
+        for code in own:
+            if extracted[code] is None:
+                raise Failure(f"code {code}: newton on the extracted core converges neither from the schematic's point nor from its own")
+            print(f"code {code}: the extracted core's point comes from its own transient from rest")
+
+        blocks = []
+        for code, values in points.items():
+            values |= extracted[code]
             keyword = ".if" if not blocks else ".elseif"
             blocks.append(f"{keyword} (code == {code})\n.csparam nodesets = 1\n" + "\n".join(lines_of(values)))
             print(f"code {code}: {len(values)} nodesets, newton converges from them on the schematic and the extracted core")

@@ -56,7 +56,7 @@ def test_transient_from_rest_returns_the_reference_resistance_to_vdd():
 
 def test_the_return_moves_to_vss_by_newton_from_the_transient_point():
     text = nodesets.to_vss(DECK, ".nodeset v(a)=2.000000\n")
-    assert ".nodeset v(a)=2.000000\n.control\noptran 1 0 0 10n 10n 0\ndc vret $&rettop 0 -0.1\nwrite return.raw" in text
+    assert ".nodeset v(a)=2.000000\n.control\noption itl1=1000 itl2=200\noptran 1 0 0 10n 10n 0\ndc vret $&rettop 0 -0.1\nwrite return.raw" in text
     assert "vret rret 0 {vdd}" in text and ".csparam rettop = {vdd}" in text
 
 
@@ -71,7 +71,7 @@ def test_a_bench_that_steps_its_bias_starts_from_the_first_step():
     control = nodesets.from_rest(deck).split(".control\n")[1].splitlines()
     assert control[:3] == ["optran 0 0 0 10n 60u 0", "alter @iiba1[dc] = $&ibastart", "op"]
     control = nodesets.to_vss(deck, "").split(".control\n")[1].splitlines()
-    assert control[:3] == ["optran 1 0 0 10n 10n 0", "alter @iiba1[dc] = $&ibastart", "dc vret $&rettop 0 -0.1"]
+    assert control[:4] == ["option itl1=1000 itl2=200", "optran 1 0 0 10n 10n 0", "alter @iiba1[dc] = $&ibastart", "dc vret $&rettop 0 -0.1"]
     control = nodesets.newton_only(deck, "").split(".control\n")[1].splitlines()
     assert control[:2] == ["optran 1 0 0 10n 10n 0", "dc iiba1 $&ibastart $&ibastart $&ibastep"]
 

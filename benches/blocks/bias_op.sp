@@ -25,7 +25,7 @@ vcode0 code0source 0 {vdd}
 rcode0 code0source code0 1k
 
 xbias vdd 0 iref en code4 code3 code2 code1 code0 vy hold1 hold2 ena enb r16 r8 r4 r16b r8b r4b
-+ idac ibn1 ibn2 ibo1 ibo2 irect ibota iset imax outen outenb bias
++ idac ibn1 ibn2 ibo1 ibo2 ibo3 ibo4 irect ibota iset imax outen outenb bias
 
 * capacitor nodes of apf1 and apf2
 * a running ccdu holds its p node near vdd/2 through about 9 kohm, which the rppd and midsupply stand for
@@ -44,6 +44,10 @@ vmibo1 ibo1load ibo1 0
 xlibo1 ibo1load ibo1load vddload vddload sg13_hv_pmos w=5u l=4u
 vmibo2 ibo2load ibo2 0
 xlibo2 ibo2load ibo2load vddload vddload sg13_hv_pmos w=5u l=4u
+vmibo3 ibo3load ibo3 0
+xlibo3 ibo3load ibo3load vddload vddload sg13_hv_pmos w=5u l=4u
+vmibo4 ibo4load ibo4 0
+xlibo4 ibo4load ibo4load vddload vddload sg13_hv_pmos w=5u l=4u
 vmirect irectload irect 0
 xlirect irectload irectload vddload vddload sg13_hv_pmos w=1u l=4u
 vmibota ibotaload ibota 0
@@ -58,9 +62,9 @@ vmiset iset isetload 0
 xliset isetload isetload 0 0 sg13_hv_nmos w=3u l=4u
 
 .control
-set sinks = ( ibn1 ibn2 ibo1 ibo2 irect ibota imax )
+set sinks = ( ibn1 ibn2 ibo1 ibo2 ibo3 ibo4 irect ibota imax )
 set sources = ( idac iset )
-set sinkdevices = ( xc_ibn1_a xc_ibn1_d xm_ibn1_a xm_ibn1_d xc_ibn2_a xc_ibn2_d xm_ibn2_a xm_ibn2_d xc_ibo1_a xc_ibo1_d xm_ibo1_a xm_ibo1_d xc_ibo2_a xc_ibo2_d xm_ibo2_a xm_ibo2_d xc_irect_a xc_irect_d xm_irect_a xm_irect_d xc_imax_a xc_imax_d xm_imax_a xm_imax_d xc_ibota xm_ibota )
+set sinkdevices = ( xc_ibn1_a xc_ibn1_d xm_ibn1_a xm_ibn1_d xc_ibn2_a xc_ibn2_d xm_ibn2_a xm_ibn2_d xc_ibo1_a xc_ibo1_d xm_ibo1_a xm_ibo1_d xc_ibo2_a xc_ibo2_d xm_ibo2_a xm_ibo2_d xc_ibo3_a xc_ibo3_d xm_ibo3_a xm_ibo3_d xc_ibo4_a xc_ibo4_d xm_ibo4_a xm_ibo4_d xc_irect_a xc_irect_d xm_irect_a xm_irect_d xc_imax_a xc_imax_d xm_imax_a xm_imax_d xc_ibota xm_ibota )
 set sourcedevices = ( xq_idac xp_idac xq_iset_a xq_iset_d xp_iset_a xp_iset_d )
 
 op

@@ -9,10 +9,11 @@ iib ib 0 {ibias}
 iibn ibn 0 2.5u
 iin 0 p dc 0 sin(0 {ipk} 100k)
 vn n 0 {0.455 * vdd}
-xd vdd 0 vy ib ibn p n t1 t1 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 ccdu
+xd vdd 0 vy ib ibn p n t1 t1 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 ccdu
 vt1 t1 0 {vdd / 2}
 
 .control
+set num_threads=1
 let step = 0
 compose biases values 0.3125u 0.625u 1.25u 2.5u
 compose peaks values 0.8875u 0.8875u 1.775u 3.55u

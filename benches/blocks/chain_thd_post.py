@@ -10,10 +10,11 @@ from meaphase import rawfile, waveform
 
 CYCLES = 20
 PROBES = {
-    "apf1": "i(vmo1)",
-    "apf2": "i(vmo2p)",
-    "inv": "i(vmo2n)",
+    "apf1": "i(vmo1p)",
+    "apf1x": "i(vmo1n)",
     "apf2x2": "i(vmloop)",
+    "o2p": "i(vmo2p)",
+    "o2n": "i(vmo2n)",
     "io1p": "i(vmio1p)",
     "io1n": "i(vmio1n)",
     "io2p": "i(vmio2p)",
@@ -35,8 +36,12 @@ def main():
         print("chain_thd_post: run too short for 20 settled cycles", file=sys.stderr)
         return 1
 
-    for name, vector in zip(PROBES, vectors):
-        values = waveform.spectrum(time, np.asarray(vector, dtype=float), start, stop, CYCLES)
+    signals = {name: np.asarray(vector, dtype=float) for name, vector in zip(PROBES, vectors)}
+    # the inverter's direct tap shares o2p with apf2's crossed tap, about minus half of apf2's x2 feed
+    signals["inv"] = signals["o2p"] + signals["apf2x2"] / 2
+
+    for name, vector in signals.items():
+        values = waveform.spectrum(time, vector, start, stop, CYCLES)
         fundamental = abs(values[CYCLES])
         hd2 = 100 * abs(values[2 * CYCLES]) / fundamental
         hd3 = 100 * abs(values[3 * CYCLES]) / fundamental

@@ -12,7 +12,7 @@ vc2 code2 0 pwl(0 0 20u 0 20.01u {vdd} 40u {vdd} 40.01u 0 60u 0 60.01u {vdd})
 vc1 code1 0 pwl(0 0 20u 0 20.01u {vdd} 40u {vdd} 40.01u 0 60u 0 60.01u {vdd})
 vc0 code0 0 pwl(0 0 20u 0 20.01u {vdd} 40u {vdd} 40.01u 0 60u 0 60.01u {vdd})
 xbias vdd 0 iref en code4 code3 code2 code1 code0 vy hold1 hold2 ena enb r16 r8 r4 r16b r8b r4b
-+ idac ibn1 ibn2 ibo1 ibo2 irect ibota iset imax outen outenb bias
++ idac ibn1 ibn2 ibo1 ibo2 ibo3 ibo4 irect ibota iset imax outen outenb bias
 
 * capacitor nodes and the dac's load
 xch1 hold1 0 cap_cmim w=100u l=100u

@@ -13,10 +13,11 @@ iin 0 p dc 0 ac 2
 .param scale = 1
 .csparam scale = {scale}
 xra p n 0 rppd w=1u l={108.5u * scale}
-xinv vdd 0 vy ib ibn p n t1 t1 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 ccdu
+xinv vdd 0 vy ib ibn p n t1 t1 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 ccdu
 vt1 t1 0 {0.455 * vdd}
 
 .control
+set num_threads=1
 let steps = 0
 foreach current 0.5u 1u 1.5u 2u 2.5u 3u 4u 5u 6u 8u 10u 12u
   let ibastep = $current / scale

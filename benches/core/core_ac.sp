@@ -31,14 +31,15 @@ rr16b r16b 0 1k
 rr8b r8b 0 1k
 rr4b r4b 0 1k
 
-xcore vdd 0 vy ib1 ib2 ibn1 ibn2 iba1 iba2 r16 r8 r4 r16b r8b r4b p1 p2 pf2 pa rc1 rc2 o1 o2p o2n ena enb core
+xcore vdd 0 vy ib1 ib2 ibn1 ibn2 iba1 iba2 r16 r8 r4 r16b r8b r4b p1 p2 pf2 pa rc1 rc2 o1p o1n o2p o2n ena enb core
 
 * loop opened at pa: the bench drives pa and pf2 ends in a source at the level of the inverter input
 iloop 0 pa dc 0 ac 1
 vterm pf2 0 {0.455 * vdd}
 vrc1 rc1 half 0
 vrc2 rc2 half 0
-vo1 o1 half 0
+vo1p o1p half 0
+vo1n o1n half 0
 vo2p o2p half 0
 vo2n o2n half 0
 

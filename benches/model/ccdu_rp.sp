@@ -8,7 +8,7 @@ iib ib 0 {ibias}
 iibn ibn 0 {ibnset}
 iin 0 p dc 0 ac 1 sin(0 {ipk} 100k)
 vn n 0 {0.455 * vdd}
-xd vdd 0 vy ib ibn p n t1 t1 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 ccdu
+xd vdd 0 vy ib ibn p n t1 t1 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 ccdu
 vt1 t1 0 {0.455 * vdd}
 
 .control

@@ -8,7 +8,7 @@ riba1 ib vdd 10meg
 riba2 ibn vdd 10meg
 iin 0 p dc 0 ac 2
 xra p n 0 rppd w=1u l=108.5u
-xinv vdd 0 vy ib ibn p n t1 t1 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 ccdu
+xinv vdd 0 vy ib ibn p n t1 t1 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 ccdu
 vt1 t1 0 {0.455 * vdd}
 
 .control

@@ -15,7 +15,7 @@ xc5 p 0 cap_cmim w=53.4u l=53.4u
 xc6 p 0 cap_cmim w=53.4u l=53.4u
 xc7 p 0 cap_cmim w=53.4u l=53.4u
 xc8 p 0 cap_cmim w=53.4u l=53.4u
-xd vdd 0 vy ib ibn p n t1 t1 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 ccdu
+xd vdd 0 vy ib ibn p n t1 t1 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 ccdu
 vt1 t1 0 {0.455 * vdd}
 
 .control

@@ -9,15 +9,18 @@ meaphase is a quadrature sinusoidal current source for a wearable bioimpedance c
         |                    v                        v
         |    +----------> APF1 ---- x1, x2 ------> APF2 ---- x2 ----> INV (p terminal) --+
         |    |           ccdu, C1                 ccdu, C2           ccdu, Ra            |
-        |    |            |  |  |                  |  |                |                 |
-        |    |            |  |  +-- 2 x1 --> iout1 --> io1p, io1n      |                 |
-        |    |            |  |                     |  +-- x1 --> iout2 p                 |
-        |    |            |  |                     |        INV x1 --> iout2 n --> io2p, io2n
-        |    |            |  +-- x1 --+            +-- x1 --+                            |
-        |    |            |           +--> rect <-----------+--> ota5t, Cint -- IBa -----+
+        |    |            |  |                     |  |               |                  |
+        |    |            |  +-- A, B, C, D        |  +-- A, C        +-- A, C           |
+        |    |            |          |             |        |                |           |
+        |    |            |          +-------------|--------+----------------+--> four iout, one a pin
+        |    |            |                        |                                      --> io1p, io1n, io2p, io2n
+        |    |            +-- x1 --+               +-- x1 --+                            |
+        |    |                     +--> rect <-------------+--> ota5t, Cint -- IBa ------+
         |    +------------------------------------ x1, x2 ------------------------------+
         +--> vy, level biases, range thermometer, holds of C1 and C2
 ```
+
+Taps A and B of a CCDU give +Iz and its crossed taps C and D give -Iz. io1p takes APF1's A and B, io1n APF1's C and D, io2p the inverter's A and APF2's C, and io2n APF2's A and the inverter's C, so Io2 is APF2's output less the inverter's and lags Io1 by 90 degrees. Each pin's buffer is one class-AB current stage with gain 2.5, 5, 10 or 20 by range.
 
 ## Results
 

@@ -195,3 +195,7 @@ With the core extracted, the overshoot at code 31 rose to 22.7 (typ), 35.3 (cold
 A unit steering source (xmx, 0.8 uA in range 1, switched by r16) now feeds the iba diode beside the pair in range 1 only, which lifts the preset iba from a fifth of the steered full scale to about 3.2 uA, near K = 1 at typical. The kick of the hold release then no longer decays to 1.6 uA before the integrator winds up, and settling at code 16 fell from 20.7 to 9.6 cycles at typical. The code-31 overshoot stayed at 24.5 (typ), 8.0 (slow), 35.0 (fast) and 36.1 % (cold), because it was never the loop's. The largest cycle amplitudes came from the first 8 cycles after enable, where pulses of up to 40 uA reach the pins at 1.4, 3.4 and 5.6 us, while vy sags by 0.25 V as the loops start and well before the holds release.
 
 The two output buffers are therefore enabled by the bias cell's outen, the hold release through two inverters, instead of ena. The outputs stay off until the holds release, 6.7 us after en at typical, and the code-31 overshoot fell to 0.02 (typ), 0.08 (slow), 0.0003 (fast) and 2.5 % (cold). At code 16 the frequency, THD and phase error are unchanged, the amplitude is 19.02 to 19.12 uA and settling takes 9.2 to 21.0 cycles. At code 8 the overshoot is under 0.03 % at every corner (up to 19.7 % before), and at code 4 it is 15.7 (fast), 16.4 (typ), 40.1 (slow) and 82.1 % (cold), which the loop itself makes in range 3 (open items). A pulse of up to 25 uA still reaches io2p for about 0.5 us when the buffers start, seen in a 20 us run at typical, code 31, with the buffers switched by the hold line directly. The chain benches keep the buffers on ena, so their operating points and the nodesets did not move, and `make nodesets` was run again for the two new nets.
+
+## A lower set point for distortion
+
+The set point iset is 5 uA in range 1 (6.25 uA before), so the loop holds the core at 0.8 of its former amplitude, 4 uA peak at a tap in range 1, and the output buffers' gain is 2.5, 5, 10 and 20 in ranges 1 to 4, which keeps the pins at 20 uA. The third harmonic of the class-AB loops falls with the square of the swing and the second with the swing. On the schematic at typ, code 16 (osc by hand) THD of Io1 went from 1.41 to 1.05 % with the shorter buffer legs of that trial, and to 0.95 % with the buffer as built. Settling fell from 14 to 8 cycles and the overshoot from 6.5 to 3.4 % in the same runs. Every offset of a tap now reaches its pin 1.25 times larger, which the DC servo is to take out.

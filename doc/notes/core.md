@@ -119,3 +119,28 @@ make nodesets now moves iref's return to vss in steps: the transient from rest (
 In the signoff run of the tree before this note, the osc runs at typical and fast, code 1, stopped 3.4 us after en on a timestep failure at iref, and freq_code1, amplitude_code1 and overshoot_code1_4_8 had no figure there. At code 1 the bench's step, 200 a cycle of the expected 45 kHz, is 110 ns, longer than the bias cell's start-up events. Copies of the typical run folder ran 30 us past the edge with a largest step of 80, 50, 30 or 10 ns, and with trtol of 1, while 2 or 10 pF on iref, or iref's source resistance to vdd, did not carry the fast run. The osc bench now steps at most 50 ns, which changes only the runs below code 4; the four code-1 runs then finished (54.2 kHz at typical, 43.3 at slow, 70.6 at fast and 59.0 at cold) and took about twice as long.
 
 The 50 ns limit made the code-1 runs the longest of CI, and 200 steps a cycle was more than the figures need. The osc bench now takes 100 steps a cycle as its largest step, and an unloaded pulse train in the bench (vtick) puts a breakpoint every 12.5 ns for 10 us from the en edge, which keeps the steps short through the bias start-up only. At typical, code 16 on the schematic 100 steps a cycle moved the frequency by -0.08 % (384.91 against 385.23 kHz) the THD by 0.0002 points, the amplitude by 0.02 % and the settling by 0.002 cycle, and halved the run to 194 s. Code 1 with the pulse train finished at typical and fast in 350 and 395 s, against about 15 minutes, with 54.13 and 70.40 kHz against 54.17 and 70.56 kHz. Codes 8 and above step under 50 ns anyway and get a single pulse. A sparser train, with a breakpoint about every 50 ns, saved nothing at fast and changed the outcome at typical, where code 1 then died to 0.62 uA at 36 kHz. The start of range 4 is marginal enough that the solver's steps decide it, which belongs to the amplitude_code1 row (open-item notes).
+
+## Polarity in the core
+
+Taps C and D of the CCDU are crossed taps. Each has a first-stage copy on each output line at half a tap unit's width (half the tap's current), a crossing diode and a two-unit output copy, so that its PMOS output sources the bottom current and its NMOS output sinks the top current, and the pair gives -Iz. The direct taps A and B pass a pole matched to the crossing's: their cascodes work as common-gate stages, and MOS capacitors on the cascode sources (xmlap, xmlbp, xmlan, xmlbn) set gm/C of each half to that of the crossing diode of the other kind. Tap D's crossing takes its source rails from the ports dsp and dsn. In APF2 and INV these sit at the opposite rails, its output ports likewise, so a parked D carries no current (under 0.02 nA in ccdu_taps at every corner) while its first-stage copies load the lines as a parked tap does. APF1's line dummies (xmldp, xmldn, 0.75 of a tap unit) have their source and drain on the ports ldp and ldn, on in APF1 and off in APF2 and INV, so that APF1's lines carry the load of the three tap units that APF2 parks (n feed, B, D). The rectifier takes a tap of both sections, so APF2 parks three units and not four.
+
+ccdu_taps at the code-31 bias on the tree of this note (`signoff sim benches/blocks/blocks.toml ccdu_taps --corner C --at code=31`), lags in degrees at APF1's 90-degree frequency:
+
+| corner | f90 (kHz) | gain A / C, APF1 | lag A / C, APF1 | C less A, APF1 | C less A, APF2 | APF2's A less APF1's |
+|---|---|---|---|---|---|---|
+| typ | 568.0 | 0.929 / 0.929 | 6.257 / 6.277 | 0.020 | 0.029 | 0.005 |
+| slow | 456.7 | 0.937 / 0.934 | 5.652 / 5.710 | 0.059 | 0.067 | 0.005 |
+| fast | 697.9 | 0.920 / 0.921 | 6.960 / 6.949 | -0.011 | 0.000 | 0.006 |
+| cold | 552.8 | 0.935 / 0.936 | 5.656 / 5.677 | 0.021 | 0.029 | 0.004 |
+
+ccdu_headroom at the code-31 peak on the same tree leaves every device of the output path at least 95 mV (typ), 86 mV (slow), 113 mV (fast) and 73 mV (cold) above its saturation voltage. The smallest margins are the PMOS crossing diodes and copies.
+
+## The first cut of the crossed taps
+
+The first cut kept the plan's sizing: output diodes and every tap unit at 2.4 times the area at the same W/L (PMOS 37.2/4.65, NMOS 18.6/6.2) for the tap offset at a pin, and crossings sized for match (NMOS 60/10 at 3.4 MHz, PMOS 48/4 at 8 MHz, pair 0.41 and 0.38 %) at the tap's full current. The oscillator at typ, code 16 (schematic) gave 2.40 % THD of Io1, with 2.2 % third harmonic at io1p and 4.7 % second harmonic at io1n, and 531 uA of supply. The open core's 360-degree frequency at the code-31 bias fell from 438 to 369 kHz at slow. Each tap half swings from a fraction of its idle to about twice it, and in moderate inversion a pole moves nearly in proportion to its current, so poles a few times above f(31) made harmonics: the 2.4 times larger lines put their poles near 2 MHz at slow, and the crossing's NMOS and PMOS halves, unequal in pole, turned the common part of the class-AB currents into second harmonic at io1n.
+
+The lines went back to their first-build size. The crossings became fast (NMOS 2.5/5 at gm/ID 4.9, PMOS 7.3/2.2 at gm/ID 6.6, both poles near 23 MHz at the code-16 idle) at half the tap's current, which matches them only to 1.2 and 0.9 % one sigma. With capacitor units shrunk to 48.6 um for the frequency of the first cut, THD was 1.43 %. With the units back at 53.4 um it was 1.32 %, and with the buffers' input idle at 6 uA the supply fell to 461 uA. The lower set point (amplitude-loop notes) brought THD to 0.95 %.
+
+## The disabled operating point at fast with KLU
+
+With the new cells, the osc run at fast, code 16 (schematic) stopped before its transient: Newton with KLU did not converge at the operating point with en low, and ngspice's transient fallback at 50 ns steps ended on a timestep failure. Sparse 1.3 converged by gmin stepping on the same deck, and the fallback converged at 10 ns steps. The osc bench keeps KLU for its transient and now takes 10 ns steps over its 20 us fallback.

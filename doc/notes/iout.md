@@ -1,26 +1,40 @@
 # Output buffer design notes
 
-The product still uses the first-build buffer: a translinear input loop for each terminal whose current is split between a direct and a crossed follower pair, with diode units switched by range and 32-unit output devices. Since the first build its PMOS loop devices sit in one well at vy, as in the CCDU, because at vy near 0.46 vdd a PMOS diode with its well at vdd needs 1.44 V at ss and -20 C and leaves its bias sink no room. Every middle node, diode node, the bias input and both terminals are parked while disabled, and the pins are left alone because they drive 1 kOhm to vdd/2.
+Each pin has its own buffer (cells/iout.sp), fed by two core taps of the pin's own sign summed on its input node: io1p by APF1's direct taps A and B, io1n by APF1's crossed taps C and D, io2p by the inverter's direct tap A and APF2's crossed tap C, io2n by APF2's direct tap A and the inverter's crossed tap C. Polarity is made in the core, so the buffer has no crossing mirror, no follower split and no loop that carries only idle current.
 
-The per-group mismatch run of the first build put 4.0 % one sigma of amplitude mismatch and 0.50 to 0.62 uA of DC at a pin on this buffer, and those rows stay open in signoff/pending.
+The input is a class-AB translinear loop. A follower pair (NMOS 14.4/2 and PMOS 28.8/2, six fingers each) sits on the input node, biased from a loop of two diodes at vy, 4.8 to 1 in current, so the input idle is 6 uA in range 1 and halves with ib in each range down. By KCL the top follower current less the bottom one is exactly the input current, so a mismatch in the loop moves the idle and not the pin's DC. The two follower currents go into a PMOS and an NMOS leg diode, and 20-unit output banks copy them to the pin. The pin sinks r times the current pushed into the input, r = 2.5, 5, 10 and 20 in ranges 1 to 4, so every buffer inverts and the four pins keep their relative phases.
 
-## A mirror-ratio buffer in strong inversion, not taken
+| part | devices | reason |
+|---|---|---|
+| leg diodes | PMOS units 1.6/5, NMOS units 0.8/8, one fixed unit and groups of 1, 2 and 4 joined by range | gm/ID 4.8 at 0.75 uA a unit, 0.77 % (PMOS) and 1.3 % (NMOS) of current a unit |
+| range switches | a transmission gate from the diode node to each group's gates, and a hold device that ties the gates of a group that is off to its rail | a group that is off leaves the diode node, so the leg pole does not follow the largest range |
+| output banks | PMOS 32/5 and NMOS 16/8, 20 fingers each, not cascoded | the pin stays within 0.2 V of vdd/2, and the long units keep the ratio |
+| input loop | NMOS loop device at four times its follower's density, PMOS loop device at a third of its follower's | the input node sits about 80 mV above vy, which leaves the PMOS follower in saturation on its leg diode at ss, 3.0 V and 85 C |
 
-The buffer of the plan in doc/redesign_plan.md was built and run (the netlist is in the history, commit 990277a). Each terminal had one class-AB loop with one follower pair, the p followers fed a PMOS diode DT and an NMOS diode DB directly and the n followers through a crossing, and every gain and sign came from wide-swing cascoded mirrors at gm/ID near 5.5. A two-node path drove io1p and io2p and a three-node path with one light stage drove io1n and io2n. Every diode, crossing and copy was built from range groups of 1, 1, 2 and 4 units, so each unit carried one current at every range, and iout2 took the inverter's tap at p and APF2's at n.
+The leg diodes sit near gm/ID 4.8 rather than 4, because a lower gm/ID lifts the NMOS leg diode by about 0.15 V, which the PMOS follower above it does not have at 3.0 V and ss. The followers run at gm/ID 10 to 12 for the same reason.
 
-It fixed the amplitude mismatch and halved the DC, but it broke the quadrature error, the phase between a pin and its complement, and THD. Figures are from the schematic at typical, code 16, with the CCDU of the first build.
+## Block bench
 
-| figure | first build | mirror-ratio buffer | limit |
-|---|---|---|---|
-| quadrature error, 30 seeds, mean plus three sigma (deg) | 2.14 | 3.77 | 3 |
-| amplitude mismatch, 30 seeds, mean plus three sigma (%) | 10.9 | 2.59 | 3 |
-| pin DC, 30 seeds, mean plus three sigma (uA) | 2.0 to 2.6 | 1.20 to 1.72 | 1 |
-| osc phase error (deg) | 0.40 | 2.67 | 1.5 |
-| osc THD of Io1 (%) | 1.83 | 3.10 | 1 |
-| osc supply (uA) | 364 | 411 | 500 |
+`benches/blocks/iout_pin.sp` drives a CCDU section at the code's bias so that its taps A and B give the range's signal (4 uA peak a tap in range 1), sums them into one buffer and loads the pin with the product's load. At the section's 90-degree frequency it prints the pin's gain and phase against the taps' current, HD2 and HD3 of the taps and of the pin, and the buffer's added harmonics (the pin's less the taps' passed through a one-pole fit of the buffer's phase). Figures from `signoff sim benches/blocks/blocks.toml iout_pin --corner C --at code=K` on the tree of this note:
 
-In the buffer's own bench (iout_gain, 10 uA peak into p at range 1) HD3 of op was 2.3 % at 390 kHz, 3.6 % at 700 kHz and 0.25 % at 39 kHz. The top and bottom legs pass diodes whose poles are near 3 MHz and whose transconductance follows the leg current, which swings from about 3 to 13 uA. The lag of each leg then changes over the cycle and the legs no longer cancel. The same effect made the large-signal lag depend on how the drive is split between p and n, so the iout2-style buffer lagged the iout1-style one by 1.83 degrees in the transient against 0.62 degree small-signal. The n crossing, already at the kit's smallest width, reached 18 MHz rather than 40 MHz, and its lag at half weight is the chain's nominal quadrature error of -0.66 degree. Making the leg diodes fast enough for 0.2 % (near 30 MHz) needs units ten times smaller, which the DC budget cannot take. The plan's premise that DT and DB may be slow, because both outputs share them, does not hold for the large-signal transfer.
+| corner, code | f90 (kHz) | gain error (%) | phase (deg) | leg pole (MHz) | taps HD2 / HD3 (%) | pin HD2 / HD3 (%) | added HD2 / HD3 (%) | buffer DC (uA) | supply a pin (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ 31 | 565.1 | -0.27 | -5.55 | 5.82 | 0.94 / 0.36 | 0.48 / 0.40 | 0.45 / 0.08 | -0.075 | 27.9 |
+| typ 16 | 387.1 | -0.07 | -3.80 | 5.82 | 0.77 / 0.64 | 0.46 / 0.66 | 0.32 / 0.04 | -0.075 | 27.9 |
+| typ 8 | 254.6 | -0.14 | -4.36 | 3.34 | 0.70 / 0.71 | 0.36 / 0.74 | 0.34 / 0.08 | -0.074 | 21.5 |
+| typ 4 | 163.6 | -0.27 | -5.16 | 1.81 | 0.87 / 0.80 | 0.48 / 0.83 | 0.39 / 0.15 | -0.074 | 18.1 |
+| typ 1 | 61.8 | -0.08 | -3.73 | 0.95 | 3.27 / 3.06 | 3.03 / 3.07 | 0.27 / 0.14 | -0.073 | 16.2 |
+| fast 31 | 694.0 | -0.27 | -6.28 | 6.31 | 0.78 / 0.42 | 0.37 / 0.48 | 0.45 / 0.11 | -0.107 | 27.5 |
+| fast 16 | 475.4 | -0.02 | -4.31 | 6.31 | 0.54 / 0.72 | 0.44 / 0.75 | 0.31 / 0.06 | -0.107 | 27.5 |
+| cold 31 | 550.3 | -0.28 | -5.06 | 6.22 | 0.68 / 0.33 | 0.30 / 0.38 | 0.38 / 0.08 | -0.053 | 26.8 |
+| cold 16 | 377.8 | -0.12 | -3.48 | 6.22 | 0.44 / 0.59 | 0.28 / 0.62 | 0.27 / 0.04 | -0.053 | 26.8 |
 
-Two smaller failures were mended along the way. Loop-bias devices 0.5 um wide against 2 um ib units missed their ratio by 22 %, and they became 1 um fingers on both sides. Cascode gates fed from a copy of ib followed the range, so at code 3 the mirrors ran at 0.16 V of drain voltage and op carried 88 nA of DC with no mismatch; the ib diode was built from range groups so that one unit sets the cascode gates at every range.
+The leg pole stays near ten times f(31) in range 1 (5.8 to 6.3 MHz against 565 to 694 kHz) and falls with the leg current in the lower ranges, where it is still 10 to 15 times the code's frequency. The buffer's added second harmonic (0.27 to 0.45 %) has the opposite sign to the taps', so the pin carries less second harmonic than the taps. Its third harmonic is at most 0.15 %. Four buffers take 111 uA at code 16, typ.
 
-The next attempt has to keep the leg currents from swinging through the mirror poles, either by a class-A leg with its idle well above the signal (priced in DC and supply) or by keeping the gain stage out of the class-AB legs.
+The first cut of this cell, with leg units 2/5 and 1/8, 16 output units and an 8 uA input idle, gave 0.153 % one sigma of gain and 0.080 uA one sigma of DC at code 16 under 30 seeds of the same bench (0.41 % and 0.215 uA at code 1). Its supply of 29.3 uA a pin put the whole circuit at 531 uA with the first CCDU, so the input idle came down to 6 uA at the same inversion level. Legs at half the area (pole near 12 MHz) lowered the added second harmonic in the block bench to 0.20 %, but the whole oscillator's THD rose from 1.32 to 1.41 % at typ, code 16, and from 0.95 to 1.05 % with the later set point, so the legs kept their length. The buffer's share of the pin DC and of the amplitude mismatch on the whole chain comes from make dcmatch (doc/notes/dcmatch.md).
+
+## The buffer it replaced
+
+The first-build buffer split each terminal's follower current between a direct and a crossed follower pair, with crossing mirrors in weak inversion (NMOS 6/1 and PMOS 12/1 at 1.3 uA, gm/ID 16 to 19) and an idle n loop in iout1. On the tree before this change its crossing mirrors carried 77 % of the variance of the amplitude mismatch (13.9 % at mean plus three sigma) and 0.43 uA of the 0.67 uA one-sigma pin DC, its idle n loop put its own offset on io1n, and iout1's p loop, taking both of APF1's taps at u = 4, made about half of the 1.24 % second harmonic at the fast corner. No sizing of that topology met the rows.
+
+A mirror-ratio buffer in strong inversion was tried before that (commit 990277a). Its legs swung from about 3 to 13 uA through diode poles near 3 MHz, so their lag changed over the cycle, and it gave 2.3 % of third harmonic at 390 kHz. The present buffer's legs pass their poles at gm/ID near 4.8, where the pole moves as the square root of the leg current, and its poles are twice as high.
