@@ -328,6 +328,136 @@ A review of the circuits and benches as landed at commit ed6f5af, made by runnin
      - The Makefile makes build/venv from pyproject.toml and the model file as prerequisites of every target that needs them. .ci/run runs ``make sim CORNER=typ CODE=16`` on its clean clone beside ``make check`` and fails if it fails.
      - A fresh clone of commit f277b73, with an empty HOME and on PATH only the system's folders and those of signoff, ngspice, OpenVAF and KLayout, ran ``make sim CORNER=typ CODE=16`` alone: it made build/venv with the host's Python, drew the core, compiled the model file and ran the oscillator, exit 0 in 7 min 38 s, 379.8 kHz and 0.83 % THD as in the signoff run of commit a5f242e. The clean-clone run of .ci/run in the README's section Run time ran it again beside ``make check``.
 
+Review of the output path with polarity in the core
+---------------------------------------------------
+
+The output path was rebuilt after a review of the landed circuits, whose linear mismatch analysis put most of the amplitude mismatch and of the pin DC on the buffers' crossing mirrors. The plan for it had two reviews by reading before any circuit was built (cases 42 to 48 below, numbered here in the order of the plan's own table). Cases 49 to 52 are the findings of the review of the landed circuits that this change answers. Before the build, one reviewer given only the specification and the plan with the proposed changes (the io2 pin assignment, the parking of tap D, APF1's line dummies, the rectifier's taps and the buffers' bias) checked them by reading (cases 53 to 55). The build then departed from the plan's sizing in four places (line area, crossing speed, buffer idle and set point), each after a simulated failure. A second reviewer, given only the specification and the plan with those departures, read them after those runs and before this change was committed (cases 56 to 61). Figures are from the schematic at typ unless a view or corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 42
+     - The DC budget closed only at code 16. The CCDU share scales as r times the tap idle, 1.7 to 1.8 times larger at code 15 and about twice at code 3, and an unbudgeted crossed tap adds about 0.10 uA at code 16.
+     - serious
+     - Each pin gets a DC servo referenced to a replica of its output legs. This change builds the output path it acts on, and the servo is the next step of the plan.
+     - ``make dcmatch`` at codes 7, 15, 16 and 31 without the servo (doc/notes/dcmatch.md, doc/notes/mismatch_blocks.md): 0.58, 0.75, 0.62 and 0.61 uA one sigma at io1p, io1n, io2p and io2n at code 16, against 0.68, 0.68, 0.65 and 0.65 uA before the change. Codes 7, 15 and 31 were not run on this tree. The servo is not built, and the DC rows stay in signoff/pending.
+   * - 43
+     - With no crossing in iout and one crossed tap C, io1n could take only one 5 uA tap, a 50 % amplitude mismatch.
+     - serious
+     - A second crossed tap D, parked in APF2 and INV by its source rails, so that a parked D carries no current.
+     - ``osc`` at typ, code 16: io1n 19.30 uA against io1p's 19.09 uA, and 179.7 degrees from it, of io1p's amplitude. ``ccdu_taps``: a parked D carries under 0.02 nA at every corner.
+   * - 44
+     - A crossed tap at the output diodes' current density lags 1.7 to 2.6 degrees at 400 kHz, and Io2 takes half of it.
+     - serious
+     - Every output tap passes the same number of poles: the direct taps A and B pass common-gate stages whose source capacitance matches the crossing's pole. The crossings are fast (near 23 MHz at the code-16 idle), see case 58.
+     - ``ccdu_taps`` at the code-31 bias, four corners: C lags A by 0.020 (typ), 0.059 (slow), -0.011 (fast) and 0.021 degree (cold) in APF1. quadrature_error: 1.43 degrees at mean plus three sigma at code 16 (mean 0.29, sigma 0.38), against 1.86 before. phase_error_typ: 0.65 degree at typ, code 16.
+   * - 45
+     - A lower W/L of the CCDU output diodes adds about 0.25 V to each diode at the code-31 peak, which the loop stack cannot give.
+     - serious
+     - The W/L is kept. The extra area at that W/L was built (2.4 times) and taken out again (case 57).
+     - ``ccdu_headroom`` at the code-31 peak: every device of the output path at least 95 mV (typ), 86 mV (slow), 113 mV (fast) and 73 mV (cold) above its saturation voltage.
+   * - 46
+     - Halving Iqn cuts the n loop's bottom follower off in every cycle, and the core needed its own THD line of 0.5 % at fast and cold.
+     - serious
+     - Iqn stays at 2.5 uA in range 1. The core runs at 0.8 of its former swing (case 61).
+     - thd at every corner on the extracted core: 0.75 (typ), 0.96 (slow), 0.92 (fast) and 0.80 % (cold) at code 16 on the extracted core, against 0.83, 0.67, 1.45 and 1.22 % before, so the row is met. ``chain_thd`` at the oscillator's amplitude at fast and cold, before and after (doc/notes/open_items.md, thd): after, at fast: APF1's taps 0.70 % second and 1.26 % third harmonic, APF2's x2 tap 0.69 and 1.35 %, the inverter's 0.50 and 0.43 %, io1p 0.42 and 1.28 % (before: APF1 0.85 and 2.47 %, io1p 0.24 and 2.55 %); at cold the bench's transient fallback did not finish in 30 minutes, before or after, so there is no figure.
+   * - 47
+     - At the area that a 6.8 MHz pole allows, iout's ratio matches to 0.40 to 0.57 % a pin, and crossed taps sized for 50 MHz put 0.45 % on Io2.
+     - serious
+     - Legs near gm/ID 4.8 read at the idle current, each pin's ratio from equal units, the crossed taps' match counted on its own line.
+     - ``iout_pin`` at codes 31, 16, 8, 4 and 1 (doc/notes/iout.md): leg pole 5.8 to 6.3 MHz in range 1, gain within 0.28 % of r. ``make dcmatch`` at code 16 on chain_ac: chain_ac was not run under make dcmatch on this tree; on chain_op at code 16 the buffers give 0.10 uA a pin, against about 0.5 uA before. amplitude_mismatch: 4.02 % at mean plus three sigma at code 16 (mean 2.18 %, sigma 0.62 %), against 13.9 % before, still open (signoff/pending). supply_current: 477 uA at typ, code 16 on the extracted core (limit 500), against 531 uA on the schematic with the first cut.
+   * - 48
+     - A parked tap loads its line with about 0.9 Cox W L against 0.6 for a live one, so APF2's lines are slower than APF1's.
+     - moderate
+     - APF1's line dummies, on in APF1 and off in APF2 and INV, 0.75 of a tap unit, set from the bench with the dummies present in both states.
+     - ``ccdu_taps``: APF2's tap A lags APF1's by 0.004 to 0.006 degree at the code-31 bias at every corner.
+   * - 49
+     - Review of the landed circuits: the buffers' crossing mirrors in weak inversion (NMOS 6/1, PMOS 12/1 at 1.3 uA) carried 77 % of the variance of the amplitude mismatch and 0.43 uA of the pin DC.
+     - serious
+     - The buffers have no crossing mirror. Polarity is made in the core, and each pin has one stage.
+     - ``make dcmatch`` at code 16: chain_ac was not run under make dcmatch on this tree; on chain_op at code 16 the buffers give 0.10 uA a pin, against about 0.5 uA before. amplitude_mismatch: 4.02 % at mean plus three sigma at code 16 (mean 2.18 %, sigma 0.62 %), against 13.9 % before, still open (signoff/pending).
+   * - 50
+     - Review of the landed circuits: the CCDU output mirrors idle at 7.6 uA under a 5 uA signal, so their pair error reaches the pin as r times the idle.
+     - serious
+     - Not fixed by matching. The extra area was withdrawn for distortion (case 57) and the DC servo is to take the offset out.
+     - ``make dcmatch`` ranked by cell device: at code 16 the NMOS line devices of the three sections (xmdb and the feed taps, 0.20 to 0.25 uA each over the sections) lead at every pin, and the buffers give 0.10 uA a pin. The DC rows stay in signoff/pending.
+   * - 51
+     - Review of the landed circuits: iout1's n loop carried no signal but its idle current and its offset, which reached io1n.
+     - serious
+     - The buffers have no idle loop.
+     - dc_io1n: 5.02 uA at mean plus three sigma at code 16, against 2.06 uA before, because on the extracted core the crossed taps carry a systematic offset (2.47 uA at io1n in the osc run at typ, code 16) that the schematic does not show; open (signoff/pending, crossed_tap_dc).
+   * - 52
+     - Review of the landed circuits: iout1's p loop took both of APF1's taps at u = 4 and made about half of the 1.24 % second harmonic at the fast corner.
+     - serious
+     - Each pin's class-AB input takes two taps at an idle of 6 uA (u near 1.3), and its legs sit near gm/ID 4.8.
+     - ``iout_pin`` at fast, codes 16 and 31: 0.31 and 0.45 % of added second harmonic, of the opposite sign to the taps'. thd at fast: 0.92 % at fast, code 16, against 1.45 % before.
+   * - 53
+     - Review of the proposed changes: with uniform buffers the plan's io2 rows put io2p 90 degrees behind io1p, so the swap would invert Io2.
+     - serious
+     - Not taken. On the first build's open chain (``chain_thd`` at fast, code 16, transient at 461.6 kHz), APF2's direct tap leads APF1's by 94.4 degrees and the inverter's tap lies 172 degrees from APF2's, so the tap sign is the opposite of the review's assumption and the plan's rows would put io2p ahead.
+     - ``osc`` at typ, code 16: io2p at -90.3 degrees from io1p on the schematic (by hand) and at -90.58 degrees in the signoff run on the extracted core.
+   * - 54
+     - Review of the proposed changes: a dummy that is off still loads its line through depletion, a quarter to a third of Cox W L, so dummies sized for overlap alone cancel only part of the parked load.
+     - minor
+     - The dummies were sized on the CCDU bench with both states present (case 48).
+     - ``ccdu_taps``: 0.004 to 0.006 degree between the sections' A taps at the code-31 bias.
+   * - 55
+     - Review of the proposed changes: the new tap table turns on APF2's C and the inverter's A, so the supply grows by more than the plan counts.
+     - moderate
+     - Confirmed: 531 uA at typ, code 16 on the first cut. The crossings now run at half the tap's current and the buffers' input idle is 6 uA.
+     - supply_current: 477 uA at typ, code 16 on the extracted core (limit 500), against 531 uA on the schematic with the first cut.
+   * - 56
+     - Review of the changes as built: without the servo, io1n carries about 0.68 uA one sigma at code 16 and 1.8 uA at code 3 (r = 20), so a correction range of 3 uA covers four sigma only at code 16, and a pin at three sigma keeps about 2.6 uA at code 3.
+     - serious
+     - For the servo: a correction range set at the top code of each range (about 4, 5.5, 6.5 and 7.5 uA), switched by the range thermometer, with a degenerated correction pair.
+     - Not built. ``make dcmatch`` at codes 7, 15 and 31 was not run on this tree, and at code 16 io1n carries 0.75 uA one sigma uncorrected. Open with the servo (signoff/pending).
+   * - 57
+     - Build: the plan's 2.4 times larger output diodes and taps (PMOS 37.2/4.65, NMOS 18.6/6.2) put the line poles near 2 MHz at slow. The open core's 360-degree frequency at the code-31 bias fell from 438 to 369 kHz at slow, and THD at typ, code 16 was 2.40 %, because the line poles move with the class-AB currents.
+     - serious
+     - The lines keep the first build's size. The tap offset is left to the servo.
+     - ``signoff run signoff/core.toml``: the open core's 360-degree frequency at the code-31 bias is 534 (typ), 430 (slow), 654 (fast) and 521 kHz (cold) with lines of the first size and 53.4 um units, DRC clean and LVS matched. thd: 0.75 (typ), 0.96 (slow), 0.92 (fast) and 0.80 % (cold) at code 16 on the extracted core, against 0.83, 0.67, 1.45 and 1.22 % before, so the row is met.
+   * - 58
+     - Build: crossings sized for match (NMOS 60/10 at 3.4 MHz, PMOS 48/4 at 8 MHz) gave 4.7 % second harmonic at io1n and 2.2 % third harmonic at io1p at typ, code 16, and the crossings at the tap's full current brought the supply to 531 uA.
+     - serious
+     - Fast crossings in strong inversion (NMOS 2.5/5, PMOS 7.3/2.2, poles near 23 MHz) at half the tap's current into two-unit copies. Their pair error is 1.2 and 0.9 % one sigma. The review of the changes found this sound for quadrature and THD.
+     - ``ccdu_taps`` (case 44). amplitude_mismatch: 4.02 % at mean plus three sigma at code 16 (mean 2.18 %, sigma 0.62 %), against 13.9 % before, still open (signoff/pending).
+   * - 59
+     - Review of the changes as built: the amplitude loop's phase margin falls from 53 degrees at code 16 to 10 to 17 at code 1, because its gain follows w0 and the set point, which halves in each range, and the lower set point costs about 1 degree more.
+     - serious
+     - For the lower ranges: a loop whose detector and zero follow the range. Ranges 2 to 4 are not changed by this step.
+     - Open with the lower ranges (signoff/pending, amplitude_code1, overshoot_code1_4_8). Range 4 no longer oscillates at typ and slow, and the code-1 runs at fast and cold did not finish in 20 minutes. osc at code 16 settles in 17.0 to 19.7 cycles at every corner.
+   * - 60
+     - Review of the changes as built: the lower set point cuts the amplitude loop's gain to 0.8, so settling at code 16 may take about 108 cycles against 100.
+     - moderate
+     - Not needed: the loop settles well inside the row.
+     - osc settling at code 16: 17.0 to 19.7 cycles at the four corners (8.1 cycles at typ on the schematic, against 14.2 before the set point changed).
+   * - 61
+     - Build: at the plan's core swing, THD of Io1 at typ, code 16 was 1.32 to 1.41 % with the new output path.
+     - serious
+     - The set point iset is 5 uA (0.8 of 6.25 uA) and the buffers' gain 2.5, 5, 10 and 20, so the pins stay at 20 uA. Every tap offset reaches its pin 1.25 times larger. The review of the changes asks for the overshoot, the rectifier's accuracy at the lower level and the lower ranges to be checked.
+     - thd: 0.75 (typ), 0.96 (slow), 0.92 (fast) and 0.80 % (cold) at code 16 on the extracted core, against 0.83, 0.67, 1.45 and 1.22 % before, so the row is met. amplitude_overshoot at code 31: 22.4 % at cold, code 31 (0.01 % typ, 3.1 % slow, 3.3 % fast), against 2.5 % before; missed, and left off signoff/pending so that CI fails on it. amplitude at codes 4 and 8: 18.77 to 18.90 uA and 18.88 to 19.03 uA where the run gave them; the code-4 overshoot is 145 % at cold (signoff/pending).
+   * - 62
+     - Review of the changes as built: the fast crossings' 0.75 % gain error reaches Io2 at half weight, and the buffers' smaller diode groups in the lower ranges raise their ratio error 1.8 and 2.45 times, so the amplitude mismatch could reach 3.4 to 3.7 % at code 7 and 4.6 to 4.9 % at code 3.
+     - moderate
+     - None in this step: the row is judged at code 16. Composite diode units and larger crossings switched in by range are the review's proposal for the lower ranges.
+     - amplitude_mismatch at code 16: 4.02 % at mean plus three sigma at code 16 (mean 2.18 %, sigma 0.62 %), against 13.9 % before, still open (signoff/pending). The lower codes were not run under mismatch (open with the lower ranges).
+   * - 63
+     - Review of the changes as built: at the leg's peak (10.7 uA against a 6 uA idle) the NMOS leg diode rises by more than at idle, and the PMOS follower on it may leave saturation at 3.0 V, ss.
+     - moderate
+     - Margins judged at the peak.
+     - An operating point of one buffer with plus and minus 8 uA into its input (the range-1 peak) at 3.0 V, ss, by hand (no bench of the project prints it): the smallest margin is 76 mV (NMOS follower, 85 C) and 141 mV at -20 C.
+   * - 64
+     - Review of the changes as built: after each enable and after a range change the servo needs about 1 ms, in which a pin carries its uncorrected offset.
+     - minor
+     - For the servo: stated in the datasheet, or the outputs held until it settles.
+     - Open with the servo.
+
 Logic and model
 ---------------
 

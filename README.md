@@ -24,28 +24,28 @@ Taps A and B of a CCDU give +Iz and its crossed taps C and D give -Iz. io1p take
 
 ## Results
 
-Every figure in this table comes from the `signoff run signoff/meaphase.toml` that `.ci/run` made on a clean clone of commit a3b251c (section Run time); the oscillator's figures are the same to the last printed digit as in the run of commit a5f242e, whose circuits these are. That run simulates the extracted netlist of the drawn core (APF1, APF2, INV, C1, C2 and Ra, capacitance only) and the schematics of the other blocks, so freq_code1, freq_code31 and thd are judged on the extracted core, as the specification asks. signoff's own table labels these figures 'schematic', because the other blocks are schematics (signoff/pending, view_label). The core's layout figures below come from `signoff run signoff/core.toml`.
+Every figure in this table comes from the `signoff run signoff/meaphase.toml` that `.ci/run` made on a clean clone of commit fd9954f (section Run time). That run simulates the extracted netlist of the drawn core (APF1, APF2, INV, C1, C2 and Ra, capacitance only) and the schematics of the other blocks, so freq_code1, freq_code31 and thd are judged on the extracted core, as the specification asks. signoff's own table labels these figures 'schematic', because the other blocks are schematics (signoff/pending, view_label). The core's layout figures below come from `signoff run signoff/core.toml`.
 
 | figure | limit | typ | slow | fast | cold |
 |---|---|---|---|---|---|
-| frequency at code 1 (kHz) | at most 100 | 54.8 | 43.7 | 71.2 | 39.8 |
-| frequency at code 16 (kHz) |  | 379.8 | 305.3 | 467.4 | 368.7 |
-| frequency at code 31 (kHz) | at least 400 | 552.3 | 443.0 | 680.6 | 534.3 |
-| phase error at code 16 (deg) | at most 1.5 at typ | 0.78 | 0.66 | 0.92 | 0.61 |
-| amplitude of Io1 at code 16 (uA) | 18 to 22 | 19.11 | 19.09 | 19.12 | 19.02 |
-| THD of Io1 at code 16 (%) | at most 1 | 0.83 | 0.67 | 1.45 | 1.22 |
-| settling at code 16 (cycles) | at most 100 | 9.6 | 9.2 | 21.0 | 19.6 |
-| overshoot at code 31 (%) | at most 20 | 0.02 | 0.08 | 0.0003 | 2.48 |
-| supply current at code 16 (uA) | at most 500 at typ | 408 | 400 | 421 | 380 |
-| supply current at code 31 (uA) |  | 508 | 496 | 525 | 473 |
-| largest pin current with en low (nA) | at most 10 | 0.00038 | 0.019 | 0.00041 | 1.5e-06 |
-| amplitude of Io1 at code 4 (uA) | 18 to 22 | 18.37 | 18.24 | 18.47 | 18.36 |
-| amplitude of Io1 at code 8 (uA) | 18 to 22 | 18.97 | 18.95 | 18.98 | 18.88 |
-| amplitude of Io1 at code 1 (uA) | 18 to 22 | 14.24 | 13.73 | 14.40 | 1.47 |
-| overshoot at codes 1, 4 and 8 (%) | at most 20 | 91.9, 16.4, 0.01 | 77.5, 40.1, 0.02 | 106.5, 15.7, 0.002 | 62.7, 82.1, 1.8 |
-| model frequency against the transistors at code 16 (%) | -3 to 3 | 0.028 | 0.729 | -0.535 | 0.469 |
+| frequency at code 1 (kHz) | at most 100 | 12.8 | 23.7 | no value | no value |
+| frequency at code 16 (kHz) |  | 375.1 | 301.8 | 461.2 | 364.4 |
+| frequency at code 31 (kHz) | at least 400 | 545.7 | 438.5 | 671.2 | 528.4 |
+| phase error at code 16 (deg) | at most 1.5 at typ | 0.65 | 0.59 | 0.72 | 0.60 |
+| amplitude of Io1 at code 16 (uA) | 18 to 22 | 19.09 | 19.00 | 19.15 | 19.05 |
+| THD of Io1 at code 16 (%) | at most 1 | 0.75 | 0.96 | 0.92 | 0.80 |
+| settling at code 16 (cycles) | at most 100 | 17.1 | 19.7 | 19.5 | 17.0 |
+| overshoot at code 31 (%) | at most 20 | 0.01 | 3.1 | 3.3 | 22.4 |
+| supply current at code 16 (uA) | at most 500 at typ | 477 | 469 | 490 | 441 |
+| supply current at code 31 (uA) |  | 613 | 600 | 633 | 567 |
+| largest pin current with en low (nA) | at most 10 | 1.4e-05 | 0.0049 | 0.00026 | 0.0015 |
+| amplitude of Io1 at code 4 (uA) | 18 to 22 | 18.85 | 18.77 | 18.90 | 18.81 |
+| amplitude of Io1 at code 8 (uA) | 18 to 22 | 18.97 | 18.88 | 19.03 | 18.94 |
+| amplitude of Io1 at code 1 (uA) | 18 to 22 | 0.49 | 0.18 | no value | no value |
+| overshoot at codes 1, 4 and 8 (%) | at most 20 | 84.2, 10.2, 0.003 | 261.2, 23.7, 0.02 | no value, 14.4, 0.0002 | no value, 145.0, 1.4 |
+| model frequency against the transistors at code 16 (%) | -3 to 3 | 0.59 | 1.27 | 0.17 | 1.07 |
 
-Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op, same run, extracted core), the quadrature error is 1.86 degrees at mean plus three sigma (limit 3, stretch 1), the amplitude mismatch of Io2 against Io1 13.9 % (limit 3 %) and the DC of the pins 2.03 to 2.22 uA (limit 1 uA). At codes 7, 15 and 31 the pin DC is 3.15 to 3.55, 2.59 to 3.00 and 2.16 to 2.43 uA at mean plus three sigma, from the same run's per-seed logs, since signoff gives the rows dc_io1p_codes to dc_io2n_codes no figure of their own while code 3 gives none: in range 4 chain_op finds no operating point by Newton, and at its full bias the closed chain oscillates, so it stops there with a message (signoff/pending, doc/notes/open_items.md). The chain benches now instantiate the product's open-loop cell (cells/meaphase_open.sp) and chain_op sets each range's inverter bias at the K = 1 point of inv_gain on this tree, reached by a DC sweep with Newton at each step, so these figures differ from those of commit a5f242e (13.3 %, 1.94 to 2.16 uA at code 16), which came from benches that held the rectifier's inputs at vdd/2 and took a lower iba (doc/design_review.rst, cases 38 to 40). `make dcmatch`, the linear analysis device by device, agrees with these seeds within their sampling error at every code and ranks the buffers' crossing mirrors and the CCDUs' output diodes and taps first (doc/notes/dcmatch.md, doc/notes/mismatch_blocks.md). The planted fault dac_bit4_units is caught by quadrature_error. The code-31 overshoot, missed on the extracted core in the run of d896a92 by start-up pulses at the pins, is met since the output buffers start at the hold release (doc/notes/amplitude_loop.md).
+Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op, same run, extracted core), the quadrature error is 1.43 degrees at mean plus three sigma (limit 3, stretch 1), the amplitude mismatch of Io2 against Io1 4.02 % (limit 3 %) and the DC of the pins 2.24 (io1p), 2.83 (io2n), 2.98 (io2p) and 5.02 uA (io1n) (limit 1 uA). The output path now makes polarity in the core: the buffers' crossing mirrors, which gave 13.9 % of amplitude mismatch, are gone, and make dcmatch puts 0.10 uA a pin on the buffers against about 0.5 uA before (doc/notes/mismatch_blocks.md). The pins that take crossed taps carry a systematic DC on the extracted core (2.47 uA at io1n and 1.2 to 1.4 uA at io2p and io2n in the osc run at typ, code 16) that the schematic does not show, and the amplitude mismatch's mean of 2.2 % comes from the same taps; its cause is open (signoff/pending, crossed_tap_dc). The lower set point that brought THD under 1 % at every corner left the code-31 overshoot at 22.4 % at cold, and range 4 (code 1) no longer holds its oscillation. At fast and cold the osc runs at code 1 did not finish in their 20 minutes, so freq_code1 has no value there, and that run ended SIGNOFF FAIL (Run time).
 
 The model row compares the Verilog-A model, fitted from the CCDU block benches at each corner, with the transistors (the extracted core and the other blocks as schematics) from the same enable edge at code 16. The planted fault ccdu_loop_diode, the p-loop diode of the CCDU schematic at half width, moves the model 20.6 to 21.7 % away from the transistors and is caught by model_frequency. doc/notes/model.md gives the model's equations, its fit and its sweep over all 32 codes.
 
@@ -120,4 +120,4 @@ The script differs from the kit's deck in two places. The deck's wide-spacing ch
 
 ## Run time
 
-`.ci/run` on a clean clone of commit a3b251c, with ../shared beside it, an empty HOME and on PATH only the system's folders, took 24 minutes 10 seconds on 8 cores and 172 CPU minutes (user and system time of all its processes, by /usr/bin/time), exit 0, within the 30 minutes that CI is allowed on 8 cores. It ran the README's `make sim CORNER=typ CODE=16` beside `make check`; that osc run gave the same figures as the signoff run's osc at typical, code 16. The whole circuit's spec runs took 1257 s of the signoff run and its planted faults 134 s; chain_op now stops at once at code 3 (30 runs), where its 60 us transient from rest took about 2.2 CPU minutes a seed before. The commit was not run on 2 cores: the clean-clone run of commit a5f242e took 93 minutes 4 seconds on 2 cores for 180 CPU minutes, so about 89 minutes are expected for the 172 CPU minutes of this one, within the 100 minutes allowed, an estimate from the CPU minutes and not a run. After CI, `make model` and `make datasheet` ran in the same clone (2 minutes 26 seconds together), and the committed doc/datasheet.md and its plots are what they wrote.
+`.ci/run` on a clean clone of commit fd9954f, with ../shared beside it, an empty HOME and on PATH only the system's folders, took 52 minutes 1 second on 8 cores and 358 CPU minutes (user and system time of all its processes, by /usr/bin/time), exit 1: over the 30 minutes that CI is allowed, and SIGNOFF FAIL for signoff/meaphase.toml (SIGNOFF PASS for signoff/core.toml). The osc runs at code 1 at fast and cold ran into their 20-minute limit, so freq_code1, amplitude_code1 and overshoot_code1_4_8 have no value there, and amplitude_overshoot misses at cold, code 31 (22.4 %); the other misses are listed in signoff/pending. The commit was not run on 2 cores. make model and make datasheet were not run after it, so doc/datasheet.md still shows the run of commit a3b251c.

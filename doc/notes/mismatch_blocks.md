@@ -139,3 +139,16 @@ The runs below were made on the circuits and benches of commit 3297232 (unchange
 The threshold terms carry 98 to 99.7 % of every variance. At code 16 a pin's DC comes from its own iout buffer (0.50 uA one sigma) and from the three CCDUs (APF1 0.33, the inverter 0.27 and APF2 0.18 uA at io1p), and the buffers' NMOS crossing mirrors (6/1) rank first, 0.27 to 0.28 uA each, as in the review measurement at commit ed6f5af (0.64 to 0.67 uA in all there, at the bench's former iba). At codes 7, 15 and 31 APF1 grows to 0.69, 0.56 and 0.43 uA at io1p and its NMOS output diode and taps (xmdb, xmpfn1, xmpfn2 and xmnfn, 12/4) rank first at 0.16 to 0.25 uA each, while the buffer gives 0.72, 0.61 and 0.50 uA; why the CCDUs' share grows off code 16 more than the buffer's was not separated by a run. The amplitude mismatch is the buffers' (3.01 % from iout1 and 1.78 % from iout2 one sigma, iout1's NMOS crossing mirrors xmxbp1 and xmxbp 1.72 and 1.70 % each), the CCDUs give 0.2 to 0.3 % each, and the quadrature error is the CCDUs' (0.24, 0.21 and 0.11 degree from APF1, APF2 and the inverter). Code 3 has no table, since chain_op has no Newton point in range 4 (signoff/pending, dcmatch_code3).
 
 These are the tables before the output path is rebuilt.
+
+## Linear analysis after the output path
+
+With polarity made in the core and one buffer a pin, `make dcmatch` at code 16 (scripts/dcmatch.py, schematic, typ, 932 transistors, 1872 analyses in 4 ngspice runs, 1288 s, report in build/dcmatch) gives the pin DC below, against the same analysis before the change (doc/notes/dcmatch.md of commit 5248419). Neither was checked against seeds in this run, because build/signoff/meaphase held no samples then.
+
+| one sigma at code 16 (uA) | io1p | io1n | io2p | io2n |
+|---|---|---|---|---|
+| before, buffers with crossing mirrors, r = 2 | 0.680 | 0.680 | 0.649 | 0.649 |
+| after, crossed taps in the core, r = 2.5 | 0.584 | 0.745 | 0.620 | 0.611 |
+| after, buffers alone | 0.097 | 0.097 | 0.097 | 0.097 |
+| after, APF1 / APF2 / INV | 0.41 / 0.22 / 0.34 | 0.62 / 0.22 / 0.34 | 0.34 / 0.41 / 0.31 | 0.34 / 0.25 / 0.43 |
+
+The buffers' share fell from about 0.5 uA to 0.1 uA a pin, as planned. What is left is the CCDUs'. Their NMOS line devices (xmdb and the n- and p-feed taps, 12/4, each 0.20 to 0.25 uA over the three sections) lead at every pin, since their offsets move the loop's own DC, and the pins now see it 1.25 times larger through r = 2.5. The crossings add to every pin that takes a crossed tap: the half-width first-stage copies (xmcn5, xmdn5, 6.1/4) about 0.21 uA each, the NMOS crossing diodes (2.5/5) 0.18 uA and the PMOS ones (7.3/2.2) 0.14 uA. io1n, which takes two crossed taps, is therefore worse than before, and the other three pins are better. At mean plus three sigma the linear figures reach about 1.8 uA (io1p) to 2.4 uA (io1n), so the DC rows at code 16 stay open until the DC servo. Codes 7, 15 and 31 and chain_ac at code 16 were not run on this tree (open items).

@@ -13,6 +13,7 @@ Each row of signoff/pending that holds a figure has its attempts here, one line 
 | - | commit d896a92, the same circuit with the core extracted | 13.7 % (sigma 3.7 %) |
 | - | commit a5f242e, a new draw of the 30 seeds | 13.3 % (sigma 3.7 %) |
 | - | commit a3b251c, the same circuit, chain_ac on the product's open-loop cell with the rectifier on the taps | 13.9 % (sigma 3.9 %, nominal 2.4 %); make dcmatch gives 3.52 % one sigma, 3.01 % of it from iout1 |
+| 5 | polarity in the core (crossed taps C and D), one class-AB buffer a pin, set point at 0.8 (commit fd9954f, extracted core) | 4.02 % (mean 2.18 %, sigma 0.62 %); the crossed taps' systematic gain error on the extracted core is most of the mean |
 
 The per-block run of the first build put 3.84 of 3.88 % one sigma on the two iout buffers, whose gains rest on a current split between matched followers. What is left to try is a buffer whose gain comes from a mirror ratio but whose legs do not swing through the mirror poles: a class-A leg with its idle well above the signal, priced in DC and supply (iout notes).
 
@@ -27,6 +28,7 @@ The per-block run of the first build put 3.84 of 3.88 % one sigma on the two iou
 | - | commit d896a92, the same circuit with the core extracted and the operating point by Newton at the full iba (core notes) | 1.83 (io1p), 2.12 (io2n), 2.33 (io2p) and 2.52 uA (io1n), sigma 0.60 to 0.81 uA |
 | - | commit a5f242e, a new draw of the 30 seeds (bias cell grown by four transistors) | 1.94 (io1n, io2n), 2.04 (io2p) and 2.16 uA (io1p), sigma 0.60 to 0.71 uA |
 | - | commit a3b251c, the same circuit, chain_op on the product's open-loop cell at the K = 1 bias of range 1 (3.39 uA against 2.4 uA) by a Newton sweep | 2.03 (io2p), 2.06 (io1p, io1n) and 2.22 uA (io2n), sigma 0.62 to 0.74 uA; make dcmatch gives 0.65 to 0.68 uA one sigma, within the seeds' interval |
+| 5 | the output path of amplitude_mismatch attempt 5 (commit fd9954f, extracted core) | 2.24 (io1p), 2.83 (io2n), 2.98 (io2p) and 5.02 uA (io1n), sigma 0.58 to 0.88 uA; the pins with crossed taps carry a mean of 1.1 to 2.4 uA that the schematic does not show (0.15 uA at io1n), and make dcmatch on the schematic gives 0.58 to 0.75 uA one sigma |
 
 In the first build the CCDUs and the buffers shared the DC about equally (0.48 uA one sigma each at io1p). Doubling the output diodes and taps at a fixed current and length did not lower their pair error (review case 34). The next step is a lower idle in the output diodes and taps, or longer devices at the same area, priced in headroom by ccdu_headroom.
 
@@ -68,6 +70,18 @@ Nodesets on the kit devices' inner nodes, the only ones that the files leave out
 
 On the way to attempt 4, Ra of 20 kOhm with the OTA's full scale raised 1.5 times gave 0.81 % at typ, and 40 kOhm 1.73 %, but range 4 then failed to start at the fast corner (core notes). The open chain at the oscillator's amplitude put 1.2 % of third harmonic at APF1's output after attempt 4 (chain_thd). The first build's estimate of the amplitude loop's share, from the ripple of K, is 0.2 to 0.3 %, and it was not separated by a run on this tree. What is left is a smaller p-terminal swing, which the DC rows would pay for.
 
+The output path rebuilt with polarity in the core brought its own distortion. Figures from the osc run at code 16 on the schematic (by hand), then the signoff run of this tree on the extracted core:
+
+| attempt | change | figure |
+|---|---|---|
+| 5 | crossed taps sized for match (3.4 and 8 MHz), output diodes and taps at 2.4 times the area, the new buffers (core notes, the first cut of the crossed taps) | 2.40 % at typ, 2.2 % third harmonic at io1p |
+| 6 | output diodes and taps back at their first size, fast crossings at half current | 1.43 % at typ (capacitor units at 48.6 um), 1.32 % with the units back at 53.4 um; 1.17 % (fast) and 1.15 % (cold) |
+| 7 | the buffers' legs at half the area for a pole near 12 MHz | 1.41 % at typ, so the legs kept their length |
+| 8 | the set point at 0.8 and the buffers' gain at 2.5 (amplitude-loop notes) | 0.95 % at typ (1.05 % with the shorter legs of attempt 7, 0.87 and 0.86 % at fast and cold with them) |
+| - | commit fd9954f, extracted core (signoff run of .ci/run) | 0.75 (typ), 0.96 (slow), 0.92 (fast) and 0.80 % (cold), met |
+
+The weak cascode-gate diode of the CCDU's PMOS mirrors (xmcbp at 2u instead of 1.2u) took typ to 0.87 %, but left the PMOS crossings 54 mV into triode at the code-31 peak at slow, so it was not taken. Removing the common-gate stages' capacitors changed THD by under 0.1 %. The open chain at the oscillator's amplitude (chain_thd at code 16), before this change at fast with the bench as it was (iba 2.4 uA): APF1's taps 0.85 % second and 2.47 % third harmonic, APF2's 0.96 and 2.98 %, the inverter's 0.86 and 1.46 %, io1p 0.24 and 2.55 %; at cold the bench found no zero-phase frequency (its operating point came from the transient fallback), with iba at 2.4 or at 3.39 uA. After, at fast (bench with iba at the K = 1 point and 4 uA a tap): APF1's taps 0.70 % second and 1.26 % third harmonic, APF2's x2 tap 0.69 and 1.35 %, the inverter's 0.50 and 0.43 %, io1p 0.42 and 1.28 %, io1n 0.99 and 1.28 %. At cold the transient fallback of its operating point did not finish in 30 minutes. The open chain's harmonics exceed the oscillator's, and the core's own share at fast stays above the 0.5 % that the plan gives it.
+
 ## amplitude_code1 and overshoot_code1_4_8 (the project's rows, every corner)
 
 | attempt | change | figure |
@@ -90,5 +104,6 @@ Codes 4 and 8 hold 18.2 to 19.0 uA at every corner on the schematic and on the e
 | - | the same circuit with the core extracted (signoff run of commit d896a92) | 5.7 (slow), 22.7 (typ), 35.3 (cold) and 37.1 % (fast) |
 | 4 | a preset near K = 1 in range 1 alone (amplitude-loop notes, osc by hand) | 8.0 (slow), 24.5 (typ), 35.0 (fast) and 36.1 % (cold) |
 | 5 | the output buffers enabled at the hold release (amplitude-loop notes, osc by hand) | 0.02 (typ), 0.08 (slow), 0.0003 (fast) and 2.5 % (cold), met |
+| - | polarity in the core, one buffer a pin and the set point at 0.8 (commit fd9954f, extracted core) | 0.01 (typ), 3.1 (slow), 3.3 (fast) and 22.4 % (cold), missed again at cold |
 
 The row was met on the schematic and missed on the extracted core. Attempt 4 showed that the loop was not the cause: the largest cycle amplitudes came from pulses at the pins during the start-up of the bias, vy and the loops, before the holds release. Attempt 5 keeps the outputs off until then, and the row is met again and taken out of signoff/pending.
