@@ -95,6 +95,15 @@ def spectrum(time, signal, start, stop, cycles):
     return np.fft.rfft(np.interp(uniform, time, signal)) / count
 
 
+def distortion(values, cycles):
+    # hd2, hd3 and thd in percent of the fundamental, from a spectrum whose fundamental is on bin `cycles`
+    fundamental = abs(values[cycles])
+    hd2 = 100 * abs(values[2 * cycles]) / fundamental
+    hd3 = 100 * abs(values[3 * cycles]) / fundamental
+    thd = 100 * np.sqrt(sum(abs(values[k * cycles]) ** 2 for k in HARMONICS)) / fundamental
+    return hd2, hd3, thd
+
+
 def measure(time, io1p, io1n, io2p, io2n, supply, enable):
     time = np.asarray(time, dtype=float)
     outputs = {name: np.asarray(vector, dtype=float)
@@ -149,8 +158,7 @@ def measure(time, io1p, io1n, io2p, io2n, supply, enable):
     phase = {name: float(wrap_degrees(np.degrees(np.angle(value / fundamental["io1p"]))))
              for name, value in fundamental.items()}
 
-    harmonics = np.array([abs(spectra["io1p"][WINDOW_CYCLES * k]) for k in HARMONICS])
-    thd = 100 * np.sqrt(np.sum(harmonics ** 2)) / abs(fundamental["io1p"])
+    thd = distortion(spectra["io1p"], WINDOW_CYCLES)[2]
 
     idd = -spectrum(time, supply, start, stop, WINDOW_CYCLES)[0].real * 1e6
 

@@ -81,7 +81,7 @@ def from_rest(text):
 def to_vss(text, body):
     # from the transient's point the return is moved to vss in steps, each by newton from the one before
     text, bias = with_return(text)
-    # at codes 7 and 15 newton needs more than the default 100 iterations at the first point
+    # at code 15 newton needed more than the default 100 iterations at the first point
     text = first_in_control(text, f"option itl1=1000 itl2=200\noptran 1 0 0 10n 10n 0\n{bias}dc vret $&rettop 0 {-RETURN_STEP}\nwrite return.raw")
     return text.replace(".control\n", body + ".control\n", 1)
 

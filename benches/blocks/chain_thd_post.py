@@ -42,11 +42,8 @@ def main():
 
     for name, vector in signals.items():
         values = waveform.spectrum(time, vector, start, stop, CYCLES)
-        fundamental = abs(values[CYCLES])
-        hd2 = 100 * abs(values[2 * CYCLES]) / fundamental
-        hd3 = 100 * abs(values[3 * CYCLES]) / fundamental
-        thd = 100 * np.sqrt(sum(abs(values[k * CYCLES]) ** 2 for k in waveform.HARMONICS)) / fundamental
-        print(f"{name}_amp_ua = {2 * fundamental * 1e6:.4f}")
+        hd2, hd3, thd = waveform.distortion(values, CYCLES)
+        print(f"{name}_amp_ua = {2 * abs(values[CYCLES]) * 1e6:.4f}")
         print(f"{name}_hd2_pct = {hd2:.4f}")
         print(f"{name}_hd3_pct = {hd3:.4f}")
         print(f"{name}_thd_pct = {thd:.4f}")

@@ -13,11 +13,7 @@ CYCLES = 20
 
 def harmonics(time, vector, start, stop):
     values = waveform.spectrum(time, np.asarray(vector, dtype=float), start, stop, CYCLES)
-    fundamental = values[CYCLES]
-    hd2 = 100 * abs(values[2 * CYCLES]) / abs(fundamental)
-    hd3 = 100 * abs(values[3 * CYCLES]) / abs(fundamental)
-    thd = 100 * np.sqrt(sum(abs(values[k * CYCLES]) ** 2 for k in waveform.HARMONICS)) / abs(fundamental)
-    return values, hd2, hd3, thd
+    return (values, *waveform.distortion(values, CYCLES))
 
 
 def main():
