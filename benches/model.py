@@ -25,7 +25,7 @@ def main():
         params = model.fit_corner(folder / "blocks", [header, netlist])
 
         # the fitted model and the transistors from the same enable edge, over 40 cycles of the expected
-        # tuning law at 50 steps a cycle, a quarter of the osc run
+        # tuning law at 50 steps a cycle, as the osc run takes them
         runs = {
             "model": model.osc_deck([header], code, CYCLES, model.model_lines(params), STEPS),
             "transistor": model.osc_deck([header, netlist, model.ROOT / "cells/meaphase_open.sp",

@@ -9,14 +9,22 @@
 .include ../cells/meaphase_open.sp
 .include ../cells/meaphase.sp
 * klu: the sparse solver takes a third off the run time and carries the cold corner through the start-up
-.option method=gear reltol=1e-4 klu
+* rshunt: 1 tohm from every node to ground lets newton find the disabled operating point at every corner;
+* without it the extracted core at cold fell back to ngspice's transient operating point, whose 20 us
+* left vy at 0.80 v instead of 1.36 v, so the enable edge also released vy and the code-31 start kicked
+* the oscillation to 122 % of its final amplitude; 1 tohm draws 1.6 pa at a pin, against 10 na of the row
+.option method=gear reltol=1e-4 klu rshunt=1e12
 
-* run length from the expected tuning law, 150 cycles at 100 steps a cycle
-* below code 16 no row takes settling, and the amplitude, frequency and overshoot of the last ci run
-* at codes 1, 4 and 8 were the same to 0.02 % after 120 cycles, so those runs stop there
+* run length from the expected tuning law, 150 cycles at 50 steps a cycle
+* 50 steps against 100 at typ, code 16 on the extracted core: frequency 373.6 against 374.6 khz, thd 0.716
+* against 0.72 %, settling 14.06 against 14.1 cycles, amplitude mismatch and dc the same to 0.005, in 378 s
+* against about 11 minutes
+* only code 16 takes settling, and the amplitude, frequency and overshoot of an earlier ci run at codes
+* 1, 4 and 8 were the same to 0.02 % after 120 cycles, so the other codes stop there; code 31 at cold
+* settled in 24 cycles (by hand on this tree), well before its last 20
 .param fguess = {45e3 * pow(code, 0.8)}
-.param cycles = {code < 16 ? 120 : 150}
-.param tstep = {1 / (100 * fguess)}
+.param cycles = {code == 16 ? 150 : 120}
+.param tstep = {1 / (50 * fguess)}
 .param tstop = {2u + cycles / fguess}
 .csparam tstep = {tstep}
 .csparam tstop = {tstop}
@@ -32,7 +40,7 @@ ven enx 0 pulse(0 {vdd} 2u 10n 10n 1 2)
 
 * step guard: the edges of this unloaded pulse train are breakpoints every 12.5 ns through the bias
 * start-up, because steps of 110 ns there stopped code 1 on a timestep failure at iref, at typ and fast;
-* codes 8 and above step under 50 ns anyway and get a single pulse
+* codes 16 and above step under 50 ns anyway and get a single pulse
 .param ticks = {tstep > 50n ? 200 : 1}
 vtick tick 0 pulse(0 1 2u 12n 12n 13n 50n {ticks})
 rtick tick 0 1k
@@ -70,8 +78,8 @@ rr2n r2n half 100
 
 .control
 * pin currents while disabled, from the operating point that the transient starts from
-* this point can need ngspice's transient fallback (extracted core at cold, and with klu at fast), whose
-* default of 100 ns steps over 10 us stopped on a timestep failure at codes 1 and 8, and 50 ns steps at fast
+* newton, gmin and source stepping only: a transient fallback is not a dc point, so osc_post refuses a
+* run whose log shows one
 optran 1 1 1 10n 20u 0
 op
 let disabled_io1p_na = i(vmio1p) * 1e9

@@ -458,6 +458,33 @@ The output path was rebuilt after a review of the landed circuits, whose linear 
      - For the servo: stated in the datasheet, or the outputs held until it settles.
      - Open with the servo.
 
+The first signoff run of the output path on the extracted core (commit fd9954f) found the three cases below. They came from simulation, not from a review, and change no part of the plan, so they had no review by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - 65
+     - Build: on the extracted core the pins with crossed taps carried a systematic DC (2.47 uA at io1n, 1.1 to 1.4 uA at io2p and io2n in the osc run at typ, code 16; 0.15 uA at io1n on the schematic) and the amplitude mismatch a mean of 2.2 %. layout/core.py had split each device into fingers from its row's widest finger alone, so a device and its ratioed copy were drawn at different finger widths (the NMOS crossing diode 2.5/5 as two fingers of 1.25 um against 2.53 um in its copy), and the kit's models are not linear in finger width: two 1.25 um fingers carry 3.5 % less than one of 2.5 um at the same drive.
+     - serious
+     - The schematic's ng is the drawn finger count of every CCDU device, and layout/core.py takes it from there and fails where it cannot draw it. Copies take the fingers of their diodes (core notes, the crossed taps' offset on the extracted core).
+     - osc by hand on the redrawn extracted core at typ, code 16: DC of io1p, io1n, io2p and io2n -0.076, -0.11, -0.092 and 0.022 uA, Io2 over Io1 1.10 %; at cold, code 31 io1n -0.365 uA (3.68 uA before). ``signoff run signoff/core.toml``: DRC clean, LVS matched, 869.6 x 782.4 um.
+   * - 66
+     - Build: on the extracted core at cold the osc bench's operating point with en low came from ngspice's transient fallback, which left vy at 0.80 V instead of 1.36 V, so the enable edge also released vy and the code-31 start overshot by 22.4 %.
+     - serious
+     - The osc bench sets rshunt to 1 TOhm (1.6 pA at a pin), and Newton converges at the disabled point at every corner. osc_post and the model's reader fail a run whose log shows a transient operating point.
+     - osc by hand at cold, code 31: overshoot 0.011 %; the bench's operating point alone converged by Newton at codes 1 and 31 at all four corners. amplitude_overshoot in the signoff run at every corner.
+   * - 67
+     - Build: at the lower set point range 4 no longer holds its oscillation (0.49 uA at typ, code 1): its amplitude bursts and dies, because the core's loop gain there rises with amplitude.
+     - serious
+     - None in this step. A range-4 set point of 1.1 of the range-1 scaling still burst at typ (0.77 uA) and gave 20.6 uA with 19 % THD at cold; at 1.25 it held near 27 uA at the pins. The set point, gain and Ra of range 4 go with the lower ranges.
+     - Open with the lower ranges (signoff/pending, amplitude_code1, overshoot_code1_4_8; doc/notes/open_items.md, attempts 6 and 7).
+
 Logic and model
 ---------------
 

@@ -115,19 +115,24 @@ class Block:
         top.insert(pya.DCellInstArray(cell.cell_index(), self.trans * pya.DCplxTrans(1, rotation, False, x, y)))
 
 
-def fingers(width, widest):
-    for count in range(1, 65):
-        finger = width / count
-        if finger <= widest + 1e-9 and abs(finger * 100 - round(finger * 100)) < 1e-6:
-            return count
-    raise ValueError(f"no finger split for w={width}")
+# the schematic's ng is the number of fingers drawn, so that it simulates the finger width of the layout:
+# a ratio of two devices holds only between equal fingers (a 2.5 um nmos finger drawn as two of 1.25 um
+# carried 3.5 % less current at the same gate drive), so each placement takes ng / units of them
+def fingers(device, units, widest):
+    count = int(device.get("ng", 1))
+    if count % units:
+        raise ValueError(f"ng={count} does not split into {units} equal units")
+    finger = device["w"] / count
+    if finger > widest + 1e-9 or abs(finger * 100 - round(finger * 100)) > 1e-6:
+        raise ValueError(f"finger of {finger} um is over the row's {widest} um or off the 10 nm grid")
+    return count // units
 
 
 # one unit at x with its activ from y=0 up: sources strapped above, drains below, gate bar and contact on top
 def mos(block, device, units, x, widest):
     d, g, s, b = device["nets"]
     width = device["w"] / units
-    count = fingers(width, widest)
+    count = fingers(device, units, widest)
     kind = "nmosHV" if device["model"] == "sg13_hv_nmos" else "pmosHV"
     cell = pcell(kind, w=width, l=device["l"], ng=str(count))
     x += 1.3

@@ -21,7 +21,9 @@ OSC_FIGURES = [
 
 @pytest.fixture(scope="module")
 def raw(tmp_path_factory):
-    return make_raw.generate(tmp_path_factory.mktemp("raw"), decks=("osc_sources", "chain_sources"))
+    folder = make_raw.generate(tmp_path_factory.mktemp("raw"), decks=("osc_sources", "chain_sources"))
+    shutil.copy(folder / "osc_sources.log", folder / "run.log")
+    return folder
 
 
 def post(script, folder):
@@ -82,6 +84,15 @@ def test_osc_post_fails_on_a_missing_vector(raw, tmp_path):
     assert run.returncode != 0
     assert figures == {}
     assert "no vector 'time'" in run.stderr
+
+
+def test_osc_post_fails_on_a_transient_operating_point(raw, tmp_path):
+    # the log of a run whose disabled operating point came from ngspice's transient fallback
+    shutil.copy(raw / "osc.raw", tmp_path / "osc.raw")
+    (tmp_path / "run.log").write_text((raw / "run.log").read_text() + "Note: Transient op started\n")
+    run, figures = post("osc_post.py", tmp_path)
+    assert run.returncode != 0 and figures == {}
+    assert "transient fallback" in run.stderr
 
 
 def test_osc_post_fails_without_a_run_folder(tmp_path):

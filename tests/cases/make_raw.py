@@ -1,5 +1,5 @@
 # generator of the raw files that the tests read: ngspice runs the decks beside this script
-# and writes its raw files into a scratch folder at test time, so none is committed
+# and writes its raw files and logs into a scratch folder at test time, so none is committed
 import shutil
 import subprocess
 import sys
@@ -21,6 +21,8 @@ def generate(folder, decks=DECKS):
                              capture_output=True, text=True, timeout=120)
         if run.returncode != 0:
             raise RuntimeError(f"ngspice failed on {deck}.sp:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+        # the log, as the run folder of a bench holds it
+        (folder / f"{deck}.log").write_text(run.stdout + run.stderr)
     return folder
 
 

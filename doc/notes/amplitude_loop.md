@@ -199,3 +199,7 @@ The two output buffers are therefore enabled by the bias cell's outen, the hold 
 ## A lower set point for distortion
 
 The set point iset is 5 uA in range 1 (6.25 uA before), so the loop holds the core at 0.8 of its former amplitude, 4 uA peak at a tap in range 1, and the output buffers' gain is 2.5, 5, 10 and 20 in ranges 1 to 4, which keeps the pins at 20 uA. The third harmonic of the class-AB loops falls with the square of the swing and the second with the swing. On the schematic at typ, code 16 (osc by hand) THD of Io1 went from 1.41 to 1.05 % with the shorter buffer legs of that trial, and to 0.95 % with the buffer as built. Settling fell from 14 to 8 cycles and the overshoot from 6.5 to 3.4 % in the same runs. Every offset of a tap now reaches its pin 1.25 times larger, which the DC servo is to take out.
+
+## The disabled operating point by Newton
+
+On the extracted core at cold, Newton did not converge at the operating point with en low, and ngspice fell back to its transient operating point, whose 20 us at 10 ns steps left vy at 0.80 V instead of 1.36 V. The enable edge then also released vy, and at code 31 the start kicked the oscillation to 122 % of its final amplitude: the 22.4 % overshoot of the signoff run of commit fd9954f. The osc bench now sets ngspice's rshunt to 1 TOhm from every node to ground, which lets Newton converge at the disabled point at all four corners at codes 1 and 31 on the redrawn extracted core (the bench's operating point alone, by hand, 18 to 25 s each). A 1 TOhm shunt draws 1.6 pA at a pin at 1.6 V, against the 10 nA of disabled_current. The optran line keeps Newton, gmin and source stepping, and osc_post fails a run whose log shows that ngspice started its transient operating point, since that is not a DC point. With the crossed taps' finger match (core notes) and this start, osc by hand on the extracted core gave an overshoot after enable of 0.011 % at cold, code 31 (22.4 % before) and 0.02 % at typ, code 16.

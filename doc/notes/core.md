@@ -118,7 +118,7 @@ make nodesets now moves iref's return to vss in steps: the transient from rest (
 
 In the signoff run of the tree before this note, the osc runs at typical and fast, code 1, stopped 3.4 us after en on a timestep failure at iref, and freq_code1, amplitude_code1 and overshoot_code1_4_8 had no figure there. At code 1 the bench's step, 200 a cycle of the expected 45 kHz, is 110 ns, longer than the bias cell's start-up events. Copies of the typical run folder ran 30 us past the edge with a largest step of 80, 50, 30 or 10 ns, and with trtol of 1, while 2 or 10 pF on iref, or iref's source resistance to vdd, did not carry the fast run. The osc bench now steps at most 50 ns, which changes only the runs below code 4; the four code-1 runs then finished (54.2 kHz at typical, 43.3 at slow, 70.6 at fast and 59.0 at cold) and took about twice as long.
 
-The 50 ns limit made the code-1 runs the longest of CI, and 200 steps a cycle was more than the figures need. The osc bench now takes 100 steps a cycle as its largest step, and an unloaded pulse train in the bench (vtick) puts a breakpoint every 12.5 ns for 10 us from the en edge, which keeps the steps short through the bias start-up only. At typical, code 16 on the schematic 100 steps a cycle moved the frequency by -0.08 % (384.91 against 385.23 kHz) the THD by 0.0002 points, the amplitude by 0.02 % and the settling by 0.002 cycle, and halved the run to 194 s. Code 1 with the pulse train finished at typical and fast in 350 and 395 s, against about 15 minutes, with 54.13 and 70.40 kHz against 54.17 and 70.56 kHz. Codes 8 and above step under 50 ns anyway and get a single pulse. A sparser train, with a breakpoint about every 50 ns, saved nothing at fast and changed the outcome at typical, where code 1 then died to 0.62 uA at 36 kHz. The start of range 4 is marginal enough that the solver's steps decide it, which belongs to the amplitude_code1 row (open-item notes).
+The 50 ns limit made the code-1 runs the longest of CI, and 200 steps a cycle was more than the figures need. The osc bench now takes 100 steps a cycle as its largest step, and an unloaded pulse train in the bench (vtick) puts a breakpoint every 12.5 ns for 10 us from the en edge, which keeps the steps short through the bias start-up only. At typical, code 16 on the schematic 100 steps a cycle moved the frequency by -0.08 % (384.91 against 385.23 kHz) the THD by 0.0002 points, the amplitude by 0.02 % and the settling by 0.002 cycle, and halved the run to 194 s. Code 1 with the pulse train finished at typical and fast in 350 and 395 s, against about 15 minutes, with 54.13 and 70.40 kHz against 54.17 and 70.56 kHz. Codes 8 and above step under 50 ns anyway and get a single pulse. A sparser train, with a breakpoint about every 50 ns, saved nothing at fast and changed the outcome at typical, where code 1 then died to 0.62 uA at 36 kHz. The start of range 4 is marginal enough that the solver's steps decide it, which belongs to the amplitude_code1 row (open-item notes). For CI's time the bench now takes 50 steps a cycle: at typical, code 16 on the extracted core of the finger match (by hand) that gave 373.6 against 374.6 kHz, 0.716 against 0.72 % THD and 14.06 against 14.1 cycles of settling, with amplitude mismatch and DC the same to 0.005, in 378 s of ngspice against about 11 minutes; codes other than 16 stop after 120 cycles.
 
 ## Polarity in the core
 
@@ -144,3 +144,9 @@ The lines went back to their first-build size. The crossings became fast (NMOS 2
 ## The disabled operating point at fast with KLU
 
 With the new cells, the osc run at fast, code 16 (schematic) stopped before its transient: Newton with KLU did not converge at the operating point with en low, and ngspice's transient fallback at 50 ns steps ended on a timestep failure. Sparse 1.3 converged by gmin stepping on the same deck, and the fallback converged at 10 ns steps. The osc bench keeps KLU for its transient and now takes 10 ns steps over its 20 us fallback.
+
+## The crossed taps' offset on the extracted core
+
+On the first draw of the crossed taps, the osc runs on the extracted core put a DC of 2.5 to 4.3 uA on io1n and 1.1 to 2.2 uA on io2p and io2n at every corner, against 0.15 uA on the schematic (signoff run of commit fd9954f; crossed_tap_dc). The cause was the finger split. layout/core.py chose each unit's fingers from the row's widest finger alone, so a device and the copy that must carry a ratio of its current were drawn with different finger widths: the NMOS crossing diode (2.5/5) as two fingers of 1.25 um while its output copy had fingers of 2.53 um, the PMOS crossing diode (7.3/2.2) as two of 3.65 um against fingers of 7.3 um in its copy, the tap-C first-stage copies at 6 um fingers against the line diode's 12 um. The kit's models are not linear in finger width at short widths. A device bench at typ, by hand: an NMOS of W/L 2.5/5 drawn as two fingers of 1.25 um carries 0.9647 of the current of one 2.5 um finger at the same gate drive, a PMOS of 7.3/2.2 as two fingers 1.3 % more, a PMOS 12/3 of two fingers against 24/3 of two fingers 0.5038 (0.5018 as single fingers), an NMOS 6.1/4 of two fingers against 12/4 of two 0.4974 (0.5009 single). The schematic's ng=1 hid it. Without mismatch, chain_op at typ, code 16 gave io1n 0.151 uA on the schematic and 2.301 uA on the extracted core, io2p 1.114 and io2n 1.046 uA there.
+
+Fix: every device of the CCDU now carries in its schematic the number of fingers that the layout draws, and layout/core.py takes the count from the schematic's ng (ng over the units of a placement), failing where it does not divide, where a finger is wider than its row allows or off the 10 nm grid. Where a device and its copy had different fingers, the copy's fingers follow the device's: the tap-C and tap-D first-stage copies are two of the line diode's four 3 um NMOS fingers (w=6u ng=2) and two of the PMOS diode's four 6 um fingers, and the NMOS crossing copies four fingers of 1.26 um (w=5.04u ng=4) for the diode's two of 1.25 um, 0.8 % wide for the diode's higher drain voltage. Schematic, chain_op at typ, code 16 without mismatch after the change (by hand): io1p -0.073, io1n -0.095, io2p -0.084 and io2n -0.023 uA. The osc runs on the extracted core of the redrawn layout (`signoff sim signoff/meaphase.toml osc` by hand): at typ, code 16 the DC of io1p, io1n, io2p and io2n is -0.076, -0.11, -0.092 and 0.022 uA (io1n 2.47 uA before), Io2 over Io1 1.10 % (1.88 % before), THD 0.72 %; at cold, code 31 io1n carries -0.365 uA (3.68 uA before).

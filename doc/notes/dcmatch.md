@@ -2,110 +2,13 @@
 
 # Linear mismatch analysis of the open chain
 
-Reports of scripts/dcmatch.py at typ, collected on the tree of 5584c3c, with uncommitted changes. Each kit transistor's threshold (delvto) and then its current factor (factuo) was moved by its one-sigma Pelgrom value from the nominal operating point, one at a time, by Newton from the nominal point. Sums are in quadrature.
-
-## chain_op at code 7, schematic
-
-880 kit transistors (505 nmos, 375 pmos), each moved by its one-sigma threshold and then its one-sigma current factor from the nominal point; 1772 analyses in 6 ngspice runs, 309 s.
-
-Nominal: dc_io1p_ua = 0.059322, dc_io1n_ua = 0.0482703, dc_io2p_ua = 0.0537992, dc_io2n_ua = 0.0537878.
-
-### Largest 25 devices
-
-One sigma of each device, both terms in quadrature.
-
-| device | cell device | w/l (um) | vt (mV) | beta (%) | dc_io1p_ua (uA) | dc_io1n_ua (uA) | dc_io2p_ua (uA) | dc_io2n_ua (uA) |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| xdut.xcore.xapf2.xmdb | ccdu xmdb | 12/4 | 1.010 | 0.072 | 0.2549 | 0.2544 | 0.2496 | 0.2495 |
-| xdut.xcore.xapf1.xmpfn1 | ccdu xmpfn1 | 12/4 | 1.010 | 0.072 | 0.2542 | 0.2538 | 0.2490 | 0.2489 |
-| xdut.xcore.xapf1.xmpfn2 | ccdu xmpfn2 | 12/4 | 1.010 | 0.072 | 0.2542 | 0.2538 | 0.2490 | 0.2489 |
-| xdut.xcore.xapf1.xmnfn | ccdu xmnfn | 12/4 | 1.010 | 0.072 | 0.2535 | 0.2529 | 0.2483 | 0.2483 |
-| xdut.xcore.xapf1.xmdb | ccdu xmdb | 12/4 | 1.010 | 0.072 | 0.2449 | 0.2445 | 0.2497 | 0.2497 |
-| xdut.xio1.xmxbp | iout xmxbp | 6/1 | 2.858 | 0.204 | 0.3738 | 0.0006 | 0.0000 | 0.0000 |
-| xdut.xio2.xmxbn | iout xmxbn | 6/1 | 2.858 | 0.204 | 0.0000 | 0.0000 | 0.3737 | 0.0006 |
-| xdut.xio2.xmxbp | iout xmxbp | 6/1 | 2.858 | 0.204 | 0.0000 | 0.0000 | 0.0006 | 0.3737 |
-| xdut.xio1.xmxbn | iout xmxbn | 6/1 | 2.858 | 0.204 | 0.0006 | 0.3737 | 0.0000 | 0.0000 |
-| xdut.xio1.xmxbp1 | iout xmxbp1 | 6/1 | 2.858 | 0.204 | 0.3522 | 0.0005 | 0.0000 | 0.0000 |
-| xdut.xio2.xmxbp1 | iout xmxbp1 | 6/1 | 2.858 | 0.204 | 0.0000 | 0.0000 | 0.0005 | 0.3521 |
-| xdut.xio2.xmxbn1 | iout xmxbn1 | 6/1 | 2.858 | 0.204 | 0.0000 | 0.0000 | 0.3521 | 0.0005 |
-| xdut.xio1.xmxbn1 | iout xmxbn1 | 6/1 | 2.858 | 0.204 | 0.0005 | 0.3521 | 0.0000 | 0.0000 |
-| xdut.xcore.xapf2.xman | ccdu xman | 12/4 | 1.010 | 0.072 | 0.0000 | 0.0000 | 0.2481 | 0.2486 |
-| xdut.xcore.xapf1.xman | ccdu xman | 12/4 | 1.010 | 0.072 | 0.2486 | 0.2481 | 0.0000 | 0.0000 |
-| xdut.xcore.xapf1.xmbn4 | ccdu xmbn4 | 12/4 | 1.010 | 0.072 | 0.2486 | 0.2481 | 0.0000 | 0.0000 |
-| xdut.xio1.xdba0 | iout xdba0 | 3/2 | 2.858 | 0.204 | 0.0000 | 0.2584 | 0.0000 | 0.0000 |
-| xdut.xio1.xdba1 | iout xdba1 | 3/2 | 2.858 | 0.204 | 0.0000 | 0.2583 | 0.0000 | 0.0000 |
-| xdut.xio2.xdbb0 | iout xdbb0 | 3/2 | 2.858 | 0.204 | 0.0000 | 0.0000 | 0.0000 | 0.2583 |
-| xdut.xio2.xdba0 | iout xdba0 | 3/2 | 2.858 | 0.204 | 0.0000 | 0.0000 | 0.2583 | 0.0000 |
-| xdut.xio2.xdbb1 | iout xdbb1 | 3/2 | 2.858 | 0.204 | 0.0000 | 0.0000 | 0.0000 | 0.2583 |
-| xdut.xio2.xdba1 | iout xdba1 | 3/2 | 2.858 | 0.204 | 0.0000 | 0.0000 | 0.2583 | 0.0000 |
-| xdut.xio1.xdbb0 | iout xdbb0 | 3/2 | 2.858 | 0.204 | 0.2583 | 0.0000 | 0.0000 | 0.0000 |
-| xdut.xio1.xdbb1 | iout xdbb1 | 3/2 | 2.858 | 0.204 | 0.2582 | 0.0000 | 0.0000 | 0.0000 |
-| xdut.xcore.xapf1.xmpfp1 | ccdu xmpfp1 | 24/3 | 0.530 | 0.047 | 0.1207 | 0.1205 | 0.1182 | 0.1182 |
-
-### By block instance
-
-| block instance | devices | dc_io1p_ua (uA) | dc_io1n_ua (uA) | dc_io2p_ua (uA) | dc_io2n_ua (uA) |
-|---|---:|---:|---:|---:|---:|
-| xdut.xcore.xapf1 | 98 | 0.6899 | 0.6886 | 0.5638 | 0.5638 |
-| xdut.xio1 | 125 | 0.7195 | 0.7194 | 0.0000 | 0.0000 |
-| xdut.xio2 | 125 | 0.0000 | 0.0000 | 0.7194 | 0.7194 |
-| xdut.xcore.xapf2 | 98 | 0.3649 | 0.3643 | 0.4067 | 0.4071 |
-| xdut.xcore.xinv | 98 | 0.2919 | 0.2914 | 0.2662 | 0.2661 |
-| xdut.xbias | 215 | 0.0004 | 0.0004 | 0.0002 | 0.0002 |
-| xdut.xdac | 58 | 0.0001 | 0.0001 | 0.0001 | 0.0001 |
-| xdut.xrect | 28 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
-| xdut.xota | 29 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
-| xdut.xcore | 6 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
-
-### By cell and device
-
-The largest 25 of 559; the csv beside the report holds every device.
-
-| cell and device | devices | dc_io1p_ua (uA) | dc_io1n_ua (uA) | dc_io2p_ua (uA) | dc_io2n_ua (uA) |
-|---|---:|---:|---:|---:|---:|
-| ccdu xmdb | 3 | 0.3724 | 0.3718 | 0.3531 | 0.3530 |
-| ccdu xmpfn1 | 3 | 0.3071 | 0.3065 | 0.2759 | 0.2758 |
-| ccdu xmpfn2 | 3 | 0.3071 | 0.3065 | 0.2759 | 0.2758 |
-| ccdu xmnfn | 3 | 0.2788 | 0.2782 | 0.2751 | 0.2751 |
-| iout xmxbp | 2 | 0.3738 | 0.0006 | 0.0006 | 0.3737 |
-| iout xmxbn | 2 | 0.0006 | 0.3737 | 0.3737 | 0.0006 |
-| iout xmxbp1 | 2 | 0.3522 | 0.0005 | 0.0005 | 0.3521 |
-| iout xmxbn1 | 2 | 0.0005 | 0.3521 | 0.3521 | 0.0005 |
-| ccdu xman | 3 | 0.2486 | 0.2481 | 0.2481 | 0.2486 |
-| iout xdba0 | 2 | 0.0000 | 0.2584 | 0.2583 | 0.0000 |
-| iout xdba1 | 2 | 0.0000 | 0.2583 | 0.2583 | 0.0000 |
-| iout xdbb0 | 2 | 0.2583 | 0.0000 | 0.0000 | 0.2583 |
-| iout xdbb1 | 2 | 0.2582 | 0.0000 | 0.0000 | 0.2583 |
-| ccdu xmbn4 | 3 | 0.2486 | 0.2481 | 0.0000 | 0.0000 |
-| ccdu xmdt | 3 | 0.1775 | 0.1771 | 0.1672 | 0.1671 |
-| ccdu xmpfp1 | 3 | 0.1473 | 0.1470 | 0.1327 | 0.1327 |
-| ccdu xmpfp2 | 3 | 0.1473 | 0.1470 | 0.1327 | 0.1327 |
-| ccdu xmnfp | 3 | 0.1343 | 0.1341 | 0.1326 | 0.1326 |
-| ccdu xmap | 3 | 0.1182 | 0.1180 | 0.1180 | 0.1182 |
-| ccdu xmdbn | 3 | 0.1200 | 0.1197 | 0.1042 | 0.1041 |
-| ccdu xmxn | 3 | 0.1183 | 0.1180 | 0.1027 | 0.1027 |
-| iout xmnnb | 2 | 0.1044 | 0.1030 | 0.1030 | 0.1044 |
-| iout xmnpa | 2 | 0.1029 | 0.1043 | 0.1044 | 0.1030 |
-| iout xmnna | 2 | 0.1035 | 0.1017 | 0.1017 | 0.1035 |
-| iout xmnpb | 2 | 0.1017 | 0.1034 | 0.1035 | 0.1017 |
-| the other 534 | 817 | 0.3292 | 0.3291 | 0.3193 | 0.3192 |
-
-### Total
-
-| figure | linear sigma | threshold share (%) | seeds sigma (n) | 95 % interval | check |
-|---|---:|---:|---:|---:|---:|
-| dc_io1p_ua (uA) | 1.1009 | 99.7 | 1.0679 (30) | 0.8505 to 1.4356 | pass |
-| dc_io1n_ua (uA) | 1.0997 | 99.7 | 1.0107 (30) | 0.8050 to 1.3587 | pass |
-| dc_io2p_ua (uA) | 1.0352 | 99.7 | 1.0470 (30) | 0.8338 to 1.4075 | pass |
-| dc_io2n_ua (uA) | 1.0353 | 99.7 | 1.1646 (30) | 0.9275 to 1.5655 | pass |
-
-The seeds also draw the mismatch of the kit's resistors and capacitors and of w and l, which this analysis leaves out.
+Reports of scripts/dcmatch.py at typ, collected on the tree of c77d891, with uncommitted changes. Each kit transistor's threshold (delvto) and then its current factor (factuo) was moved by its one-sigma Pelgrom value from the nominal operating point, one at a time, by Newton from the nominal point. Sums are in quadrature.
 
 ## chain_op at code 15, schematic
 
-880 kit transistors (505 nmos, 375 pmos), each moved by its one-sigma threshold and then its one-sigma current factor from the nominal point; 1772 analyses in 6 ngspice runs, 305 s.
+932 kit transistors (531 nmos, 401 pmos), each moved by its one-sigma threshold and then its one-sigma current factor from the nominal point; 1880 analyses in 8 ngspice runs, 314 s.
 
-Nominal: dc_io1p_ua = -0.00973575, dc_io1n_ua = -0.00818558, dc_io2p_ua = -0.00895346, dc_io2n_ua = -0.00896151.
+Nominal: dc_io1p_ua = -0.0561688, dc_io1n_ua = -0.563569, dc_io2p_ua = -0.310918, dc_io2n_ua = -0.120783.
 
 ### Largest 25 devices
 
@@ -113,96 +16,100 @@ One sigma of each device, both terms in quadrature.
 
 | device | cell device | w/l (um) | vt (mV) | beta (%) | dc_io1p_ua (uA) | dc_io1n_ua (uA) | dc_io2p_ua (uA) | dc_io2n_ua (uA) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| xdut.xcore.xapf2.xmdb | ccdu xmdb | 12/4 | 1.010 | 0.072 | 0.2054 | 0.2050 | 0.2026 | 0.2026 |
-| xdut.xcore.xapf1.xmpfn1 | ccdu xmpfn1 | 12/4 | 1.010 | 0.072 | 0.2050 | 0.2046 | 0.2022 | 0.2022 |
-| xdut.xcore.xapf1.xmpfn2 | ccdu xmpfn2 | 12/4 | 1.010 | 0.072 | 0.2050 | 0.2046 | 0.2022 | 0.2022 |
-| xdut.xcore.xapf1.xmnfn | ccdu xmnfn | 12/4 | 1.010 | 0.072 | 0.2045 | 0.2041 | 0.2018 | 0.2018 |
-| xdut.xcore.xapf1.xmdb | ccdu xmdb | 12/4 | 1.010 | 0.072 | 0.2004 | 0.2000 | 0.2027 | 0.2027 |
-| xdut.xio2.xmxbn | iout xmxbn | 6/1 | 2.858 | 0.204 | 0.0000 | 0.0000 | 0.3307 | 0.0005 |
-| xdut.xio2.xmxbp | iout xmxbp | 6/1 | 2.858 | 0.204 | 0.0000 | 0.0000 | 0.0005 | 0.3307 |
-| xdut.xio1.xmxbn | iout xmxbn | 6/1 | 2.858 | 0.204 | 0.0005 | 0.3307 | 0.0000 | 0.0000 |
-| xdut.xio1.xmxbp | iout xmxbp | 6/1 | 2.858 | 0.204 | 0.3307 | 0.0005 | 0.0000 | 0.0000 |
-| xdut.xio2.xmxbp1 | iout xmxbp1 | 6/1 | 2.858 | 0.204 | 0.0000 | 0.0000 | 0.0005 | 0.3147 |
-| xdut.xio2.xmxbn1 | iout xmxbn1 | 6/1 | 2.858 | 0.204 | 0.0000 | 0.0000 | 0.3147 | 0.0005 |
-| xdut.xio1.xmxbn1 | iout xmxbn1 | 6/1 | 2.858 | 0.204 | 0.0005 | 0.3147 | 0.0000 | 0.0000 |
-| xdut.xio1.xmxbp1 | iout xmxbp1 | 6/1 | 2.858 | 0.204 | 0.3147 | 0.0005 | 0.0000 | 0.0000 |
-| xdut.xcore.xapf2.xman | ccdu xman | 12/4 | 1.010 | 0.072 | 0.0000 | 0.0000 | 0.2017 | 0.2021 |
-| xdut.xcore.xapf1.xman | ccdu xman | 12/4 | 1.010 | 0.072 | 0.2021 | 0.2017 | 0.0000 | 0.0000 |
-| xdut.xcore.xapf1.xmbn4 | ccdu xmbn4 | 12/4 | 1.010 | 0.072 | 0.2021 | 0.2017 | 0.0000 | 0.0000 |
-| xdut.xcore.xinv.xmpfn1 | ccdu xmpfn1 | 12/4 | 1.010 | 0.072 | 0.1105 | 0.1103 | 0.1118 | 0.1118 |
-| xdut.xcore.xinv.xmpfn2 | ccdu xmpfn2 | 12/4 | 1.010 | 0.072 | 0.1105 | 0.1103 | 0.1118 | 0.1118 |
-| xdut.xcore.xinv.xmnfn | ccdu xmnfn | 12/4 | 1.010 | 0.072 | 0.1101 | 0.1099 | 0.1114 | 0.1114 |
-| xdut.xcore.xapf1.xmpfp2 | ccdu xmpfp2 | 24/3 | 0.530 | 0.047 | 0.0964 | 0.0962 | 0.0951 | 0.0951 |
-| xdut.xcore.xapf1.xmpfp1 | ccdu xmpfp1 | 24/3 | 0.530 | 0.047 | 0.0964 | 0.0962 | 0.0951 | 0.0951 |
-| xdut.xcore.xapf2.xmdt | ccdu xmdt | 24/3 | 0.530 | 0.047 | 0.0963 | 0.0961 | 0.0950 | 0.0950 |
-| xdut.xcore.xapf1.xmnfp | ccdu xmnfp | 24/3 | 0.530 | 0.047 | 0.0963 | 0.0961 | 0.0950 | 0.0950 |
-| xdut.xcore.xapf1.xmdt | ccdu xmdt | 24/3 | 0.530 | 0.047 | 0.0940 | 0.0938 | 0.0951 | 0.0951 |
-| xdut.xio1.xdbb2 | iout xdbb2 | 6/2 | 2.021 | 0.144 | 0.1863 | 0.0000 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf2.xmdb | ccdu xmdb | 12/4 | 1.010 | 0.072 | 0.2528 | 0.2509 | 0.2511 | 0.2495 |
+| xdut.xcore.xapf1.xmpfn1 | ccdu xmpfn1 | 12/4 | 1.010 | 0.072 | 0.2522 | 0.2503 | 0.2485 | 0.2489 |
+| xdut.xcore.xapf1.xmpfn2 | ccdu xmpfn2 | 12/4 | 1.010 | 0.072 | 0.2522 | 0.2503 | 0.2485 | 0.2489 |
+| xdut.xcore.xapf1.xmnfn | ccdu xmnfn | 12/4 | 1.010 | 0.072 | 0.2517 | 0.2497 | 0.2480 | 0.2483 |
+| xdut.xcore.xapf1.xmdb | ccdu xmdb | 12/4 | 1.010 | 0.072 | 0.2471 | 0.2494 | 0.2490 | 0.2494 |
+| xdut.xcore.xapf1.xmcn5 | ccdu xmcn5 | 6/4 | 1.429 | 0.102 | 0.0000 | 0.3520 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf1.xmdn5 | ccdu xmdn5 | 6/4 | 1.429 | 0.102 | 0.0000 | 0.3520 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf2.xmcn5 | ccdu xmcn5 | 6/4 | 1.429 | 0.102 | 0.0000 | 0.0000 | 0.3520 | 0.0000 |
+| xdut.xcore.xapf2.xmdcn | ccdu xmdcn | 2.5/5 | 1.980 | 0.141 | 0.0000 | 0.0000 | 0.3103 | 0.0000 |
+| xdut.xcore.xapf1.xmdcn | ccdu xmdcn | 2.5/5 | 1.980 | 0.141 | 0.0000 | 0.3103 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf1.xmddn | ccdu xmddn | 2.5/5 | 1.980 | 0.141 | 0.0000 | 0.3103 | 0.0000 | 0.0000 |
+| xdut.xcore.xinv.xmpfn1 | ccdu xmpfn1 | 12/4 | 1.010 | 0.072 | 0.1365 | 0.1356 | 0.1376 | 0.1379 |
+| xdut.xcore.xinv.xmpfn2 | ccdu xmpfn2 | 12/4 | 1.010 | 0.072 | 0.1365 | 0.1356 | 0.1376 | 0.1379 |
+| xdut.xcore.xinv.xmnfn | ccdu xmnfn | 12/4 | 1.010 | 0.072 | 0.1361 | 0.1352 | 0.1372 | 0.1374 |
+| xdut.xcore.xapf1.xmpfp1 | ccdu xmpfp1 | 24/3 | 0.530 | 0.047 | 0.1261 | 0.1251 | 0.1242 | 0.1244 |
+| xdut.xcore.xapf1.xmpfp2 | ccdu xmpfp2 | 24/3 | 0.530 | 0.047 | 0.1261 | 0.1251 | 0.1242 | 0.1244 |
+| xdut.xcore.xapf1.xmnfp | ccdu xmnfp | 24/3 | 0.530 | 0.047 | 0.1260 | 0.1250 | 0.1242 | 0.1243 |
+| xdut.xcore.xapf2.xmdt | ccdu xmdt | 24/3 | 0.530 | 0.047 | 0.1262 | 0.1253 | 0.1234 | 0.1246 |
+| xdut.xcore.xapf1.xman | ccdu xman | 12/4 | 1.010 | 0.072 | 0.2490 | 0.0000 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf1.xmbn4 | ccdu xmbn4 | 12/4 | 1.010 | 0.072 | 0.2490 | 0.0000 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf2.xman | ccdu xman | 12/4 | 1.010 | 0.072 | 0.0000 | 0.0000 | 0.0000 | 0.2489 |
+| xdut.xcore.xapf1.xmdcp | ccdu xmdcp | 7.3/2.2 | 1.123 | 0.100 | 0.0000 | 0.2468 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf1.xmddp | ccdu xmddp | 7.3/2.2 | 1.123 | 0.100 | 0.0000 | 0.2468 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf2.xmdcp | ccdu xmdcp | 7.3/2.2 | 1.123 | 0.100 | 0.0000 | 0.0000 | 0.2468 | 0.0000 |
+| xdut.xcore.xapf1.xmdt | ccdu xmdt | 24/3 | 0.530 | 0.047 | 0.1233 | 0.1205 | 0.1243 | 0.1245 |
 
 ### By block instance
 
 | block instance | devices | dc_io1p_ua (uA) | dc_io1n_ua (uA) | dc_io2p_ua (uA) | dc_io2n_ua (uA) |
 |---|---:|---:|---:|---:|---:|
-| xdut.xcore.xapf1 | 98 | 0.5577 | 0.5566 | 0.4565 | 0.4565 |
-| xdut.xio2 | 125 | 0.0000 | 0.0000 | 0.6058 | 0.6058 |
-| xdut.xio1 | 125 | 0.6058 | 0.6058 | 0.0000 | 0.0000 |
-| xdut.xcore.xapf2 | 98 | 0.2928 | 0.2922 | 0.3290 | 0.3293 |
-| xdut.xcore.xinv | 98 | 0.2769 | 0.2764 | 0.2501 | 0.2499 |
-| xdut.xbias | 215 | 0.0003 | 0.0003 | 0.0001 | 0.0001 |
-| xdut.xdac | 58 | 0.0001 | 0.0001 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf1 | 134 | 0.6944 | 1.0498 | 0.5671 | 0.5680 |
+| xdut.xcore.xapf2 | 134 | 0.3644 | 0.3616 | 0.6929 | 0.4100 |
+| xdut.xcore.xinv | 134 | 0.3437 | 0.3413 | 0.3092 | 0.4443 |
+| xdut.xio1n | 44 | 0.0000 | 0.1247 | 0.0000 | 0.0000 |
+| xdut.xio2p | 44 | 0.0000 | 0.0000 | 0.1244 | 0.0000 |
+| xdut.xio2n | 44 | 0.0000 | 0.0000 | 0.0000 | 0.1243 |
+| xdut.xio1p | 44 | 0.1242 | 0.0000 | 0.0000 | 0.0000 |
+| xdut.xbias | 233 | 0.0002 | 0.0059 | 0.0029 | 0.0001 |
+| xdut.xdac | 58 | 0.0000 | 0.0012 | 0.0006 | 0.0000 |
 | xdut.xrect | 28 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
 | xdut.xota | 29 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
 | xdut.xcore | 6 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
 
 ### By cell and device
 
-The largest 25 of 559; the csv beside the report holds every device.
+The largest 25 of 532; the csv beside the report holds every device.
 
 | cell and device | devices | dc_io1p_ua (uA) | dc_io1n_ua (uA) | dc_io2p_ua (uA) | dc_io2n_ua (uA) |
 |---|---:|---:|---:|---:|---:|
-| ccdu xmdb | 3 | 0.3076 | 0.3070 | 0.2866 | 0.2866 |
-| ccdu xmpfn1 | 3 | 0.2544 | 0.2539 | 0.2311 | 0.2311 |
-| ccdu xmpfn2 | 3 | 0.2544 | 0.2539 | 0.2311 | 0.2311 |
-| iout xmxbn | 2 | 0.0005 | 0.3307 | 0.3307 | 0.0005 |
-| iout xmxbp | 2 | 0.3307 | 0.0005 | 0.0005 | 0.3307 |
-| ccdu xmnfn | 3 | 0.2323 | 0.2318 | 0.2305 | 0.2305 |
-| iout xmxbn1 | 2 | 0.0005 | 0.3147 | 0.3147 | 0.0005 |
-| iout xmxbp1 | 2 | 0.3147 | 0.0005 | 0.0005 | 0.3147 |
-| ccdu xman | 3 | 0.2021 | 0.2017 | 0.2017 | 0.2021 |
-| ccdu xmbn4 | 3 | 0.2021 | 0.2017 | 0.0000 | 0.0000 |
-| ccdu xmdt | 3 | 0.1456 | 0.1454 | 0.1344 | 0.1344 |
-| iout xdbb2 | 2 | 0.1863 | 0.0000 | 0.0000 | 0.1863 |
-| iout xdba2 | 2 | 0.0000 | 0.1863 | 0.1863 | 0.0000 |
-| ccdu xmpfp2 | 3 | 0.1212 | 0.1210 | 0.1105 | 0.1105 |
-| ccdu xmpfp1 | 3 | 0.1212 | 0.1210 | 0.1105 | 0.1105 |
-| ccdu xmnfp | 3 | 0.1112 | 0.1110 | 0.1104 | 0.1104 |
-| ccdu xmap | 3 | 0.0951 | 0.0949 | 0.0949 | 0.0951 |
-| iout xdbb0 | 2 | 0.1305 | 0.0000 | 0.0000 | 0.1305 |
-| iout xdbb1 | 2 | 0.1305 | 0.0000 | 0.0000 | 0.1305 |
-| iout xdba0 | 2 | 0.0000 | 0.1305 | 0.1305 | 0.0000 |
-| iout xdba1 | 2 | 0.0000 | 0.1305 | 0.1305 | 0.0000 |
-| ccdu xmdbn | 3 | 0.0991 | 0.0989 | 0.0823 | 0.0823 |
-| iout xmxtp | 2 | 0.1286 | 0.0003 | 0.0003 | 0.1286 |
-| iout xmxtn | 2 | 0.0003 | 0.1286 | 0.1286 | 0.0003 |
-| ccdu xmxn | 3 | 0.0980 | 0.0979 | 0.0815 | 0.0815 |
-| the other 534 | 817 | 0.3091 | 0.3090 | 0.3042 | 0.3041 |
+| ccdu xmdb | 3 | 0.3791 | 0.3790 | 0.3536 | 0.3528 |
+| ccdu xmpfn1 | 3 | 0.3133 | 0.3109 | 0.2841 | 0.2845 |
+| ccdu xmpfn2 | 3 | 0.3133 | 0.3109 | 0.2841 | 0.2845 |
+| ccdu xmnfn | 3 | 0.2861 | 0.2840 | 0.2834 | 0.2838 |
+| ccdu xmcn5 | 3 | 0.0000 | 0.3520 | 0.3520 | 0.1948 |
+| ccdu xmdcn | 3 | 0.0000 | 0.3103 | 0.3103 | 0.1785 |
+| ccdu xman | 3 | 0.2490 | 0.0000 | 0.1379 | 0.2489 |
+| ccdu xmdcp | 3 | 0.0000 | 0.2468 | 0.2468 | 0.1421 |
+| ccdu xmdt | 3 | 0.1898 | 0.1872 | 0.1751 | 0.1761 |
+| ccdu xmdn5 | 3 | 0.0000 | 0.3520 | 0.0000 | 0.0000 |
+| ccdu xmxcn | 3 | 0.0000 | 0.2182 | 0.2182 | 0.1252 |
+| ccdu xmddn | 3 | 0.0000 | 0.3103 | 0.0000 | 0.0000 |
+| ccdu xmpfp1 | 3 | 0.1574 | 0.1562 | 0.1429 | 0.1431 |
+| ccdu xmpfp2 | 3 | 0.1574 | 0.1562 | 0.1429 | 0.1431 |
+| ccdu xmnfp | 3 | 0.1441 | 0.1430 | 0.1428 | 0.1429 |
+| ccdu xmxcp | 3 | 0.0000 | 0.1739 | 0.1739 | 0.0998 |
+| ccdu xmcp5 | 3 | 0.0000 | 0.1734 | 0.1734 | 0.0992 |
+| ccdu xmbn4 | 3 | 0.2490 | 0.0000 | 0.0000 | 0.0000 |
+| ccdu xmddp | 3 | 0.0000 | 0.2468 | 0.0000 | 0.0000 |
+| ccdu xmdbn | 3 | 0.1225 | 0.1209 | 0.1011 | 0.1017 |
+| ccdu xmxn | 3 | 0.1213 | 0.1197 | 0.1000 | 0.1006 |
+| ccdu xmxdn | 3 | 0.0000 | 0.2182 | 0.0000 | 0.0000 |
+| ccdu xmap | 3 | 0.1245 | 0.0000 | 0.0707 | 0.1246 |
+| ccdu xmxdp | 3 | 0.0000 | 0.1739 | 0.0000 | 0.0000 |
+| ccdu xmdp5 | 3 | 0.0000 | 0.1734 | 0.0000 | 0.0000 |
+| the other 507 | 857 | 0.2261 | 0.1896 | 0.1450 | 0.1444 |
 
 ### Total
 
 | figure | linear sigma | threshold share (%) | seeds sigma (n) | 95 % interval | check |
 |---|---:|---:|---:|---:|---:|
-| dc_io1p_ua (uA) | 0.9167 | 99.5 | 0.8939 (30) | 0.7119 to 1.2016 | pass |
-| dc_io1n_ua (uA) | 0.9157 | 99.5 | 0.8499 (30) | 0.6768 to 1.1425 | pass |
-| dc_io2p_ua (uA) | 0.8638 | 99.6 | 0.8689 (30) | 0.6920 to 1.1681 | pass |
-| dc_io2n_ua (uA) | 0.8639 | 99.6 | 0.9882 (30) | 0.7870 to 1.3284 | pass |
+| dc_io1p_ua (uA) | 0.8652 | 99.2 |  |  | not checked |
+| dc_io1n_ua (uA) | 1.1683 | 98.9 |  |  | not checked |
+| dc_io2p_ua (uA) | 0.9554 | 99.0 |  |  | not checked |
+| dc_io2n_ua (uA) | 0.8388 | 99.2 |  |  | not checked |
+
+Not checked: no seed run was given.
 
 The seeds also draw the mismatch of the kit's resistors and capacitors and of w and l, which this analysis leaves out.
 
 ## chain_op at code 16, schematic
 
-880 kit transistors (505 nmos, 375 pmos), each moved by its one-sigma threshold and then its one-sigma current factor from the nominal point; 1772 analyses in 6 ngspice runs, 342 s.
+932 kit transistors (531 nmos, 401 pmos), each moved by its one-sigma threshold and then its one-sigma current factor from the nominal point; 1880 analyses in 8 ngspice runs, 361 s.
 
-Nominal: dc_io1p_ua = -0.0368471, dc_io1n_ua = -0.0343666, dc_io2p_ua = -0.0356071, dc_io2n_ua = -0.0356072.
+Nominal: dc_io1p_ua = -0.0725257, dc_io1n_ua = -0.0952876, dc_io2p_ua = -0.0840386, dc_io2n_ua = -0.02313.
 
 ### Largest 25 devices
 
@@ -210,96 +117,100 @@ One sigma of each device, both terms in quadrature.
 
 | device | cell device | w/l (um) | vt (mV) | beta (%) | dc_io1p_ua (uA) | dc_io1n_ua (uA) | dc_io2p_ua (uA) | dc_io2n_ua (uA) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| xdut.xio1.xmxbn | iout xmxbn | 6/1 | 2.858 | 0.204 | 0.0004 | 0.2797 | 0.0000 | 0.0000 |
-| xdut.xio1.xmxbp | iout xmxbp | 6/1 | 2.858 | 0.204 | 0.2796 | 0.0004 | 0.0000 | 0.0000 |
-| xdut.xio2.xmxbn | iout xmxbn | 6/1 | 2.858 | 0.204 | 0.0000 | 0.0000 | 0.2796 | 0.0004 |
-| xdut.xio2.xmxbp | iout xmxbp | 6/1 | 2.858 | 0.204 | 0.0000 | 0.0000 | 0.0004 | 0.2796 |
-| xdut.xio1.xmxbn1 | iout xmxbn1 | 6/1 | 2.858 | 0.204 | 0.0004 | 0.2689 | 0.0000 | 0.0000 |
-| xdut.xio1.xmxbp1 | iout xmxbp1 | 6/1 | 2.858 | 0.204 | 0.2689 | 0.0004 | 0.0000 | 0.0000 |
-| xdut.xio2.xmxbp1 | iout xmxbp1 | 6/1 | 2.858 | 0.204 | 0.0000 | 0.0000 | 0.0004 | 0.2689 |
-| xdut.xio2.xmxbn1 | iout xmxbn1 | 6/1 | 2.858 | 0.204 | 0.0000 | 0.0000 | 0.2689 | 0.0004 |
-| xdut.xcore.xapf2.xmdb | ccdu xmdb | 12/4 | 1.010 | 0.072 | 0.1202 | 0.1201 | 0.1179 | 0.1179 |
-| xdut.xcore.xapf1.xmpfn2 | ccdu xmpfn2 | 12/4 | 1.010 | 0.072 | 0.1199 | 0.1199 | 0.1176 | 0.1176 |
-| xdut.xcore.xapf1.xmpfn1 | ccdu xmpfn1 | 12/4 | 1.010 | 0.072 | 0.1199 | 0.1199 | 0.1176 | 0.1176 |
-| xdut.xcore.xapf1.xmnfn | ccdu xmnfn | 12/4 | 1.010 | 0.072 | 0.1196 | 0.1196 | 0.1174 | 0.1174 |
-| xdut.xcore.xapf1.xmdb | ccdu xmdb | 12/4 | 1.010 | 0.072 | 0.1156 | 0.1156 | 0.1179 | 0.1179 |
-| xdut.xcore.xinv.xmpfn1 | ccdu xmpfn1 | 12/4 | 1.010 | 0.072 | 0.1084 | 0.1083 | 0.1105 | 0.1105 |
-| xdut.xcore.xinv.xmpfn2 | ccdu xmpfn2 | 12/4 | 1.010 | 0.072 | 0.1084 | 0.1083 | 0.1105 | 0.1105 |
-| xdut.xcore.xinv.xmnfn | ccdu xmnfn | 12/4 | 1.010 | 0.072 | 0.1081 | 0.1081 | 0.1102 | 0.1102 |
-| xdut.xcore.xapf2.xman | ccdu xman | 12/4 | 1.010 | 0.072 | 0.0000 | 0.0000 | 0.1175 | 0.1175 |
-| xdut.xcore.xapf1.xman | ccdu xman | 12/4 | 1.010 | 0.072 | 0.1175 | 0.1175 | 0.0000 | 0.0000 |
-| xdut.xcore.xapf1.xmbn4 | ccdu xmbn4 | 12/4 | 1.010 | 0.072 | 0.1175 | 0.1175 | 0.0000 | 0.0000 |
-| xdut.xcore.xinv.xmcn5 | ccdu xmcn5 | 12/4 | 1.010 | 0.072 | 0.0000 | 0.0000 | 0.1103 | 0.1103 |
-| xdut.xcore.xinv.xmdb | ccdu xmdb | 12/4 | 1.010 | 0.072 | 0.1084 | 0.1084 | 0.0000 | 0.0000 |
-| xdut.xio1.xdbb3 | iout xdbb3 | 12/2 | 1.429 | 0.102 | 0.1323 | 0.0000 | 0.0000 | 0.0000 |
-| xdut.xio2.xdbb3 | iout xdbb3 | 12/2 | 1.429 | 0.102 | 0.0000 | 0.0000 | 0.0000 | 0.1323 |
-| xdut.xio2.xdba3 | iout xdba3 | 12/2 | 1.429 | 0.102 | 0.0000 | 0.0000 | 0.1323 | 0.0000 |
-| xdut.xio1.xdba3 | iout xdba3 | 12/2 | 1.429 | 0.102 | 0.0000 | 0.1323 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf2.xmdb | ccdu xmdb | 12/4 | 1.010 | 0.072 | 0.1474 | 0.1471 | 0.1450 | 0.1447 |
+| xdut.xcore.xapf1.xmpfn1 | ccdu xmpfn1 | 12/4 | 1.010 | 0.072 | 0.1471 | 0.1468 | 0.1443 | 0.1444 |
+| xdut.xcore.xapf1.xmpfn2 | ccdu xmpfn2 | 12/4 | 1.010 | 0.072 | 0.1471 | 0.1468 | 0.1443 | 0.1444 |
+| xdut.xcore.xapf1.xmnfn | ccdu xmnfn | 12/4 | 1.010 | 0.072 | 0.1468 | 0.1464 | 0.1440 | 0.1441 |
+| xdut.xcore.xapf1.xmdb | ccdu xmdb | 12/4 | 1.010 | 0.072 | 0.1420 | 0.1425 | 0.1445 | 0.1447 |
+| xdut.xcore.xinv.xmpfn1 | ccdu xmpfn1 | 12/4 | 1.010 | 0.072 | 0.1332 | 0.1329 | 0.1355 | 0.1356 |
+| xdut.xcore.xinv.xmpfn2 | ccdu xmpfn2 | 12/4 | 1.010 | 0.072 | 0.1332 | 0.1329 | 0.1355 | 0.1356 |
+| xdut.xcore.xinv.xmnfn | ccdu xmnfn | 12/4 | 1.010 | 0.072 | 0.1328 | 0.1326 | 0.1352 | 0.1353 |
+| xdut.xcore.xapf2.xmcn5 | ccdu xmcn5 | 6/4 | 1.429 | 0.102 | 0.0000 | 0.0000 | 0.2039 | 0.0000 |
+| xdut.xcore.xapf1.xmcn5 | ccdu xmcn5 | 6/4 | 1.429 | 0.102 | 0.0000 | 0.2039 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf1.xmdn5 | ccdu xmdn5 | 6/4 | 1.429 | 0.102 | 0.0000 | 0.2039 | 0.0000 | 0.0000 |
+| xdut.xcore.xinv.xmcn5 | ccdu xmcn5 | 6/4 | 1.429 | 0.102 | 0.0000 | 0.0000 | 0.0000 | 0.1915 |
+| xdut.xcore.xinv.xmdb | ccdu xmdb | 12/4 | 1.010 | 0.072 | 0.1332 | 0.1329 | 0.0002 | 0.0001 |
+| xdut.xcore.xapf1.xmddn | ccdu xmddn | 2.5/5 | 1.980 | 0.141 | 0.0000 | 0.1799 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf1.xmdcn | ccdu xmdcn | 2.5/5 | 1.980 | 0.141 | 0.0000 | 0.1799 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf2.xmdcn | ccdu xmdcn | 2.5/5 | 1.980 | 0.141 | 0.0000 | 0.0000 | 0.1799 | 0.0000 |
+| xdut.xcore.xinv.xmdcn | ccdu xmdcn | 2.5/5 | 1.980 | 0.141 | 0.0000 | 0.0000 | 0.0000 | 0.1700 |
+| xdut.xcore.xapf2.xmdt | ccdu xmdt | 24/3 | 0.530 | 0.047 | 0.0730 | 0.0729 | 0.0714 | 0.0717 |
+| xdut.xcore.xapf1.xmpfp1 | ccdu xmpfp1 | 24/3 | 0.530 | 0.047 | 0.0730 | 0.0728 | 0.0716 | 0.0716 |
+| xdut.xcore.xapf1.xmpfp2 | ccdu xmpfp2 | 24/3 | 0.530 | 0.047 | 0.0730 | 0.0728 | 0.0716 | 0.0716 |
+| xdut.xcore.xapf1.xmnfp | ccdu xmnfp | 24/3 | 0.530 | 0.047 | 0.0729 | 0.0727 | 0.0715 | 0.0716 |
+| xdut.xcore.xapf2.xman | ccdu xman | 12/4 | 1.010 | 0.072 | 0.0000 | 0.0000 | 0.0000 | 0.1442 |
+| xdut.xcore.xapf1.xman | ccdu xman | 12/4 | 1.010 | 0.072 | 0.1442 | 0.0000 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf1.xmbn4 | ccdu xmbn4 | 12/4 | 1.010 | 0.072 | 0.1442 | 0.0000 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf2.xmdcp | ccdu xmdcp | 7.3/2.2 | 1.123 | 0.100 | 0.0000 | 0.0000 | 0.1420 | 0.0000 |
 
 ### By block instance
 
 | block instance | devices | dc_io1p_ua (uA) | dc_io1n_ua (uA) | dc_io2p_ua (uA) | dc_io2n_ua (uA) |
 |---|---:|---:|---:|---:|---:|
-| xdut.xio1 | 125 | 0.4987 | 0.4987 | 0.0000 | 0.0000 |
-| xdut.xio2 | 125 | 0.0000 | 0.0000 | 0.4987 | 0.4987 |
-| xdut.xcore.xapf1 | 98 | 0.3295 | 0.3295 | 0.2708 | 0.2708 |
-| xdut.xcore.xinv | 98 | 0.2700 | 0.2700 | 0.2456 | 0.2456 |
-| xdut.xcore.xapf2 | 98 | 0.1785 | 0.1785 | 0.1980 | 0.1980 |
-| xdut.xbias | 215 | 0.0001 | 0.0001 | 0.0001 | 0.0001 |
-| xdut.xdac | 58 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf1 | 134 | 0.4064 | 0.6111 | 0.3337 | 0.3340 |
+| xdut.xcore.xinv | 134 | 0.3335 | 0.3327 | 0.3026 | 0.4297 |
+| xdut.xcore.xapf2 | 134 | 0.2201 | 0.2196 | 0.4050 | 0.2442 |
+| xdut.xio1n | 44 | 0.0000 | 0.0971 | 0.0000 | 0.0000 |
+| xdut.xio2p | 44 | 0.0000 | 0.0000 | 0.0971 | 0.0000 |
+| xdut.xio1p | 44 | 0.0971 | 0.0000 | 0.0000 | 0.0000 |
+| xdut.xio2n | 44 | 0.0000 | 0.0000 | 0.0000 | 0.0970 |
+| xdut.xbias | 233 | 0.0001 | 0.0013 | 0.0006 | 0.0001 |
+| xdut.xdac | 58 | 0.0000 | 0.0002 | 0.0001 | 0.0000 |
 | xdut.xrect | 28 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
 | xdut.xcore | 6 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
 | xdut.xota | 29 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
 
 ### By cell and device
 
-The largest 25 of 559; the csv beside the report holds every device.
+The largest 25 of 532; the csv beside the report holds every device.
 
 | cell and device | devices | dc_io1p_ua (uA) | dc_io1n_ua (uA) | dc_io2p_ua (uA) | dc_io2n_ua (uA) |
 |---|---:|---:|---:|---:|---:|
-| iout xmxbn | 2 | 0.0004 | 0.2797 | 0.2796 | 0.0004 |
-| iout xmxbp | 2 | 0.2796 | 0.0004 | 0.0004 | 0.2796 |
-| iout xmxbn1 | 2 | 0.0004 | 0.2689 | 0.2689 | 0.0004 |
-| iout xmxbp1 | 2 | 0.2689 | 0.0004 | 0.0004 | 0.2689 |
-| ccdu xmdb | 3 | 0.1989 | 0.1989 | 0.1667 | 0.1667 |
-| ccdu xmpfn2 | 3 | 0.1724 | 0.1723 | 0.1614 | 0.1614 |
-| ccdu xmpfn1 | 3 | 0.1724 | 0.1723 | 0.1614 | 0.1614 |
-| ccdu xmnfn | 3 | 0.1612 | 0.1612 | 0.1610 | 0.1610 |
-| ccdu xman | 3 | 0.1175 | 0.1175 | 0.1175 | 0.1175 |
-| iout xdbb3 | 2 | 0.1323 | 0.0000 | 0.0000 | 0.1323 |
-| iout xdba3 | 2 | 0.0000 | 0.1323 | 0.1323 | 0.0000 |
-| ccdu xmdt | 3 | 0.0964 | 0.0964 | 0.0807 | 0.0807 |
-| ccdu xmbn4 | 3 | 0.1175 | 0.1175 | 0.0000 | 0.0000 |
-| ccdu xmpfp2 | 3 | 0.0837 | 0.0837 | 0.0784 | 0.0784 |
-| ccdu xmpfp1 | 3 | 0.0837 | 0.0837 | 0.0784 | 0.0784 |
-| ccdu xmnfp | 3 | 0.0784 | 0.0784 | 0.0783 | 0.0783 |
-| ccdu xmcn5 | 3 | 0.0000 | 0.0000 | 0.1103 | 0.1103 |
-| iout xmxtp | 2 | 0.1084 | 0.0003 | 0.0003 | 0.1084 |
-| iout xmxtn | 2 | 0.0003 | 0.1084 | 0.1084 | 0.0003 |
-| iout xmxtp1 | 2 | 0.1070 | 0.0000 | 0.0000 | 0.1070 |
-| iout xmxtn1 | 2 | 0.0000 | 0.1070 | 0.1070 | 0.0000 |
-| iout xmnpb | 2 | 0.0744 | 0.0740 | 0.0741 | 0.0744 |
-| iout xmnna | 2 | 0.0740 | 0.0744 | 0.0744 | 0.0741 |
-| iout xmnpa | 2 | 0.0742 | 0.0736 | 0.0736 | 0.0742 |
-| iout xmnnb | 2 | 0.0736 | 0.0742 | 0.0742 | 0.0736 |
-| the other 534 | 819 | 0.2585 | 0.2584 | 0.2272 | 0.2272 |
+| ccdu xmdb | 3 | 0.2442 | 0.2441 | 0.2047 | 0.2046 |
+| ccdu xmpfn1 | 3 | 0.2116 | 0.2111 | 0.1979 | 0.1981 |
+| ccdu xmpfn2 | 3 | 0.2116 | 0.2111 | 0.1979 | 0.1981 |
+| ccdu xmnfn | 3 | 0.1980 | 0.1975 | 0.1975 | 0.1977 |
+| ccdu xmcn5 | 3 | 0.0000 | 0.2039 | 0.2039 | 0.1915 |
+| ccdu xmdcn | 3 | 0.0000 | 0.1799 | 0.1799 | 0.1700 |
+| ccdu xman | 3 | 0.1442 | 0.0000 | 0.1355 | 0.1442 |
+| ccdu xmdcp | 3 | 0.0000 | 0.1420 | 0.1420 | 0.1341 |
+| ccdu xmdt | 3 | 0.1212 | 0.1207 | 0.1012 | 0.1014 |
+| ccdu xmxcn | 3 | 0.0000 | 0.1266 | 0.1266 | 0.1196 |
+| ccdu xmdn5 | 3 | 0.0000 | 0.2039 | 0.0000 | 0.0000 |
+| ccdu xmpfp1 | 3 | 0.1051 | 0.1049 | 0.0983 | 0.0984 |
+| ccdu xmpfp2 | 3 | 0.1051 | 0.1049 | 0.0983 | 0.0984 |
+| ccdu xmnfp | 3 | 0.0985 | 0.0983 | 0.0983 | 0.0983 |
+| ccdu xmdbn | 3 | 0.1021 | 0.1017 | 0.0783 | 0.0785 |
+| ccdu xmxn | 3 | 0.1014 | 0.1011 | 0.0777 | 0.0778 |
+| ccdu xmddn | 3 | 0.0000 | 0.1799 | 0.0000 | 0.0000 |
+| ccdu xmcp5 | 3 | 0.0000 | 0.1007 | 0.1007 | 0.0953 |
+| ccdu xmxcp | 3 | 0.0000 | 0.1001 | 0.1001 | 0.0945 |
+| ccdu xmbn4 | 3 | 0.1442 | 0.0000 | 0.0000 | 0.0000 |
+| ccdu xmddp | 3 | 0.0000 | 0.1420 | 0.0000 | 0.0000 |
+| ccdu xmxdn | 3 | 0.0000 | 0.1266 | 0.0000 | 0.0000 |
+| ccdu xmap | 3 | 0.0716 | 0.0000 | 0.0675 | 0.0716 |
+| ccdu xmdp5 | 3 | 0.0000 | 0.1007 | 0.0000 | 0.0000 |
+| ccdu xmxdp | 3 | 0.0000 | 0.1001 | 0.0000 | 0.0000 |
+| the other 507 | 857 | 0.1785 | 0.1635 | 0.1117 | 0.1116 |
 
 ### Total
 
 | figure | linear sigma | threshold share (%) | seeds sigma (n) | 95 % interval | check |
 |---|---:|---:|---:|---:|---:|
-| dc_io1p_ua (uA) | 0.6797 | 99.5 | 0.6174 (30) | 0.4917 to 0.8300 | pass |
-| dc_io1n_ua (uA) | 0.6797 | 99.5 | 0.6576 (30) | 0.5237 to 0.8840 | pass |
-| dc_io2p_ua (uA) | 0.6492 | 99.5 | 0.6636 (30) | 0.5285 to 0.8920 | pass |
-| dc_io2n_ua (uA) | 0.6492 | 99.5 | 0.7380 (30) | 0.5878 to 0.9921 | pass |
+| dc_io1p_ua (uA) | 0.5781 | 99.0 |  |  | not checked |
+| dc_io1n_ua (uA) | 0.7361 | 98.8 |  |  | not checked |
+| dc_io2p_ua (uA) | 0.6135 | 98.8 |  |  | not checked |
+| dc_io2n_ua (uA) | 0.6044 | 98.9 |  |  | not checked |
+
+Not checked: no seed run was given.
 
 The seeds also draw the mismatch of the kit's resistors and capacitors and of w and l, which this analysis leaves out.
 
 ## chain_op at code 31, schematic
 
-880 kit transistors (505 nmos, 375 pmos), each moved by its one-sigma threshold and then its one-sigma current factor from the nominal point; 1772 analyses in 6 ngspice runs, 354 s.
+932 kit transistors (531 nmos, 401 pmos), each moved by its one-sigma threshold and then its one-sigma current factor from the nominal point; 1880 analyses in 8 ngspice runs, 322 s.
 
-Nominal: dc_io1p_ua = -0.0345838, dc_io1n_ua = -0.0366296, dc_io2p_ua = -0.0356041, dc_io2n_ua = -0.0356102.
+Nominal: dc_io1p_ua = -0.0680795, dc_io1n_ua = -0.280052, dc_io2p_ua = -0.174849, dc_io2n_ua = -0.0224841.
 
 ### Largest 25 devices
 
@@ -307,98 +218,102 @@ One sigma of each device, both terms in quadrature.
 
 | device | cell device | w/l (um) | vt (mV) | beta (%) | dc_io1p_ua (uA) | dc_io1n_ua (uA) | dc_io2p_ua (uA) | dc_io2n_ua (uA) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| xdut.xcore.xapf2.xmdb | ccdu xmdb | 12/4 | 1.010 | 0.072 | 0.1613 | 0.1613 | 0.1582 | 0.1582 |
-| xdut.xcore.xapf1.xmpfn1 | ccdu xmpfn1 | 12/4 | 1.010 | 0.072 | 0.1611 | 0.1611 | 0.1580 | 0.1580 |
-| xdut.xcore.xapf1.xmpfn2 | ccdu xmpfn2 | 12/4 | 1.010 | 0.072 | 0.1611 | 0.1611 | 0.1580 | 0.1580 |
-| xdut.xcore.xapf1.xmnfn | ccdu xmnfn | 12/4 | 1.010 | 0.072 | 0.1608 | 0.1608 | 0.1577 | 0.1577 |
-| xdut.xcore.xapf1.xmdb | ccdu xmdb | 12/4 | 1.010 | 0.072 | 0.1552 | 0.1552 | 0.1583 | 0.1583 |
-| xdut.xio1.xmxbp | iout xmxbp | 6/1 | 2.858 | 0.204 | 0.2797 | 0.0004 | 0.0000 | 0.0000 |
-| xdut.xio1.xmxbn | iout xmxbn | 6/1 | 2.858 | 0.204 | 0.0004 | 0.2797 | 0.0000 | 0.0000 |
-| xdut.xio2.xmxbn | iout xmxbn | 6/1 | 2.858 | 0.204 | 0.0000 | 0.0000 | 0.2796 | 0.0004 |
-| xdut.xio2.xmxbp | iout xmxbp | 6/1 | 2.858 | 0.204 | 0.0000 | 0.0000 | 0.0004 | 0.2796 |
-| xdut.xio1.xmxbp1 | iout xmxbp1 | 6/1 | 2.858 | 0.204 | 0.2690 | 0.0004 | 0.0000 | 0.0000 |
-| xdut.xio1.xmxbn1 | iout xmxbn1 | 6/1 | 2.858 | 0.204 | 0.0004 | 0.2689 | 0.0000 | 0.0000 |
-| xdut.xio2.xmxbp1 | iout xmxbp1 | 6/1 | 2.858 | 0.204 | 0.0000 | 0.0000 | 0.0004 | 0.2689 |
-| xdut.xio2.xmxbn1 | iout xmxbn1 | 6/1 | 2.858 | 0.204 | 0.0000 | 0.0000 | 0.2689 | 0.0004 |
-| xdut.xcore.xapf2.xman | ccdu xman | 12/4 | 1.010 | 0.072 | 0.0000 | 0.0000 | 0.1578 | 0.1579 |
-| xdut.xcore.xapf1.xman | ccdu xman | 12/4 | 1.010 | 0.072 | 0.1578 | 0.1578 | 0.0000 | 0.0000 |
-| xdut.xcore.xapf1.xmbn4 | ccdu xmbn4 | 12/4 | 1.010 | 0.072 | 0.1578 | 0.1578 | 0.0000 | 0.0000 |
-| xdut.xcore.xinv.xmpfn1 | ccdu xmpfn1 | 12/4 | 1.010 | 0.072 | 0.1083 | 0.1083 | 0.1105 | 0.1105 |
-| xdut.xcore.xinv.xmpfn2 | ccdu xmpfn2 | 12/4 | 1.010 | 0.072 | 0.1083 | 0.1083 | 0.1105 | 0.1105 |
-| xdut.xcore.xinv.xmnfn | ccdu xmnfn | 12/4 | 1.010 | 0.072 | 0.1081 | 0.1081 | 0.1102 | 0.1102 |
-| xdut.xcore.xinv.xmcn5 | ccdu xmcn5 | 12/4 | 1.010 | 0.072 | 0.0000 | 0.0000 | 0.1103 | 0.1103 |
-| xdut.xcore.xinv.xmdb | ccdu xmdb | 12/4 | 1.010 | 0.072 | 0.1084 | 0.1084 | 0.0000 | 0.0000 |
-| xdut.xcore.xapf2.xmdt | ccdu xmdt | 24/3 | 0.530 | 0.047 | 0.0747 | 0.0747 | 0.0732 | 0.0732 |
-| xdut.xcore.xapf1.xmpfp1 | ccdu xmpfp1 | 24/3 | 0.530 | 0.047 | 0.0747 | 0.0746 | 0.0732 | 0.0732 |
-| xdut.xcore.xapf1.xmpfp2 | ccdu xmpfp2 | 24/3 | 0.530 | 0.047 | 0.0747 | 0.0746 | 0.0732 | 0.0732 |
-| xdut.xcore.xapf1.xmnfp | ccdu xmnfp | 24/3 | 0.530 | 0.047 | 0.0746 | 0.0746 | 0.0732 | 0.0732 |
+| xdut.xcore.xapf2.xmdb | ccdu xmdb | 12/4 | 1.010 | 0.072 | 0.1977 | 0.1966 | 0.1947 | 0.1940 |
+| xdut.xcore.xapf1.xmpfn2 | ccdu xmpfn2 | 12/4 | 1.010 | 0.072 | 0.1973 | 0.1963 | 0.1932 | 0.1937 |
+| xdut.xcore.xapf1.xmpfn1 | ccdu xmpfn1 | 12/4 | 1.010 | 0.072 | 0.1973 | 0.1963 | 0.1932 | 0.1937 |
+| xdut.xcore.xapf1.xmnfn | ccdu xmnfn | 12/4 | 1.010 | 0.072 | 0.1970 | 0.1959 | 0.1929 | 0.1933 |
+| xdut.xcore.xapf1.xmdb | ccdu xmdb | 12/4 | 1.010 | 0.072 | 0.1904 | 0.1917 | 0.1935 | 0.1940 |
+| xdut.xcore.xapf2.xmcn5 | ccdu xmcn5 | 6/4 | 1.429 | 0.102 | 0.0000 | 0.0000 | 0.2736 | 0.0000 |
+| xdut.xcore.xapf1.xmcn5 | ccdu xmcn5 | 6/4 | 1.429 | 0.102 | 0.0000 | 0.2736 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf1.xmdn5 | ccdu xmdn5 | 6/4 | 1.429 | 0.102 | 0.0000 | 0.2736 | 0.0000 | 0.0000 |
+| xdut.xcore.xinv.xmpfn1 | ccdu xmpfn1 | 12/4 | 1.010 | 0.072 | 0.1331 | 0.1325 | 0.1353 | 0.1357 |
+| xdut.xcore.xinv.xmpfn2 | ccdu xmpfn2 | 12/4 | 1.010 | 0.072 | 0.1331 | 0.1325 | 0.1353 | 0.1357 |
+| xdut.xcore.xinv.xmnfn | ccdu xmnfn | 12/4 | 1.010 | 0.072 | 0.1328 | 0.1322 | 0.1350 | 0.1353 |
+| xdut.xcore.xapf2.xmdcn | ccdu xmdcn | 2.5/5 | 1.980 | 0.141 | 0.0000 | 0.0000 | 0.2371 | 0.0000 |
+| xdut.xcore.xapf1.xmdcn | ccdu xmdcn | 2.5/5 | 1.980 | 0.141 | 0.0000 | 0.2371 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf1.xmddn | ccdu xmddn | 2.5/5 | 1.980 | 0.141 | 0.0000 | 0.2371 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf2.xman | ccdu xman | 12/4 | 1.010 | 0.072 | 0.0000 | 0.0000 | 0.0000 | 0.1935 |
+| xdut.xcore.xapf1.xman | ccdu xman | 12/4 | 1.010 | 0.072 | 0.1935 | 0.0000 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf1.xmbn4 | ccdu xmbn4 | 12/4 | 1.010 | 0.072 | 0.1935 | 0.0000 | 0.0000 | 0.0000 |
+| xdut.xcore.xinv.xmcn5 | ccdu xmcn5 | 6/4 | 1.429 | 0.102 | 0.0000 | 0.0000 | 0.0000 | 0.1915 |
+| xdut.xcore.xapf1.xmpfp1 | ccdu xmpfp1 | 24/3 | 0.530 | 0.047 | 0.0957 | 0.0952 | 0.0938 | 0.0940 |
+| xdut.xcore.xapf1.xmpfp2 | ccdu xmpfp2 | 24/3 | 0.530 | 0.047 | 0.0957 | 0.0952 | 0.0938 | 0.0940 |
+| xdut.xcore.xapf2.xmdt | ccdu xmdt | 24/3 | 0.530 | 0.047 | 0.0958 | 0.0953 | 0.0933 | 0.0940 |
+| xdut.xcore.xapf1.xmnfp | ccdu xmnfp | 24/3 | 0.530 | 0.047 | 0.0957 | 0.0952 | 0.0937 | 0.0939 |
+| xdut.xcore.xinv.xmdb | ccdu xmdb | 12/4 | 1.010 | 0.072 | 0.1332 | 0.1325 | 0.0004 | 0.0001 |
+| xdut.xcore.xapf1.xmdt | ccdu xmdt | 24/3 | 0.530 | 0.047 | 0.0923 | 0.0908 | 0.0938 | 0.0940 |
+| xdut.xcore.xapf2.xmdcp | ccdu xmdcp | 7.3/2.2 | 1.123 | 0.100 | 0.0000 | 0.0000 | 0.1852 | 0.0000 |
 
 ### By block instance
 
 | block instance | devices | dc_io1p_ua (uA) | dc_io1n_ua (uA) | dc_io2p_ua (uA) | dc_io2n_ua (uA) |
 |---|---:|---:|---:|---:|---:|
-| xdut.xcore.xapf1 | 98 | 0.4349 | 0.4348 | 0.3554 | 0.3554 |
-| xdut.xio1 | 125 | 0.4987 | 0.4987 | 0.0000 | 0.0000 |
-| xdut.xio2 | 125 | 0.0000 | 0.0000 | 0.4987 | 0.4987 |
-| xdut.xcore.xinv | 98 | 0.2700 | 0.2700 | 0.2456 | 0.2456 |
-| xdut.xcore.xapf2 | 98 | 0.2292 | 0.2292 | 0.2563 | 0.2563 |
-| xdut.xbias | 215 | 0.0002 | 0.0002 | 0.0001 | 0.0001 |
-| xdut.xdac | 58 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| xdut.xcore.xapf1 | 134 | 0.5374 | 0.8063 | 0.4383 | 0.4393 |
+| xdut.xcore.xapf2 | 134 | 0.2832 | 0.2817 | 0.5308 | 0.3168 |
+| xdut.xcore.xinv | 134 | 0.3335 | 0.3318 | 0.3023 | 0.4297 |
+| xdut.xio1n | 44 | 0.0000 | 0.0972 | 0.0000 | 0.0000 |
+| xdut.xio2p | 44 | 0.0000 | 0.0000 | 0.0971 | 0.0000 |
+| xdut.xio1p | 44 | 0.0971 | 0.0000 | 0.0000 | 0.0000 |
+| xdut.xio2n | 44 | 0.0000 | 0.0000 | 0.0000 | 0.0970 |
+| xdut.xbias | 233 | 0.0001 | 0.0042 | 0.0020 | 0.0001 |
+| xdut.xdac | 58 | 0.0000 | 0.0007 | 0.0003 | 0.0000 |
 | xdut.xrect | 28 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
 | xdut.xcore | 6 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
 | xdut.xota | 29 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
 
 ### By cell and device
 
-The largest 25 of 559; the csv beside the report holds every device.
+The largest 25 of 532; the csv beside the report holds every device.
 
 | cell and device | devices | dc_io1p_ua (uA) | dc_io1n_ua (uA) | dc_io2p_ua (uA) | dc_io2n_ua (uA) |
 |---|---:|---:|---:|---:|---:|
-| ccdu xmdb | 3 | 0.2487 | 0.2487 | 0.2238 | 0.2238 |
-| ccdu xmpfn1 | 3 | 0.2102 | 0.2101 | 0.1928 | 0.1928 |
-| ccdu xmpfn2 | 3 | 0.2102 | 0.2101 | 0.1928 | 0.1928 |
-| iout xmxbp | 2 | 0.2797 | 0.0004 | 0.0004 | 0.2796 |
-| iout xmxbn | 2 | 0.0004 | 0.2797 | 0.2796 | 0.0004 |
-| ccdu xmnfn | 3 | 0.1938 | 0.1937 | 0.1924 | 0.1924 |
-| iout xmxbp1 | 2 | 0.2690 | 0.0004 | 0.0004 | 0.2689 |
-| iout xmxbn1 | 2 | 0.0004 | 0.2689 | 0.2689 | 0.0004 |
-| ccdu xman | 3 | 0.1578 | 0.1578 | 0.1578 | 0.1579 |
-| ccdu xmbn4 | 3 | 0.1578 | 0.1578 | 0.0000 | 0.0000 |
-| ccdu xmdt | 3 | 0.1163 | 0.1163 | 0.1036 | 0.1036 |
-| ccdu xmpfp1 | 3 | 0.0988 | 0.0988 | 0.0909 | 0.0909 |
-| ccdu xmpfp2 | 3 | 0.0988 | 0.0988 | 0.0909 | 0.0909 |
-| iout xdba3 | 2 | 0.0000 | 0.1323 | 0.1323 | 0.0000 |
-| iout xdbb3 | 2 | 0.1323 | 0.0000 | 0.0000 | 0.1323 |
-| ccdu xmnfp | 3 | 0.0914 | 0.0914 | 0.0908 | 0.0908 |
-| ccdu xmcn5 | 3 | 0.0000 | 0.0000 | 0.1103 | 0.1103 |
-| iout xmxtn | 2 | 0.0003 | 0.1084 | 0.1084 | 0.0003 |
-| iout xmxtp | 2 | 0.1084 | 0.0003 | 0.0003 | 0.1084 |
-| iout xmxtn1 | 2 | 0.0000 | 0.1070 | 0.1070 | 0.0000 |
-| iout xmxtp1 | 2 | 0.1070 | 0.0000 | 0.0000 | 0.1070 |
-| iout xmnna | 2 | 0.0740 | 0.0744 | 0.0744 | 0.0741 |
-| iout xmnpb | 2 | 0.0744 | 0.0740 | 0.0741 | 0.0744 |
-| iout xmnnb | 2 | 0.0736 | 0.0742 | 0.0742 | 0.0736 |
-| iout xmnpa | 2 | 0.0742 | 0.0736 | 0.0736 | 0.0742 |
-| the other 534 | 819 | 0.2667 | 0.2666 | 0.2319 | 0.2319 |
+| ccdu xmdb | 3 | 0.3051 | 0.3049 | 0.2745 | 0.2744 |
+| ccdu xmpfn1 | 3 | 0.2576 | 0.2563 | 0.2359 | 0.2365 |
+| ccdu xmpfn2 | 3 | 0.2576 | 0.2563 | 0.2359 | 0.2365 |
+| ccdu xmnfn | 3 | 0.2376 | 0.2364 | 0.2355 | 0.2360 |
+| ccdu xmcn5 | 3 | 0.0000 | 0.2736 | 0.2736 | 0.1915 |
+| ccdu xmdcn | 3 | 0.0000 | 0.2371 | 0.2371 | 0.1700 |
+| ccdu xman | 3 | 0.1935 | 0.0000 | 0.1355 | 0.1935 |
+| ccdu xmdcp | 3 | 0.0000 | 0.1852 | 0.1852 | 0.1341 |
+| ccdu xmdt | 3 | 0.1486 | 0.1472 | 0.1323 | 0.1330 |
+| ccdu xmdn5 | 3 | 0.0000 | 0.2736 | 0.0000 | 0.0000 |
+| ccdu xmxcn | 3 | 0.0000 | 0.1670 | 0.1670 | 0.1196 |
+| ccdu xmpfp2 | 3 | 0.1259 | 0.1252 | 0.1154 | 0.1157 |
+| ccdu xmpfp1 | 3 | 0.1259 | 0.1252 | 0.1154 | 0.1157 |
+| ccdu xmddn | 3 | 0.0000 | 0.2371 | 0.0000 | 0.0000 |
+| ccdu xmnfp | 3 | 0.1163 | 0.1158 | 0.1154 | 0.1156 |
+| ccdu xmcp5 | 3 | 0.0000 | 0.1314 | 0.1314 | 0.0953 |
+| ccdu xmxcp | 3 | 0.0000 | 0.1306 | 0.1306 | 0.0945 |
+| ccdu xmbn4 | 3 | 0.1935 | 0.0000 | 0.0000 | 0.0000 |
+| ccdu xmddp | 3 | 0.0000 | 0.1852 | 0.0000 | 0.0000 |
+| ccdu xmdbn | 3 | 0.1021 | 0.1013 | 0.0781 | 0.0785 |
+| ccdu xmxn | 3 | 0.1014 | 0.1006 | 0.0774 | 0.0778 |
+| ccdu xmxdn | 3 | 0.0000 | 0.1670 | 0.0000 | 0.0000 |
+| ccdu xmap | 3 | 0.0939 | 0.0000 | 0.0675 | 0.0939 |
+| ccdu xmdp5 | 3 | 0.0000 | 0.1314 | 0.0000 | 0.0000 |
+| ccdu xmxdp | 3 | 0.0000 | 0.1306 | 0.0000 | 0.0000 |
+| the other 507 | 857 | 0.1887 | 0.1639 | 0.1120 | 0.1117 |
 
 ### Total
 
 | figure | linear sigma | threshold share (%) | seeds sigma (n) | 95 % interval | check |
 |---|---:|---:|---:|---:|---:|
-| dc_io1p_ua (uA) | 0.7505 | 99.2 | 0.6595 (30) | 0.5252 to 0.8866 | pass |
-| dc_io1n_ua (uA) | 0.7504 | 99.2 | 0.7091 (30) | 0.5647 to 0.9532 | pass |
-| dc_io2p_ua (uA) | 0.7078 | 99.3 | 0.7192 (30) | 0.5728 to 0.9669 | pass |
-| dc_io2n_ua (uA) | 0.7078 | 99.3 | 0.8102 (30) | 0.6452 to 1.0891 | pass |
+| dc_io1p_ua (uA) | 0.6997 | 98.7 |  |  | not checked |
+| dc_io1n_ua (uA) | 0.9214 | 98.2 |  |  | not checked |
+| dc_io2p_ua (uA) | 0.7581 | 98.3 |  |  | not checked |
+| dc_io2n_ua (uA) | 0.6982 | 98.7 |  |  | not checked |
+
+Not checked: no seed run was given.
 
 The seeds also draw the mismatch of the kit's resistors and capacitors and of w and l, which this analysis leaves out.
 
 ## chain_ac at code 16, schematic
 
-978 kit transistors (556 nmos, 422 pmos), each moved by its one-sigma threshold and then its one-sigma current factor from the nominal point; 1968 analyses in 6 ngspice runs, 506 s.
+1066 kit transistors (598 nmos, 468 pmos), each moved by its one-sigma threshold and then its one-sigma current factor from the nominal point; 2148 analyses in 8 ngspice runs, 507 s.
 
-ac from 363.21 to 400.44 kHz, 400 points a decade.
+ac from 359.58 to 396.44 kHz, 400 points a decade.
 
-Nominal: quad_error_deg = 0.5502, amp_mismatch_pct = 1.892.
+Nominal: quad_error_deg = 0.5348, amp_mismatch_pct = 1.1872.
 
 ### Largest 25 devices
 
@@ -406,86 +321,90 @@ One sigma of each device, both terms in quadrature.
 
 | device | cell device | w/l (um) | vt (mV) | beta (%) | quad_error_deg (deg) | amp_mismatch_pct (%) |
 |---|---:|---:|---:|---:|---:|---:|
-| xdut.xio1.xmxbp1 | iout xmxbp1 | 6/1 | 2.858 | 0.204 | 0.0014 | 1.7227 |
-| xdut.xio1.xmxbp | iout xmxbp | 6/1 | 2.858 | 0.204 | 0.0006 | 1.6968 |
-| xdut.xio2.xmxbn | iout xmxbn | 6/1 | 2.858 | 0.204 | 0.0045 | 0.9136 |
-| xdut.xio1.xmxtp1 | iout xmxtp1 | 12/1 | 1.299 | 0.115 | 0.0190 | 0.9067 |
-| xdut.xio2.xmxbn1 | iout xmxbn1 | 6/1 | 2.858 | 0.204 | 0.0049 | 0.8971 |
-| xdut.xio1.xmxtp | iout xmxtp | 12/1 | 1.299 | 0.115 | 0.0189 | 0.8943 |
-| xdut.xio1.xmnpb | iout xmnpb | 10/2 | 1.565 | 0.112 | 0.0240 | 0.6069 |
-| xdut.xio1.xmnpa | iout xmnpa | 10/2 | 1.565 | 0.112 | 0.0065 | 0.5942 |
-| xdut.xio1.xdbb3 | iout xdbb3 | 12/2 | 1.429 | 0.102 | 0.0061 | 0.5517 |
-| xdut.xio2.xdba3 | iout xdba3 | 12/2 | 1.429 | 0.102 | 0.0028 | 0.4863 |
-| xdut.xio2.xmxtn | iout xmxtn | 12/1 | 1.299 | 0.115 | 0.0002 | 0.4787 |
-| xdut.xio2.xmxtn1 | iout xmxtn1 | 12/1 | 1.299 | 0.115 | 0.0001 | 0.4769 |
-| xdut.xio1.xmopb | iout xmopb | 96/2 | 0.505 | 0.036 | 0.0043 | 0.3933 |
-| xdut.xio1.xdbb2 | iout xdbb2 | 6/2 | 2.021 | 0.144 | 0.0043 | 0.3895 |
-| xdut.xio2.xmonb | iout xmonb | 96/2 | 0.505 | 0.036 | 0.0020 | 0.3435 |
-| xdut.xio2.xdba2 | iout xdba2 | 6/2 | 2.021 | 0.144 | 0.0020 | 0.3427 |
-| xdut.xio2.xmnna | iout xmnna | 10/2 | 1.565 | 0.112 | 0.0094 | 0.3200 |
-| xdut.xio2.xmnnb | iout xmnnb | 10/2 | 1.565 | 0.112 | 0.0064 | 0.3171 |
-| xdut.xio2.xmnpa | iout xmnpa | 10/2 | 1.565 | 0.112 | 0.0215 | 0.2828 |
-| xdut.xio2.xmnpb | iout xmnpb | 10/2 | 1.565 | 0.112 | 0.0092 | 0.2804 |
-| xdut.xio1.xdbb0 | iout xdbb0 | 3/2 | 2.858 | 0.204 | 0.0030 | 0.2748 |
-| xdut.xio1.xdbb1 | iout xdbb1 | 3/2 | 2.858 | 0.204 | 0.0030 | 0.2747 |
-| xdut.xio2.xdba0 | iout xdba0 | 3/2 | 2.858 | 0.204 | 0.0014 | 0.2415 |
-| xdut.xio2.xdba1 | iout xdba1 | 3/2 | 2.858 | 0.204 | 0.0014 | 0.2415 |
-| xdut.xio2.xdta3 | iout xdta3 | 24/2 | 0.650 | 0.058 | 0.0024 | 0.1890 |
+| xdut.xcore.xapf2.xmcn5 | ccdu xmcn5 | 6/4 | 1.429 | 0.102 | 0.0007 | 0.1632 |
+| xdut.xcore.xinv.xman | ccdu xman | 12/4 | 1.010 | 0.072 | 0.0009 | 0.1505 |
+| xdut.xcore.xapf1.xmdb | ccdu xmdb | 12/4 | 1.010 | 0.072 | 0.0146 | 0.1394 |
+| xdut.xcore.xapf2.xmdcn | ccdu xmdcn | 2.5/5 | 1.980 | 0.141 | 0.0101 | 0.1355 |
+| xdut.xcore.xapf1.xmbn4 | ccdu xmbn4 | 12/4 | 1.010 | 0.072 | 0.0022 | 0.1237 |
+| xdut.xcore.xapf1.xman | ccdu xman | 12/4 | 1.010 | 0.072 | 0.0022 | 0.1237 |
+| xdut.xcore.xapf2.xmdb | ccdu xmdb | 12/4 | 1.010 | 0.072 | 0.0120 | 0.1106 |
+| xdut.xcore.xapf2.xmdcp | ccdu xmdcp | 7.3/2.2 | 1.123 | 0.100 | 0.0015 | 0.1045 |
+| xdut.xcore.xapf2.xmxcn | ccdu xmxcn | 5.04/5 | 1.394 | 0.100 | 0.0071 | 0.0957 |
+| xdut.xcore.xapf2.xmn3 | ccdu xmn3 | 8/4 | 1.237 | 0.088 | 0.0950 | 0.0013 |
+| xdut.xcore.xapf1.xmpfn1 | ccdu xmpfn1 | 12/4 | 1.010 | 0.072 | 0.0538 | 0.0772 |
+| xdut.xcore.xapf1.xmpfn2 | ccdu xmpfn2 | 12/4 | 1.010 | 0.072 | 0.0538 | 0.0772 |
+| xdut.xcore.xapf2.xmn1 | ccdu xmn1 | 8/4 | 1.237 | 0.088 | 0.0940 | 0.0015 |
+| xdut.xcore.xapf1.xmnfn | ccdu xmnfn | 12/4 | 1.010 | 0.072 | 0.0901 | 0.0230 |
+| xdut.xcore.xapf1.xmn3 | ccdu xmn3 | 8/4 | 1.237 | 0.088 | 0.0917 | 0.0069 |
+| xdut.xcore.xapf1.xmn1 | ccdu xmn1 | 8/4 | 1.237 | 0.088 | 0.0908 | 0.0071 |
+| xdut.xcore.xinv.xmpfn2 | ccdu xmpfn2 | 12/4 | 1.010 | 0.072 | 0.0476 | 0.0773 |
+| xdut.xcore.xinv.xmpfn1 | ccdu xmpfn1 | 12/4 | 1.010 | 0.072 | 0.0476 | 0.0773 |
+| xdut.xcore.xinv.xmnfn | ccdu xmnfn | 12/4 | 1.010 | 0.072 | 0.0898 | 0.0071 |
+| xdut.xio2p.xdb3 | iout xdb3 | 3.2/8 | 1.383 | 0.099 | 0.0003 | 0.0811 |
+| xdut.xio1p.xdb3 | iout xdb3 | 3.2/8 | 1.383 | 0.099 | 0.0003 | 0.0810 |
+| xdut.xcore.xinv.xmap | ccdu xmap | 24/3 | 0.530 | 0.047 | 0.0018 | 0.0782 |
+| xdut.xcore.xapf2.xmdbn | ccdu xmdbn | 6/6 | 1.167 | 0.083 | 0.0724 | 0.0270 |
+| xdut.xcore.xapf2.xmxn | ccdu xmxn | 6/6 | 1.167 | 0.083 | 0.0720 | 0.0271 |
+| xdut.xcore.xapf1.xmdbn | ccdu xmdbn | 6/6 | 1.167 | 0.083 | 0.0709 | 0.0298 |
 
 ### By block instance
 
 | block instance | devices | quad_error_deg (deg) | amp_mismatch_pct (%) |
 |---|---:|---:|---:|
-| xdut.xio1 | 125 | 0.0665 | 3.0119 |
-| xdut.xio2 | 125 | 0.0589 | 1.7783 |
-| xdut.xcore.xapf1 | 98 | 0.2393 | 0.2831 |
-| xdut.xcore.xapf2 | 98 | 0.2140 | 0.1848 |
-| xdut.xcore.xinv | 98 | 0.1088 | 0.2142 |
-| xdut.xdac | 58 | 0.0334 | 0.0037 |
-| xdut.xbias | 215 | 0.0110 | 0.0311 |
-| xdut.xrect | 28 | 0.0061 | 0.0123 |
-| xrep | 98 | 0.0033 | 0.0014 |
-| xdut.xcore | 6 | 0.0001 | 0.0001 |
+| xdut.xcore.xapf2 | 134 | 0.2146 | 0.3054 |
+| xdut.xcore.xapf1 | 134 | 0.2399 | 0.2757 |
+| xdut.xcore.xinv | 134 | 0.1209 | 0.2141 |
+| xdut.xio2p | 44 | 0.0666 | 0.1736 |
+| xdut.xio1p | 44 | 0.0643 | 0.1736 |
+| xdut.xdac | 58 | 0.0338 | 0.0029 |
+| xdut.xbias | 233 | 0.0113 | 0.0235 |
+| xdut.xrect | 28 | 0.0060 | 0.0116 |
+| xdut.xio1n | 44 | 0.0004 | 0.0039 |
+| xrep | 134 | 0.0032 | 0.0011 |
+| xdut.xio2n | 44 | 0.0023 | 0.0009 |
+| xdut.xcore | 6 | 0.0001 | 0.0000 |
 | xdut.xota | 29 | 0.0000 | 0.0000 |
 
 ### By cell and device
 
-The largest 25 of 559; the csv beside the report holds every device.
+The largest 25 of 532; the csv beside the report holds every device.
 
 | cell and device | devices | quad_error_deg (deg) | amp_mismatch_pct (%) |
 |---|---:|---:|---:|
-| iout xmxbp1 | 2 | 0.0014 | 1.7227 |
-| iout xmxbp | 2 | 0.0006 | 1.6968 |
-| iout xmxbn | 2 | 0.0045 | 0.9136 |
-| iout xmxtp1 | 2 | 0.0190 | 0.9067 |
-| iout xmxbn1 | 2 | 0.0049 | 0.8971 |
-| iout xmxtp | 2 | 0.0189 | 0.8943 |
-| iout xmnpb | 2 | 0.0257 | 0.6685 |
-| iout xmnpa | 2 | 0.0224 | 0.6580 |
-| iout xdbb3 | 2 | 0.0061 | 0.5517 |
-| iout xdba3 | 2 | 0.0028 | 0.4863 |
-| iout xmxtn | 2 | 0.0002 | 0.4787 |
-| iout xmxtn1 | 2 | 0.0001 | 0.4769 |
-| iout xmopb | 2 | 0.0043 | 0.3933 |
-| iout xdbb2 | 2 | 0.0043 | 0.3895 |
-| iout xmonb | 2 | 0.0020 | 0.3435 |
-| iout xdba2 | 2 | 0.0020 | 0.3427 |
-| iout xmnna | 2 | 0.0098 | 0.3200 |
-| iout xmnnb | 2 | 0.0147 | 0.3171 |
-| iout xdbb0 | 2 | 0.0030 | 0.2748 |
-| iout xdbb1 | 2 | 0.0030 | 0.2747 |
-| iout xdba0 | 2 | 0.0014 | 0.2415 |
-| iout xdba1 | 2 | 0.0014 | 0.2415 |
-| iout xdta3 | 2 | 0.0024 | 0.1890 |
-| ccdu xmdb | 4 | 0.0099 | 0.1819 |
-| iout xmppb | 2 | 0.0046 | 0.1788 |
-| the other 534 | 926 | 0.3487 | 0.5447 |
+| ccdu xman | 4 | 0.0024 | 0.1948 |
+| ccdu xmdb | 4 | 0.0201 | 0.1779 |
+| ccdu xmcn5 | 4 | 0.0008 | 0.1632 |
+| ccdu xmdcn | 4 | 0.0101 | 0.1355 |
+| ccdu xmn3 | 4 | 0.1320 | 0.0072 |
+| ccdu xmn1 | 4 | 0.1307 | 0.0074 |
+| ccdu xmpfn2 | 4 | 0.0719 | 0.1092 |
+| ccdu xmpfn1 | 4 | 0.0719 | 0.1092 |
+| ccdu xmnfn | 4 | 0.1272 | 0.0241 |
+| ccdu xmbn4 | 4 | 0.0022 | 0.1237 |
+| iout xdb3 | 4 | 0.0004 | 0.1146 |
+| ccdu xmdbn | 4 | 0.1015 | 0.0402 |
+| ccdu xmxn | 4 | 0.1011 | 0.0404 |
+| ccdu xmdcp | 4 | 0.0015 | 0.1045 |
+| iout xmob | 4 | 0.0003 | 0.1029 |
+| ccdu xmap | 4 | 0.0018 | 0.0960 |
+| ccdu xmxcn | 4 | 0.0071 | 0.0957 |
+| iout xdt3 | 4 | 0.0005 | 0.0914 |
+| ccdu xmbn | 4 | 0.0825 | 0.0069 |
+| ccdu xmbn1 | 4 | 0.0825 | 0.0068 |
+| iout xmot | 4 | 0.0001 | 0.0819 |
+| iout xdb2 | 4 | 0.0003 | 0.0811 |
+| iout xmln | 4 | 0.0802 | 0.0046 |
+| ccdu xmdt | 4 | 0.0135 | 0.0754 |
+| ccdu xmib | 4 | 0.0760 | 0.0055 |
+| the other 507 | 966 | 0.1414 | 0.1948 |
 
 ### Total
 
 | figure | linear sigma | threshold share (%) | seeds sigma (n) | 95 % interval | check |
 |---|---:|---:|---:|---:|---:|
-| quad_error_deg (deg) | 0.3522 | 98.4 | 0.4220 (30) | 0.3361 to 0.5673 | pass |
-| amp_mismatch_pct (%) | 3.5207 | 99.7 | 3.9093 (30) | 3.1134 to 5.2553 | pass |
+| quad_error_deg (deg) | 0.3579 | 98.4 |  |  | not checked |
+| amp_mismatch_pct (%) | 0.5255 | 96.0 |  |  | not checked |
+
+Not checked: no seed run was given.
 
 The seeds also draw the mismatch of the kit's resistors and capacitors and of w and l, which this analysis leaves out.

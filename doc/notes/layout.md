@@ -10,7 +10,7 @@ C1 and C2 are 16 cap_cmim units of 53.4 um on a 57 um pitch in a 4 x 4 common-ce
 
 The three CCDUs sit to the right of the array. APF2 is below the horizontal bus and APF1 is its mirror image above it, so the two sections are mirrored about the array's axis and see the same gradients. INV sits at the end, beside APF2, and Ra with its three range switches beside APF1. The bus is one Metal5 line a net between the sections, and the array's plate lines and vss reach it from the left.
 
-Each CCDU is drawn in rows from its netlist, each row with a channel above it of one Metal3 track a net. Every device terminal reaches its track by its own Metal2 column, and a net on several tracks or shared with the rest of the core gets one Metal4 column down to the bus. Matched devices are split into equal parallel units and placed in mirrored sequences within their rows. A row's finger limit sets how each unit is folded, and every finger is a whole multiple of 10 nm. The rows, bottom to top in APF2 and INV:
+Each CCDU is drawn in rows from its netlist, each row with a channel above it of one Metal3 track a net. Every device terminal reaches its track by its own Metal2 column, and a net on several tracks or shared with the rest of the core gets one Metal4 column down to the bus. Matched devices are split into equal parallel units and placed in mirrored sequences within their rows. Each unit is folded into the fingers that the schematic's ng gives (ng over the units of the placement), so the schematic simulates the finger width that is drawn; layout/core.py fails where ng does not divide into the units, where a finger is wider than its row allows, or where it is not a whole multiple of 10 nm (core notes, the crossed taps' offset on the extracted core). The rows, bottom to top in APF2 and INV:
 
 | row | widest finger | order |
 |---|---|---|
@@ -31,18 +31,17 @@ Every PMOS sits in an NWell on its own bulk net with an ntap1 wired to that net 
 
 ## Results
 
-From `signoff run signoff/core.toml -j 3` on the tree of this note (extracted core, capacitance only), which took 48 s:
+From `signoff run signoff/core.toml -j 2` on the tree of this note (extracted core, capacitance only), which took 78 s, and `make rules`:
 
 | figure | value |
 |---|---|
-| size | 788.7 x 794.0 um (core.area_um2 626,164) |
+| size | 869.6 x 782.4 um (core.area_um2 680,424) |
 | DRC, the kit's KLayout deck | 0 errors (density and antenna rules not run) |
 | LVS, Magic and Netgen | match, 438 devices and 27 ports, the 20 shorted dummy capacitors dropped |
-| devices in the extracted netlist | 693 MOS (408 in the schematic, before the unit split), 42 cap_cmim (20 of them the shorted dummies), 8 rppd |
-| wiring capacitance | 11.8 pF (core.wiring_fF) |
-| p1, p2 and pa to all other nets | 503, 500 and 158 fF (summed from the extracted netlist by hand) |
-| p1 to p2 | 132 fF, 0.3 % of C1, from the plate lines that pass over units of the other capacitor |
-| open core's 360-degree frequency at the code-31 bias | 534 kHz typ, 430 kHz slow, 654 kHz fast, 521 kHz cold (at least 400) |
+| devices in the extracted netlist | 801 MOS, 42 cap_cmim (20 of them the shorted dummies), 8 rppd |
+| wiring capacitance | 12.3 pF (core.wiring_fF) |
+| p1, p2 and pa to all other nets | 491, 501 and 159 fF (summed from the extracted netlist by a script, by hand) |
+| open core's 360-degree frequency at the code-31 bias | 533 kHz typ, 430 kHz slow, 653 kHz fast, 520 kHz cold (at least 400) |
 
 A first draw of this CCDU, with its output diodes and taps at 2.4 times the area and capacitor units of 48.6 um, measured 838.2 x 847.9 um and 421 kHz at slow. Its lines were taken back to their first size for distortion (core notes), which brought the units back to 53.4 um.
 

@@ -152,3 +152,23 @@ With polarity made in the core and one buffer a pin, `make dcmatch` at code 16 (
 | after, APF1 / APF2 / INV | 0.41 / 0.22 / 0.34 | 0.62 / 0.22 / 0.34 | 0.34 / 0.41 / 0.31 | 0.34 / 0.25 / 0.43 |
 
 The buffers' share fell from about 0.5 uA to 0.1 uA a pin, as planned. What is left is the CCDUs'. Their NMOS line devices (xmdb and the n- and p-feed taps, 12/4, each 0.20 to 0.25 uA over the three sections) lead at every pin, since their offsets move the loop's own DC, and the pins now see it 1.25 times larger through r = 2.5. The crossings add to every pin that takes a crossed tap: the half-width first-stage copies (xmcn5, xmdn5, 6.1/4) about 0.21 uA each, the NMOS crossing diodes (2.5/5) 0.18 uA and the PMOS ones (7.3/2.2) 0.14 uA. io1n, which takes two crossed taps, is therefore worse than before, and the other three pins are better. At mean plus three sigma the linear figures reach about 1.8 uA (io1p) to 2.4 uA (io1n), so the DC rows at code 16 stay open until the DC servo. Codes 7, 15 and 31 and chain_ac at code 16 were not run on this tree (open items).
+
+## Linear analysis after the crossed taps' finger match
+
+After every CCDU device took the drawn finger count into its schematic (core notes, the crossed taps' offset on the extracted core), `make dcmatch DCMATCH_CODES="16 15 31" JOBS=8` ran chain_op at codes 16, 15 and 31 and chain_ac at code 16 (schematic, typ, 932 and 1066 transistors, eight ngspice runs, 26 minutes in all; tables in doc/notes/dcmatch.md). Codes 3 and 7 have no Newton point (make nodesets on the same tree), so dcmatch has no table there. The seeds are 30 samples of `signoff sim signoff/meaphase.toml chain_ac chain_op --samples 30 --corner typ --at code=16` by hand on the same tree (extracted core); their sample sigma is set beside the linear sum, and every sum lies within the seeds' 95 % chi-square interval (0.80 to 1.34 times the sample sigma for 30 samples).
+
+| one sigma at code 16 | io1p (uA) | io1n (uA) | io2p (uA) | io2n (uA) | amplitude mismatch (%) | quadrature error (deg) |
+|---|---|---|---|---|---|---|
+| before the output path (commit 5248419, dcmatch.md of that commit) | 0.680 | 0.680 | 0.649 | 0.649 | 3.521 | 0.352 |
+| the output path as first drawn (commit fd9954f) | 0.584 | 0.745 | 0.620 | 0.611 | not run | not run |
+| linear, after the finger match | 0.578 | 0.736 | 0.614 | 0.604 | 0.526 | 0.358 |
+| seeds, after the finger match (mean, sigma) | -0.013, 0.636 | -0.142, 0.781 | 0.141, 0.555 | -0.146, 0.518 | 1.570, 0.590 | 0.272, 0.335 |
+
+| linear one sigma at codes 15 and 31 (uA) | io1p | io1n | io2p | io2n |
+|---|---|---|---|---|
+| code 15, before the output path | 0.917 | 0.916 | 0.864 | 0.864 |
+| code 15, after the finger match | 0.865 | 1.168 | 0.955 | 0.839 |
+| code 31, before the output path | 0.751 | 0.750 | 0.708 | 0.708 |
+| code 31, after the finger match | 0.700 | 0.921 | 0.758 | 0.698 |
+
+The finger match moved the random part by under 0.02 uA: what it removed was the systematic offset of the crossed taps on the extracted core, whose mean at io1n had been 2.37 uA over the seeds of the signoff run of commit fd9954f and is now -0.14 uA. The amplitude mismatch's linear sigma fell from 3.52 to 0.53 % with the buffers' crossing mirrors gone. Its largest terms are now the NMOS output line of the CCDUs (xman, xmdb, xmbn4, 12/4, 0.12 to 0.15 % each) and APF2's tap-C crossing (xmcn5 0.16 %, xmdcn 0.14 %, xmdcp 0.10 %, xmxcn 0.10 %). The seeds' mean of 1.57 % is systematic, open items give its analysis.
