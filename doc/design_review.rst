@@ -391,7 +391,7 @@ The output path was rebuilt after a review of the landed circuits, whose linear 
      - Review of the landed circuits: iout1's n loop carried no signal but its idle current and its offset, which reached io1n.
      - serious
      - The buffers have no idle loop.
-     - dc_io1n: 5.02 uA at mean plus three sigma at code 16, against 2.06 uA before, because on the extracted core the crossed taps carry a systematic offset (2.47 uA at io1n in the osc run at typ, code 16) that the schematic does not show; open (signoff/pending, crossed_tap_dc).
+     - dc_io1n: 5.02 uA at mean plus three sigma at code 16, against 2.06 uA before, because on the extracted core the crossed taps carry a systematic offset (2.47 uA at io1n in the osc run at typ, code 16) that the schematic does not show. After the finger match (case 65): 2.48 uA, mean -0.14 uA, in the signoff run of commit 4489e9c; open until the servo (signoff/pending).
    * - 52
      - Review of the landed circuits: iout1's p loop took both of APF1's taps at u = 4 and made about half of the 1.24 % second harmonic at the fast corner.
      - serious
@@ -441,7 +441,7 @@ The output path was rebuilt after a review of the landed circuits, whose linear 
      - Build: at the plan's core swing, THD of Io1 at typ, code 16 was 1.32 to 1.41 % with the new output path.
      - serious
      - The set point iset is 5 uA (0.8 of 6.25 uA) and the buffers' gain 2.5, 5, 10 and 20, so the pins stay at 20 uA. Every tap offset reaches its pin 1.25 times larger. The review of the changes asks for the overshoot, the rectifier's accuracy at the lower level and the lower ranges to be checked.
-     - thd: 0.75 (typ), 0.96 (slow), 0.92 (fast) and 0.80 % (cold) at code 16 on the extracted core, against 0.83, 0.67, 1.45 and 1.22 % before, so the row is met. amplitude_overshoot at code 31: 22.4 % at cold, code 31 (0.01 % typ, 3.1 % slow, 3.3 % fast), against 2.5 % before; missed, and left off signoff/pending so that CI fails on it. amplitude at codes 4 and 8: 18.77 to 18.90 uA and 18.88 to 19.03 uA where the run gave them; the code-4 overshoot is 145 % at cold (signoff/pending).
+     - thd: 0.75 (typ), 0.96 (slow), 0.92 (fast) and 0.80 % (cold) at code 16 on the extracted core, against 0.83, 0.67, 1.45 and 1.22 % before, so the row is met. amplitude_overshoot at code 31: 22.4 % at cold, code 31 (0.01 % typ, 3.1 % slow, 3.3 % fast), against 2.5 % before; missed, and left off signoff/pending so that CI fails on it. Met again after case 66. amplitude at codes 4 and 8: 18.77 to 18.90 uA and 18.88 to 19.03 uA where the run gave them; the code-4 overshoot is 145 % at cold (signoff/pending).
    * - 62
      - Review of the changes as built: the fast crossings' 0.75 % gain error reaches Io2 at half weight, and the buffers' smaller diode groups in the lower ranges raise their ratio error 1.8 and 2.45 times, so the amplitude mismatch could reach 3.4 to 3.7 % at code 7 and 4.6 to 4.9 % at code 3.
      - moderate
@@ -473,12 +473,12 @@ The first signoff run of the output path on the extracted core (commit fd9954f) 
      - Build: on the extracted core the pins with crossed taps carried a systematic DC (2.47 uA at io1n, 1.1 to 1.4 uA at io2p and io2n in the osc run at typ, code 16; 0.15 uA at io1n on the schematic) and the amplitude mismatch a mean of 2.2 %. layout/core.py had split each device into fingers from its row's widest finger alone, so a device and its ratioed copy were drawn at different finger widths (the NMOS crossing diode 2.5/5 as two fingers of 1.25 um against 2.53 um in its copy), and the kit's models are not linear in finger width: two 1.25 um fingers carry 3.5 % less than one of 2.5 um at the same drive.
      - serious
      - The schematic's ng is the drawn finger count of every CCDU device, and layout/core.py takes it from there and fails where it cannot draw it. Copies take the fingers of their diodes (core notes, the crossed taps' offset on the extracted core).
-     - osc by hand on the redrawn extracted core at typ, code 16: DC of io1p, io1n, io2p and io2n -0.076, -0.11, -0.092 and 0.022 uA, Io2 over Io1 1.10 %; at cold, code 31 io1n -0.365 uA (3.68 uA before). ``signoff run signoff/core.toml``: DRC clean, LVS matched, 869.6 x 782.4 um.
+     - osc by hand on the redrawn extracted core at typ, code 16: DC of io1p, io1n, io2p and io2n -0.076, -0.11, -0.092 and 0.022 uA, Io2 over Io1 1.10 %; at cold, code 31 io1n -0.365 uA (3.68 uA before). ``signoff run signoff/core.toml``: DRC clean, LVS matched, 869.6 x 782.4 um. Signoff run of commit 4489e9c (30 seeds, typ, code 16): pin DC at mean plus three sigma 1.70 to 2.48 uA with means of -0.15 to 0.14 uA (2.24 to 5.02 uA and means up to 2.37 uA before), amplitude mismatch 3.34 % (4.02 % before); both rows stay open (signoff/pending).
    * - 66
      - Build: on the extracted core at cold the osc bench's operating point with en low came from ngspice's transient fallback, which left vy at 0.80 V instead of 1.36 V, so the enable edge also released vy and the code-31 start overshot by 22.4 %.
      - serious
      - The osc bench sets rshunt to 1 TOhm (1.6 pA at a pin), and Newton converges at the disabled point at every corner. osc_post and the model's reader fail a run whose log shows a transient operating point.
-     - osc by hand at cold, code 31: overshoot 0.011 %; the bench's operating point alone converged by Newton at codes 1 and 31 at all four corners. amplitude_overshoot in the signoff run at every corner.
+     - osc by hand at cold, code 31: overshoot 0.011 %; the bench's operating point alone converged by Newton at codes 1 and 31 at all four corners. amplitude_overshoot in the signoff run of commit 4489e9c: 0.02 (typ), 0.23 (slow), 9.75 (fast) and 0.07 % (cold), met; osc_post found no transient operating point in its 20 osc runs.
    * - 67
      - Build: at the lower set point range 4 no longer holds its oscillation (0.49 uA at typ, code 1): its amplitude bursts and dies, because the core's loop gain there rises with amplitude.
      - serious

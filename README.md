@@ -24,30 +24,30 @@ Taps A and B of a CCDU give +Iz and its crossed taps C and D give -Iz. io1p take
 
 ## Results
 
-Every figure in this table comes from the `signoff run signoff/meaphase.toml` that `.ci/run` made on a clean clone of commit fd9954f (section Run time). That run simulates the extracted netlist of the drawn core (APF1, APF2, INV, C1, C2 and Ra, capacitance only) and the schematics of the other blocks, so freq_code1, freq_code31 and thd are judged on the extracted core, as the specification asks. signoff's own table labels these figures 'schematic', because the other blocks are schematics (signoff/pending, view_label). The core's layout figures below come from `signoff run signoff/core.toml`.
+Every figure in this table comes from the `signoff run signoff/meaphase.toml` that `.ci/run` made on a clean clone of commit 4489e9c (section Run time). That run simulates the extracted netlist of the drawn core (APF1, APF2, INV, C1, C2 and Ra, capacitance only) and the schematics of the other blocks, so freq_code1, freq_code31 and thd are judged on the extracted core, as the specification asks. signoff's own table labels these figures 'schematic', because the other blocks are schematics (signoff/pending, view_label). The core's layout figures below come from `signoff run signoff/core.toml`.
 
 | figure | limit | typ | slow | fast | cold |
 |---|---|---|---|---|---|
-| frequency at code 1 (kHz) | at most 100 | 12.8 | 23.7 | no value | no value |
-| frequency at code 16 (kHz) |  | 375.1 | 301.8 | 461.2 | 364.4 |
-| frequency at code 31 (kHz) | at least 400 | 545.7 | 438.5 | 671.2 | 528.4 |
-| phase error at code 16 (deg) | at most 1.5 at typ | 0.65 | 0.59 | 0.72 | 0.60 |
-| amplitude of Io1 at code 16 (uA) | 18 to 22 | 19.09 | 19.00 | 19.15 | 19.05 |
-| THD of Io1 at code 16 (%) | at most 1 | 0.75 | 0.96 | 0.92 | 0.80 |
-| settling at code 16 (cycles) | at most 100 | 17.1 | 19.7 | 19.5 | 17.0 |
-| overshoot at code 31 (%) | at most 20 | 0.01 | 3.1 | 3.3 | 22.4 |
-| supply current at code 16 (uA) | at most 500 at typ | 477 | 469 | 490 | 441 |
-| supply current at code 31 (uA) |  | 613 | 600 | 633 | 567 |
-| largest pin current with en low (nA) | at most 10 | 1.4e-05 | 0.0049 | 0.00026 | 0.0015 |
-| amplitude of Io1 at code 4 (uA) | 18 to 22 | 18.85 | 18.77 | 18.90 | 18.81 |
-| amplitude of Io1 at code 8 (uA) | 18 to 22 | 18.97 | 18.88 | 19.03 | 18.94 |
-| amplitude of Io1 at code 1 (uA) | 18 to 22 | 0.49 | 0.18 | no value | no value |
-| overshoot at codes 1, 4 and 8 (%) | at most 20 | 84.2, 10.2, 0.003 | 261.2, 23.7, 0.02 | no value, 14.4, 0.0002 | no value, 145.0, 1.4 |
-| model frequency against the transistors at code 16 (%) | -3 to 3 | 0.59 | 1.27 | 0.17 | 1.07 |
+| frequency at code 1 (kHz) | at most 100 | 12.3 | 11.9 | 21.8 | 55.1 |
+| frequency at code 16 (kHz) |  | 373.6 | 300.8 | 458.9 | 363.0 |
+| frequency at code 31 (kHz) | at least 400 | 543.8 | 437.2 | 668.3 | 526.6 |
+| phase error at code 16 (deg) | at most 1.5 at typ | 0.67 | 0.60 | 0.76 | 0.61 |
+| amplitude of Io1 at code 16 (uA) | 18 to 22 | 19.11 | 19.02 | 19.18 | 19.06 |
+| THD of Io1 at code 16 (%) | at most 1 | 0.72 | 0.93 | 0.90 | 0.77 |
+| settling at code 16 (cycles) | at most 100 | 14.1 | 17.7 | 15.5 | 20.0 |
+| overshoot at code 31 (%) | at most 20 | 0.02 | 0.23 | 9.75 | 0.07 |
+| supply current at code 16 (uA) | at most 500 at typ | 475 | 467 | 488 | 439 |
+| supply current at code 31 (uA) |  | 611 | 597 | 631 | 564 |
+| largest pin current with en low (nA) | at most 10 | 0.0016 | 0.0034 | 0.0015 | 0.0015 |
+| amplitude of Io1 at code 4 (uA) | 18 to 22 | 18.86 | 18.78 | 18.93 | 18.82 |
+| amplitude of Io1 at code 8 (uA) | 18 to 22 | 18.99 | 18.89 | 19.06 | 18.95 |
+| amplitude of Io1 at code 1 (uA) | 18 to 22 | 0.28 | 0.08 | 0.46 | 18.72 |
+| overshoot at codes 1, 4 and 8 (%) | at most 20 | 89.2, 13.0, 0.05 | 88.8, 13.2, 0.02 | 167.5, 13.1, 0.08 | 325.9, 149.2, 0.69 |
+| model frequency against the transistors at code 16 (%) | -3 to 3 | 1.11 | 1.15 | 0.19 | 1.06 |
 
-Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op, same run, extracted core), the quadrature error is 1.43 degrees at mean plus three sigma (limit 3, stretch 1), the amplitude mismatch of Io2 against Io1 4.02 % (limit 3 %) and the DC of the pins 2.24 (io1p), 2.83 (io2n), 2.98 (io2p) and 5.02 uA (io1n) (limit 1 uA). The output path now makes polarity in the core: the buffers' crossing mirrors, which gave 13.9 % of amplitude mismatch, are gone, and make dcmatch puts 0.10 uA a pin on the buffers against about 0.5 uA before (doc/notes/mismatch_blocks.md). The pins that take crossed taps carry a systematic DC on the extracted core (2.47 uA at io1n and 1.2 to 1.4 uA at io2p and io2n in the osc run at typ, code 16) that the schematic does not show, and the amplitude mismatch's mean of 2.2 % comes from the same taps; its cause is open (signoff/pending, crossed_tap_dc). The lower set point that brought THD under 1 % at every corner left the code-31 overshoot at 22.4 % at cold, and range 4 (code 1) no longer holds its oscillation. At fast and cold the osc runs at code 1 did not finish in their 20 minutes, so freq_code1 has no value there, and that run ended SIGNOFF FAIL (Run time).
+Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op, same run, extracted core), the quadrature error is 1.27 degrees at mean plus three sigma (limit 3, stretch 1), the amplitude mismatch of Io2 against Io1 3.34 % (limit 3 %, mean 1.57 %, sigma 0.59 %) and the DC of the pins 1.92 (io1p), 2.48 (io1n), 1.81 (io2p) and 1.70 uA (io2n) (limit 1 uA), against 4.02 % and 2.24 to 5.02 uA on the first draw of the crossed taps. That draw split a device and its ratioed copy into fingers of different widths, and the kit's models are not linear in finger width, which put a systematic offset of up to 2.5 uA on the pins with crossed taps; every CCDU device now carries its drawn finger count in the schematic, and the layout takes it from there (doc/notes/core.md). What is left of the DC is random and comes from the CCDUs' line devices, which the DC servo is to take out; the amplitude mismatch's mean is the sections' gain below one at the crossing (doc/notes/open_items.md). At codes 15 and 31 the DC reaches 4.44 and 3.33 uA (io1n), and codes 3 and 7 have no figure, since chain_op has no Newton point in ranges 3 and 4. The osc bench now finds its disabled operating point by Newton at every corner, which brought the code-31 overshoot at cold from 22.4 to 0.07 %. Range 4 (codes 1 to 3) still bursts and dies at three corners; its set point and gain are the work of the lower ranges (signoff/pending).
 
-The model row compares the Verilog-A model, fitted from the CCDU block benches at each corner, with the transistors (the extracted core and the other blocks as schematics) from the same enable edge at code 16. The planted fault ccdu_loop_diode, the p-loop diode of the CCDU schematic at half width, moves the model 20.6 to 21.7 % away from the transistors and is caught by model_frequency. doc/notes/model.md gives the model's equations, its fit and its sweep over all 32 codes.
+The model row compares the Verilog-A model, fitted from the CCDU block benches at each corner, with the transistors (the extracted core and the other blocks as schematics) from the same enable edge at code 16. The planted fault ccdu_loop_diode, the p-loop diode of the CCDU schematic at half width, moves the model 21.9 to 22.7 % away from the transistors (signoff run of commit 4489e9c) and is caught by model_frequency. doc/notes/model.md gives the model's equations, its fit and its sweep over all 32 codes.
 
 The [datasheet](doc/datasheet.md) is generated by `make datasheet` from the signoff run and the model sweep, with each figure's view and run.
 
@@ -120,4 +120,4 @@ The script differs from the kit's deck in two places. The deck's wide-spacing ch
 
 ## Run time
 
-`.ci/run` on a clean clone of commit fd9954f, with ../shared beside it, an empty HOME and on PATH only the system's folders, took 52 minutes 1 second on 8 cores and 358 CPU minutes (user and system time of all its processes, by /usr/bin/time), exit 1: over the 30 minutes that CI is allowed, and SIGNOFF FAIL for signoff/meaphase.toml (SIGNOFF PASS for signoff/core.toml). The osc runs at code 1 at fast and cold ran into their 20-minute limit, so freq_code1, amplitude_code1 and overshoot_code1_4_8 have no value there, and amplitude_overshoot misses at cold, code 31 (22.4 %); the other misses are listed in signoff/pending. The commit was not run on 2 cores. make model and make datasheet were not run after it, so doc/datasheet.md still shows the run of commit a3b251c.
+`.ci/run` on a clean clone of commit 4489e9c, with ../shared beside it, an empty HOME and on PATH only the system's folders, took 31 minutes 28 seconds on 8 cores and 227 CPU minutes (user and system time of all its processes, by /usr/bin/time), exit 0: SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/meaphase.toml, every miss on the pending list. That is 1.5 minutes over the 30 minutes that CI is allowed (signoff/pending, ci_time). The osc runs take most of it: at 50 steps a cycle each runs 5.5 to 9 minutes on one core, and the four at code 1, where range 4 bursts, 11.5 to 16.5 minutes. On 2 cores the same run needs at least 113 minutes, its CPU time over two, against the 100 allowed (ci_time). doc/datasheet.md and its plots were made by `make model` and `make datasheet` on the same clone after that run.

@@ -4,7 +4,7 @@
 
 meaphase is a quadrature sinusoidal current source on IHP SG13G2 for a wearable bioimpedance chip. Two current-mode all-pass sections and an inverting amplifier, each a current-controlled current differencing unit (CCDU), form a loop that oscillates where the two sections give 180 degrees. The all-pass sections have grounded capacitors (C1, C2) and the inverter a resistor (Ra). An amplitude loop (a full-wave current rectifier and a five-transistor OTA) sets the inverter's bias, which holds the loop gain at one and Io1 at 20 uA peak.
 
-Two output buffers deliver Io1 and -Io1 from the first section and Io2 and -Io2 in quadrature, so the four outputs stand at 0, 90, 180 and 270 degrees. A 5-bit code scales the bias of the two all-pass sections and tunes the frequency over 100 to 400 kHz. The source runs from 3.0 to 3.6 V over -20 to 85 C. Every figure in this datasheet is untrimmed.
+Each output pin has its own buffer, fed by two core taps of the pin's own sign: Io1 and -Io1 from the first section, Io2 and -Io2 from the second section less the inverter, so the four outputs stand at 0, 90, 180 and 270 degrees. A 5-bit code scales the bias of the two all-pass sections and tunes the frequency over 100 to 400 kHz. The source runs from 3.0 to 3.6 V over -20 to 85 C. Every figure in this datasheet is untrimmed.
 
 ## Block diagram
 
@@ -14,15 +14,15 @@ Two output buffers deliver Io1 and -Io1 from the first section and Io2 and -Io2 
    +------------------------------------------------+
    |                                                |
    +--> APF1 (C1) ----> APF2 (C2) ----> INV (Ra) ---+
-          |               |               ^
-          |               |               | IBa
-          +---> rect <----+               |
-          |      |        |               |
-          v      |        v               |
-        iout     |      iout              |
-   io1p, io1n    |   io2p, io2n           |
-                 v                        |
-             ota5t, Cint -----------------+
+          |  |            |  |            |  ^
+          |  |            |  +--- taps ---+  | IBa
+          |  +--> rect <--+       |          |
+          |        |              |          |
+          v        |              v          |
+     iout, iout    |         iout, iout      |
+    io1p, io1n     |         io2p, io2n      |
+                   v                         |
+               ota5t, Cint ------------------+
 ```
 
 ## Pins
@@ -59,49 +59,48 @@ The figures come from the signoff run build/signoff/meaphase. Min and Max are ta
 
 | Parameter | Limit | Min | Typ | Max | Unit | Taken over | View | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| oscillation frequency at code 1, extracted core (freq_code1) | at most 100 | 39.8 | 54.8 | 71.15 | kHz | typ, slow, fast and cold, code 1 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_1 | met |
-| oscillation frequency at code 31, extracted core (freq_code31) | at least 400 | 443 | 552.3 | 680.6 | kHz | typ, slow, fast and cold, code 31 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_31 | met |
-| phase of Io2 against Io1 less 90 degrees at the loop's 180-degree frequency, mean plus and minus three sigma (quadrature_error) | at least -3, at most 3 | -0.6761 |  | 1.856 | deg | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_ac/typ_code_16_sample_{1..30} | met |
-| stretch: quadrature error of 1 degree (quadrature_error_stretch) | at least -1, at most 1 | -0.6761 |  | 1.856 | deg | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_ac/typ_code_16_sample_{1..30} | missed (stretch) |
-| amplitude of Io2 over Io1, less one, at the loop's 180-degree frequency (amplitude_mismatch) | at least -3, at most 3 | -9.521 |  | 13.93 | % | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_ac/typ_code_16_sample_{1..30} | missed |
-| DC current of output Io1 into its load (dc_io1p) | at least -1, at most 1 | -2.06 |  | 1.645 | uA | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_op/typ_code_16_sample_{1..30} | missed |
-| DC current of output -Io1 into its load (dc_io1n) | at least -1, at most 1 | -1.881 |  | 2.064 | uA | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_op/typ_code_16_sample_{1..30} | missed |
-| DC current of output Io2 into its load (dc_io2p) | at least -1, at most 1 | -2.026 |  | 1.955 | uA | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_op/typ_code_16_sample_{1..30} | missed |
-| DC current of output -Io2 into its load (dc_io2n) | at least -1, at most 1 | -2.216 |  | 2.212 | uA | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_op/typ_code_16_sample_{1..30} | missed |
-| THD of Io1 over the last 20 cycles with the amplitude loop closed, extracted core (thd) | at most 1 | 0.6665 | 0.8324 | 1.453 | % | typ, slow, fast and cold, code 16 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_16 | missed |
-| stretch: THD of 0.3 % (thd_stretch) | at most 0.3 | 0.6665 | 0.8324 | 1.453 | % | typ, slow, fast and cold, code 16 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_16 | missed (stretch) |
-| cycles from the enable edge until the amplitude of Io1 stays within 5 % of its final value (settling) | at most 100 | 9.186 | 9.599 | 21.02 | cycles | typ, slow, fast and cold, code 16 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_16 | met |
-| mean supply current over the last 20 cycles, taken from the transient (supply_current) | at most 500 | 408.5 | 408.5 | 408.5 | uA | typ, code 16 | extracted core | signoff run, spec/osc/typ_code_16 | met |
-| peak amplitude of Io1 over the last 20 cycles, at every corner (amplitude) | at least 18, at most 22 | 19.02 | 19.11 | 19.12 | uA | typ, slow, fast and cold, code 16 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_16 | met |
-| worst distance of -Io1, Io2 and -Io2 from 180, -90 and 90 degrees against Io1, at the typical corner (phase_error_typ) | at most 1.5 | 0.7756 | 0.7756 | 0.7756 | deg | typ, code 16 | extracted core | signoff run, spec/osc/typ_code_16 | met |
-| largest cycle amplitude of Io1 after enable over its final amplitude, less one (amplitude_overshoot) | at most 20 | 0.0003 | 0.0215 | 2.482 | % | typ, slow, fast and cold, code 31 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_31 | met |
-| frequency of the Verilog-A model, fitted at the same corner, against the transistors (model_frequency) | at least -3, at most 3 | -0.535 | 0.028 | 0.729 | % | typ, slow, fast and cold, code 16 | model against extracted core | signoff run, spec/model/{typ,slow,fast,cold}_code_16 | met |
-| peak amplitude of Io1 at code 1 (amplitude_code1) | at least 18, at most 22 | 1.471 | 14.24 | 14.4 | uA | typ, slow, fast and cold, code 1 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_1 | missed |
-| peak amplitude of Io1 at code 4 (amplitude_code4) | at least 18, at most 22 | 18.24 | 18.37 | 18.47 | uA | typ, slow, fast and cold, code 4 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_4 | met |
-| peak amplitude of Io1 at code 8 (amplitude_code8) | at least 18, at most 22 | 18.88 | 18.97 | 18.98 | uA | typ, slow, fast and cold, code 8 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_8 | met |
-| largest cycle amplitude of Io1 after enable over its final amplitude, less one, codes 1, 4 and 8 (overshoot_code1_4_8) | at most 20 | 0.0023 |  | 106.5 | % | typ, slow, fast and cold, codes 1, 4 and 8 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_{1,4,8} | missed |
+| oscillation frequency at code 1, extracted core (freq_code1) | at most 100 | 11.94 | 12.26 | 55.07 | kHz | typ, slow, fast and cold, code 1 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_1 | met |
+| oscillation frequency at code 31, extracted core (freq_code31) | at least 400 | 437.2 | 543.8 | 668.3 | kHz | typ, slow, fast and cold, code 31 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_31 | met |
+| phase of Io2 against Io1 less 90 degrees at the loop's 180-degree frequency, mean plus and minus three sigma (quadrature_error) | at least -3, at most 3 | -0.7319 |  | 1.275 | deg | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_ac/typ_code_16_sample_{1..30} | met |
+| stretch: quadrature error of 1 degree (quadrature_error_stretch) | at least -1, at most 1 | -0.7319 |  | 1.275 | deg | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_ac/typ_code_16_sample_{1..30} | missed (stretch) |
+| amplitude of Io2 over Io1, less one, at the loop's 180-degree frequency (amplitude_mismatch) | at least -3, at most 3 | -0.2008 |  | 3.34 | % | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_ac/typ_code_16_sample_{1..30} | missed |
+| DC current of output Io1 into its load (dc_io1p) | at least -1, at most 1 | -1.922 |  | 1.896 | uA | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_op/typ_code_16_sample_{1..30} | missed |
+| DC current of output -Io1 into its load (dc_io1n) | at least -1, at most 1 | -2.485 |  | 2.201 | uA | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_op/typ_code_16_sample_{1..30} | missed |
+| DC current of output Io2 into its load (dc_io2p) | at least -1, at most 1 | -1.523 |  | 1.805 | uA | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_op/typ_code_16_sample_{1..30} | missed |
+| DC current of output -Io2 into its load (dc_io2n) | at least -1, at most 1 | -1.698 |  | 1.407 | uA | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_op/typ_code_16_sample_{1..30} | missed |
+| THD of Io1 over the last 20 cycles with the amplitude loop closed, extracted core (thd) | at most 1 | 0.7158 | 0.7158 | 0.9341 | % | typ, slow, fast and cold, code 16 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_16 | met |
+| stretch: THD of 0.3 % (thd_stretch) | at most 0.3 | 0.7158 | 0.7158 | 0.9341 | % | typ, slow, fast and cold, code 16 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_16 | missed (stretch) |
+| cycles from the enable edge until the amplitude of Io1 stays within 5 % of its final value (settling) | at most 100 | 14.06 | 14.06 | 20.02 | cycles | typ, slow, fast and cold, code 16 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_16 | met |
+| mean supply current over the last 20 cycles, taken from the transient (supply_current) | at most 500 | 474.9 | 474.9 | 474.9 | uA | typ, code 16 | extracted core | signoff run, spec/osc/typ_code_16 | met |
+| peak amplitude of Io1 over the last 20 cycles, at every corner (amplitude) | at least 18, at most 22 | 19.02 | 19.11 | 19.18 | uA | typ, slow, fast and cold, code 16 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_16 | met |
+| worst distance of -Io1, Io2 and -Io2 from 180, -90 and 90 degrees against Io1, at the typical corner (phase_error_typ) | at most 1.5 | 0.6688 | 0.6688 | 0.6688 | deg | typ, code 16 | extracted core | signoff run, spec/osc/typ_code_16 | met |
+| largest cycle amplitude of Io1 after enable over its final amplitude, less one (amplitude_overshoot) | at most 20 | 0.0232 | 0.0232 | 9.749 | % | typ, slow, fast and cold, code 31 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_31 | met |
+| frequency of the Verilog-A model, fitted at the same corner, against the transistors (model_frequency) | at least -3, at most 3 | 0.19 | 1.112 | 1.153 | % | typ, slow, fast and cold, code 16 | model against extracted core | signoff run, spec/model/{typ,slow,fast,cold}_code_16 | met |
+| peak amplitude of Io1 at code 1 (amplitude_code1) | at least 18, at most 22 | 0.0817 | 0.2802 | 18.72 | uA | typ, slow, fast and cold, code 1 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_1 | missed |
+| peak amplitude of Io1 at code 4 (amplitude_code4) | at least 18, at most 22 | 18.78 | 18.86 | 18.93 | uA | typ, slow, fast and cold, code 4 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_4 | met |
+| peak amplitude of Io1 at code 8 (amplitude_code8) | at least 18, at most 22 | 18.89 | 18.99 | 19.06 | uA | typ, slow, fast and cold, code 8 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_8 | met |
+| largest cycle amplitude of Io1 after enable over its final amplitude, less one, codes 1, 4 and 8 (overshoot_code1_4_8) | at most 20 | 0.0188 |  | 325.9 | % | typ, slow, fast and cold, codes 1, 4 and 8 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_{1,4,8} | missed |
 | DC current of output io1p at the top code of each range and code 31, mean plus and minus three sigma (dc_io1p_codes) | at least -1, at most 1 |  |  |  | uA |  |  |  | not measured |
 | DC current of output io1n at the top code of each range and code 31, mean plus and minus three sigma (dc_io1n_codes) | at least -1, at most 1 |  |  |  | uA |  |  |  | not measured |
 | DC current of output io2p at the top code of each range and code 31, mean plus and minus three sigma (dc_io2p_codes) | at least -1, at most 1 |  |  |  | uA |  |  |  | not measured |
 | DC current of output io2n at the top code of each range and code 31, mean plus and minus three sigma (dc_io2n_codes) | at least -1, at most 1 |  |  |  | uA |  |  |  | not measured |
-| largest pin current with en low, from the operating point that the osc run starts from, since a disabled source must not drive the patient (disabled_current) | at most 10 | 1.501e-06 | 0.0003824 | 0.01893 | nA | typ, slow, fast and cold, code 16 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_16 | met |
+| largest pin current with en low, from the operating point that the osc run starts from, since a disabled source must not drive the patient (disabled_current) | at most 10 | 0.001501 | 0.001636 | 0.003391 | nA | typ, slow, fast and cold, code 16 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_16 | met |
 
 ### Unmet rows
 
-10 rows are missed in this run, given with the worst figure and the point where it was taken. A stretch row is a goal beyond its limit.
+9 rows are missed in this run, given with the worst figure and the point where it was taken. A stretch row is a goal beyond its limit.
 
 | Row | Worst | Limit | At | View |
 |---|---|---|---|---|
-| quadrature_error_stretch, stretch | 1.856 deg | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
-| amplitude_mismatch | 13.934 % | at least -3, at most 3 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
-| dc_io1p | -2.06 uA | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
-| dc_io1n | 2.0645 uA | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
-| dc_io2p | -2.0263 uA | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
-| dc_io2n | -2.2163 uA | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
-| thd | 1.453 % | at most 1 | fast, code 16 | extracted core |
-| thd_stretch, stretch | 1.453 % | at most 0.3 | fast, code 16 | extracted core |
-| amplitude_code1 | 1.4713 uA | at least 18, at most 22 | cold, code 1 | extracted core |
-| overshoot_code1_4_8 | 106.52 % | at most 20 | fast, code 1 | extracted core |
+| quadrature_error_stretch, stretch | 1.275 deg | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
+| amplitude_mismatch | 3.3397 % | at least -3, at most 3 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
+| dc_io1p | -1.922 uA | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
+| dc_io1n | -2.4845 uA | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
+| dc_io2p | 1.8054 uA | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
+| dc_io2n | -1.6984 uA | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
+| thd_stretch, stretch | 0.9341 % | at most 0.3 | slow, code 16 | extracted core |
+| amplitude_code1 | 0.0817 uA | at least 18, at most 22 | slow, code 1 | extracted core |
+| overshoot_code1_4_8 | 325.89 % | at most 20 | cold, code 1 | extracted core |
 
 Not measured in this run: dc_io1p_codes, dc_io1n_codes, dc_io2p_codes and dc_io2n_codes.
 
@@ -135,10 +134,10 @@ The model is fitted at each corner, and its frequency is compared with that of t
 
 | Corner | Code | Model (kHz) | Transistors (kHz) | Error (%) |
 |---|---|---|---|---|
-| typ | 16 | 379.0 | 378.9 | +0.03 |
-| slow | 16 | 306.9 | 304.7 | +0.73 |
-| fast | 16 | 463.4 | 465.9 | -0.54 |
-| cold | 16 | 369.8 | 368.0 | +0.47 |
+| typ | 16 | 377.8 | 373.6 | +1.11 |
+| slow | 16 | 304.1 | 300.7 | +1.15 |
+| fast | 16 | 459.8 | 459.0 | +0.19 |
+| cold | 16 | 366.9 | 363.1 | +1.06 |
 
 ### Model sweep
 
@@ -146,37 +145,37 @@ These figures come from the Verilog-A model, not from the transistors (build/mod
 
 | Code | f typ | f slow | f fast | f cold | A typ | A slow | A fast | A cold | THD typ | THD slow | THD fast | THD cold |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 65.1 | 51.2 | 82.0 | 65.5 | 19.80 | 19.77 | 19.85 | 19.80 | 1.06 | 1.28 | 0.90 | 1.15 |
-| 2 | 103.2 | 81.9 | 128.8 | 102.6 | 19.94 | 19.91 | 19.98 | 19.93 | 0.49 | 0.67 | 0.39 | 0.74 |
-| 3 | 135.0 | 107.7 | 167.6 | 133.5 | 20.00 | 19.97 | 20.04 | 19.98 | 0.41 | 0.57 | 0.31 | 0.62 |
-| 4 | 164.1 | 131.2 | 203.2 | 161.5 | 20.05 | 20.04 | 20.09 | 20.05 | 1.38 | 1.96 | 0.97 | 2.07 |
-| 5 | 188.6 | 151.2 | 233.0 | 185.3 | 20.08 | 20.06 | 20.11 | 20.06 | 1.15 | 1.65 | 0.80 | 1.69 |
-| 6 | 211.1 | 169.5 | 260.3 | 207.1 | 20.09 | 20.07 | 20.14 | 20.07 | 0.98 | 1.42 | 0.67 | 1.42 |
-| 7 | 231.9 | 186.5 | 285.5 | 227.3 | 20.11 | 20.08 | 20.15 | 20.08 | 0.85 | 1.24 | 0.58 | 1.22 |
-| 8 | 254.0 | 204.7 | 312.1 | 248.6 | 20.10 | 20.06 | 20.15 | 20.06 | 0.59 | 0.66 | 0.55 | 0.74 |
-| 9 | 271.8 | 219.3 | 333.8 | 266.0 | 20.11 | 20.08 | 20.18 | 20.08 | 0.53 | 0.61 | 0.48 | 0.67 |
-| 10 | 288.7 | 233.2 | 354.4 | 282.4 | 20.13 | 20.09 | 20.19 | 20.09 | 0.48 | 0.56 | 0.42 | 0.60 |
-| 11 | 304.9 | 246.4 | 374.0 | 298.1 | 20.14 | 20.10 | 20.20 | 20.10 | 0.43 | 0.52 | 0.37 | 0.55 |
-| 12 | 320.3 | 259.0 | 392.7 | 313.1 | 20.15 | 20.11 | 20.22 | 20.11 | 0.40 | 0.48 | 0.33 | 0.51 |
-| 13 | 335.1 | 271.1 | 410.7 | 327.4 | 20.16 | 20.12 | 20.23 | 20.12 | 0.37 | 0.45 | 0.30 | 0.47 |
-| 14 | 349.3 | 282.7 | 427.9 | 341.2 | 20.17 | 20.12 | 20.24 | 20.13 | 0.34 | 0.42 | 0.28 | 0.44 |
-| 15 | 363.0 | 293.9 | 444.6 | 354.5 | 20.17 | 20.13 | 20.24 | 20.13 | 0.32 | 0.40 | 0.25 | 0.41 |
-| 16 | 380.1 | 308.1 | 465.1 | 371.0 | 20.17 | 20.12 | 20.24 | 20.12 | 0.57 | 0.54 | 0.56 | 0.55 |
-| 17 | 392.5 | 318.3 | 480.2 | 383.1 | 20.18 | 20.13 | 20.25 | 20.13 | 0.52 | 0.49 | 0.51 | 0.51 |
-| 18 | 404.6 | 328.1 | 494.9 | 394.8 | 20.18 | 20.14 | 20.26 | 20.14 | 0.47 | 0.45 | 0.46 | 0.47 |
-| 19 | 416.3 | 337.7 | 509.2 | 406.3 | 20.19 | 20.14 | 20.27 | 20.15 | 0.43 | 0.42 | 0.42 | 0.43 |
-| 20 | 427.7 | 347.1 | 523.1 | 417.4 | 20.20 | 20.15 | 20.27 | 20.15 | 0.40 | 0.39 | 0.39 | 0.40 |
-| 21 | 438.8 | 356.2 | 536.6 | 428.2 | 20.21 | 20.16 | 20.28 | 20.16 | 0.37 | 0.36 | 0.36 | 0.38 |
-| 22 | 449.6 | 365.0 | 549.8 | 438.8 | 20.21 | 20.16 | 20.29 | 20.16 | 0.35 | 0.34 | 0.33 | 0.35 |
-| 23 | 460.2 | 373.7 | 562.6 | 449.1 | 20.22 | 20.17 | 20.30 | 20.17 | 0.32 | 0.32 | 0.31 | 0.33 |
-| 24 | 470.5 | 382.1 | 575.2 | 459.1 | 20.23 | 20.18 | 20.30 | 20.18 | 0.30 | 0.30 | 0.29 | 0.31 |
-| 25 | 480.5 | 390.4 | 587.4 | 469.0 | 20.23 | 20.18 | 20.31 | 20.18 | 0.28 | 0.29 | 0.27 | 0.29 |
-| 26 | 490.4 | 398.4 | 599.4 | 478.6 | 20.24 | 20.19 | 20.32 | 20.18 | 0.27 | 0.27 | 0.25 | 0.28 |
-| 27 | 500.0 | 406.3 | 611.1 | 488.0 | 20.24 | 20.19 | 20.32 | 20.19 | 0.25 | 0.26 | 0.24 | 0.26 |
-| 28 | 509.4 | 414.0 | 622.6 | 497.2 | 20.25 | 20.20 | 20.33 | 20.19 | 0.24 | 0.24 | 0.22 | 0.25 |
-| 29 | 518.6 | 421.6 | 633.9 | 506.2 | 20.25 | 20.20 | 20.34 | 20.20 | 0.23 | 0.23 | 0.21 | 0.24 |
-| 30 | 527.7 | 429.0 | 644.9 | 515.1 | 20.26 | 20.21 | 20.34 | 20.20 | 0.22 | 0.22 | 0.20 | 0.23 |
-| 31 | 536.6 | 436.2 | 655.7 | 523.7 | 20.26 | 20.21 | 20.35 | 20.20 | 0.20 | 0.21 | 0.19 | 0.22 |
+| 1 | 64.1 | 50.3 | 80.7 | 64.4 | 19.84 | 19.80 | 19.88 | 19.84 | 0.76 | 0.94 | 0.63 | 0.88 |
+| 2 | 102.8 | 81.4 | 128.1 | 102.1 | 19.96 | 19.93 | 20.00 | 19.95 | 0.40 | 0.55 | 0.31 | 0.61 |
+| 3 | 134.8 | 107.3 | 167.1 | 133.1 | 20.01 | 19.98 | 20.06 | 19.99 | 0.34 | 0.47 | 0.25 | 0.50 |
+| 4 | 163.5 | 130.4 | 202.0 | 160.6 | 20.06 | 20.03 | 20.10 | 20.05 | 1.08 | 1.54 | 0.77 | 1.63 |
+| 5 | 188.2 | 150.4 | 231.9 | 184.5 | 20.08 | 20.05 | 20.12 | 20.06 | 0.90 | 1.31 | 0.63 | 1.34 |
+| 6 | 210.8 | 168.7 | 259.2 | 206.3 | 20.09 | 20.07 | 20.14 | 20.07 | 0.76 | 1.13 | 0.53 | 1.13 |
+| 7 | 231.7 | 185.7 | 284.4 | 226.5 | 20.10 | 20.07 | 20.15 | 20.08 | 0.66 | 0.98 | 0.46 | 0.97 |
+| 8 | 252.9 | 203.0 | 309.9 | 246.9 | 20.11 | 20.07 | 20.17 | 20.08 | 0.42 | 0.52 | 0.39 | 0.57 |
+| 9 | 271.0 | 217.7 | 331.8 | 264.3 | 20.13 | 20.09 | 20.18 | 20.09 | 0.38 | 0.47 | 0.34 | 0.52 |
+| 10 | 288.1 | 231.5 | 352.4 | 280.8 | 20.14 | 20.10 | 20.20 | 20.10 | 0.34 | 0.44 | 0.30 | 0.47 |
+| 11 | 304.4 | 244.8 | 372.1 | 296.5 | 20.15 | 20.11 | 20.21 | 20.11 | 0.31 | 0.41 | 0.27 | 0.43 |
+| 12 | 320.0 | 257.4 | 390.8 | 311.5 | 20.16 | 20.11 | 20.22 | 20.12 | 0.29 | 0.38 | 0.24 | 0.40 |
+| 13 | 334.9 | 269.5 | 408.8 | 325.9 | 20.17 | 20.12 | 20.23 | 20.12 | 0.26 | 0.35 | 0.22 | 0.37 |
+| 14 | 349.3 | 281.1 | 426.0 | 339.7 | 20.17 | 20.12 | 20.24 | 20.13 | 0.24 | 0.33 | 0.20 | 0.34 |
+| 15 | 363.1 | 292.2 | 442.6 | 353.0 | 20.18 | 20.12 | 20.24 | 20.14 | 0.23 | 0.31 | 0.18 | 0.32 |
+| 16 | 379.0 | 305.2 | 461.6 | 368.1 | 20.18 | 20.13 | 20.25 | 20.13 | 0.37 | 0.36 | 0.37 | 0.38 |
+| 17 | 391.6 | 315.4 | 476.8 | 380.3 | 20.19 | 20.14 | 20.26 | 20.14 | 0.34 | 0.33 | 0.34 | 0.35 |
+| 18 | 403.9 | 325.4 | 491.6 | 392.1 | 20.20 | 20.14 | 20.27 | 20.15 | 0.31 | 0.31 | 0.31 | 0.32 |
+| 19 | 415.8 | 335.0 | 505.9 | 403.6 | 20.21 | 20.15 | 20.27 | 20.16 | 0.29 | 0.29 | 0.28 | 0.30 |
+| 20 | 427.4 | 344.3 | 519.8 | 414.8 | 20.21 | 20.16 | 20.28 | 20.16 | 0.26 | 0.27 | 0.26 | 0.28 |
+| 21 | 438.6 | 353.4 | 533.4 | 425.6 | 20.22 | 20.16 | 20.29 | 20.17 | 0.24 | 0.25 | 0.24 | 0.26 |
+| 22 | 449.6 | 362.3 | 546.6 | 436.2 | 20.23 | 20.17 | 20.30 | 20.17 | 0.23 | 0.23 | 0.22 | 0.24 |
+| 23 | 460.3 | 371.0 | 559.5 | 446.5 | 20.23 | 20.18 | 20.30 | 20.18 | 0.21 | 0.22 | 0.21 | 0.23 |
+| 24 | 470.8 | 379.4 | 572.0 | 456.6 | 20.24 | 20.18 | 20.31 | 20.18 | 0.20 | 0.21 | 0.19 | 0.22 |
+| 25 | 481.0 | 387.6 | 584.3 | 466.4 | 20.24 | 20.19 | 20.32 | 20.18 | 0.19 | 0.20 | 0.18 | 0.21 |
+| 26 | 490.9 | 395.7 | 596.3 | 476.0 | 20.25 | 20.19 | 20.32 | 20.19 | 0.18 | 0.19 | 0.17 | 0.20 |
+| 27 | 500.7 | 403.5 | 608.0 | 485.4 | 20.25 | 20.20 | 20.33 | 20.19 | 0.17 | 0.18 | 0.16 | 0.18 |
+| 28 | 510.2 | 411.2 | 619.5 | 494.6 | 20.26 | 20.20 | 20.34 | 20.20 | 0.16 | 0.17 | 0.15 | 0.18 |
+| 29 | 519.6 | 418.8 | 630.8 | 503.7 | 20.27 | 20.21 | 20.34 | 20.20 | 0.15 | 0.16 | 0.14 | 0.17 |
+| 30 | 528.8 | 426.2 | 641.8 | 512.5 | 20.27 | 20.22 | 20.35 | 20.20 | 0.14 | 0.16 | 0.13 | 0.16 |
+| 31 | 537.7 | 433.4 | 652.6 | 521.2 | 20.28 | 20.22 | 20.36 | 20.20 | 0.14 | 0.15 | 0.13 | 0.15 |
 
 ## Layout
 

@@ -36,14 +36,16 @@ The bench then runs the fitted model and the transistors (the extracted core and
 
 ## Results
 
-From the signoff run of commit a5f242e that `.ci/run` made on a clean clone (spec/model):
+From the signoff run of commit 4489e9c that `.ci/run` made on a clean clone (spec/model):
 
 | corner | model (kHz) | transistors (kHz) | error (%) |
 |---|---|---|---|
-| typ | 379.03 | 378.93 | 0.028 |
-| slow | 306.92 | 304.70 | 0.729 |
-| fast | 463.45 | 465.94 | -0.535 |
-| cold | 369.75 | 368.03 | 0.469 |
+| typ | 377.77 | 373.61 | 1.112 |
+| slow | 304.13 | 300.66 | 1.153 |
+| fast | 459.83 | 458.96 | 0.190 |
+| cold | 366.93 | 363.08 | 1.062 |
+
+The same run's faults check ran the model bench with the planted fault below, which put the model 21.9 to 22.7 % from the transistors at the four corners.
 
 Over cycles 20 to 40 at 50 steps a cycle, the transistors' frequency lay 0.27 % below the osc run's last 20 of 150 cycles at 100 steps a cycle at typical (378.79 against 379.82 kHz, by hand before the output enable was changed). The model and the transistors are measured the same way, so the comparison is like for like. Each model bench run takes about 80 s, almost all of it the transistors.
 
@@ -53,11 +55,11 @@ The model's amplitude at code 16 is 20.1 to 20.2 uA after 150 cycles, against 19
 
 `make model` runs the model bench at the four corners into build/model/fit, then scripts/model_sweep.py runs the fitted model from the enable edge for 150 cycles at every code from 0 to 31 and every corner. It writes build/model/sweep.md (table, with the transistor points of the last signoff run's osc runs), sweep.csv and sweep.png. Code 0 holds the model stopped. The sweep fails when any run fails, a code from 1 to 31 does not oscillate, or code 0 does.
 
-Against the osc runs of the same signoff run (build/model/sweep.md of the CI clone after `make model`), the model lies within 1 % of the transistors' frequency at code 16, 2.2 to 4.0 % high at codes 4 and 8, 2.0 to 3.7 % low at code 31, and 15 to 65 % high at code 1, where range 4 does not hold its amplitude on the transistors and nearly stops at cold (amplitude_code1 in signoff/pending).
+Against the osc runs of the signoff run of commit 4489e9c (build/model/sweep.md of the CI clone after `make model`), the model lies 0.6 to 1.5 % above the transistors' frequency at code 16, 3.3 to 5.0 % above at codes 4 and 8, 0.9 to 2.3 % below at code 31, and 17 % above at cold and 270 to 420 % above at the other corners at code 1, where range 4 does not hold its oscillation and the transistors' figure is that of bursts (signoff/pending, amplitude_code1).
 
 ## Planted fault
 
-tests/faults/ccdu_loop_diode.patch types the NMOS diode xmn1 of the CCDU's p-terminal loop at half its width in the schematic. The drawn core is not redrawn, so the whole circuit keeps its CCDUs, while the model's block benches see the slip. Rp at code 16 falls from 10.73 to 8.63 kOhm, and in the signoff run of commit a5f242e the model ran 20.6 to 21.7 % fast against the transistors at the four corners, which fails model_frequency.
+tests/faults/ccdu_loop_diode.patch types the NMOS diode xmn1 of the CCDU's p-terminal loop at half its width in the schematic. The drawn core is not redrawn, so the whole circuit keeps its CCDUs, while the model's block benches see the slip. Rp at code 16 falls from 10.73 to 8.63 kOhm, and in the signoff run of commit 4489e9c the model ran 21.9 to 22.7 % fast against the transistors at the four corners, which fails model_frequency.
 
 ## Design failures
 
