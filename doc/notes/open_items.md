@@ -16,7 +16,7 @@ Each row of signoff/pending that holds a figure has its attempts here, one line 
 | 5 | polarity in the core (crossed taps C and D), one class-AB buffer a pin, set point at 0.8 (commit fd9954f, extracted core) | 4.02 % (mean 2.18 %, sigma 0.62 %); the crossed taps' systematic gain error on the extracted core is most of the mean |
 | 6 | every CCDU device drawn with the fingers of its schematic, so that each copy matches its diode finger for finger (core notes); 30 seeds by hand on the extracted core (`signoff sim signoff/meaphase.toml chain_ac chain_op --samples 30 --corner typ --at code=16`) | 3.34 % (mean 1.57 %, sigma 0.59 %) |
 
-After attempt 6 the mean is the larger part. Without mismatch chain_ac gives 1.65 % on the extracted core and 1.19 % on the schematic core (both by hand at typ, code 16), so the extraction adds about 0.46 point. The mean does not follow the bench's iba: from 2.4 to 4.0 uA, which takes the open loop's gain at the crossing from 0.80 to 0.95, it moves from 1.65 to 1.56 % (by hand, one deck with the four iba sources altered). It follows frequency instead: over the open loop's sweep Io2 over Io1 less one rises from -0.06 % at 332 kHz through 1.67 % at 372 kHz to 1.98 % near 399 kHz. With each tap of the schematic core brought out on its own probe, APF1's taps A and B carry 0.431 each at -94.6 degrees, APF2's tap C 0.411 at 179.1 degrees and the inverter's tap A 0.463 at 173.2 degrees (per ampere into pa, at the crossing), so io2p's two taps are unequal by 12.8 %: the inverter's tap does not pass APF1 and APF2, whose gains at the crossing are below one. Io2 over Io1 is then about (g2 + 1/g1) / 2 for section gains g1 and g2, which is above one wherever the sections lose gain, and more so where APF2 loses less than APF1. The inverter's tap to io2p is outside the loop, so its weight moves the mismatch without moving the oscillation: from the same probed taps, a weight w on it gives 1.20 % at w = 1, 0.13 % at 0.98 and -0.41 % at 0.97, 0.54 point for each per cent of w, while the quadrature error moves by 0.05 degree over that span. Without mismatch chain_ac gives 1.65 % at typ and 1.88 % at fast on the extracted core (by hand), so a weight near 0.97 would centre the typical corner. The weight must come from whole fingers of the drawn tap, since a narrower finger would bring back the finger-width error of the core notes. That weighting, or sections whose gain at the crossing is nearer one, is the third attempt, not made in this session.
+After attempt 6 the mean is the larger part. Without mismatch chain_ac gives 1.65 % on the extracted core and 1.19 % on the schematic core (both by hand at typ, code 16), so the extraction adds about 0.46 point. The mean does not follow the bench's iba: from 2.4 to 4.0 uA, which takes the open loop's gain at the crossing from 0.80 to 0.95, it moves from 1.65 to 1.56 % (by hand, one deck with the four iba sources altered). It follows frequency instead: over the open loop's sweep Io2 over Io1 less one rises from -0.06 % at 332 kHz through 1.67 % at 372 kHz to 1.98 % near 399 kHz. With each tap of the schematic core brought out on its own probe, APF1's taps A and B carry 0.431 each at -94.6 degrees, APF2's tap C 0.411 at 179.1 degrees and the inverter's tap A 0.463 at 173.2 degrees (per ampere into pa, at the crossing), so io2p's two taps are unequal by 12.8 %: the inverter's tap does not pass APF1 and APF2, whose gains at the crossing are below one. Io2 over Io1 is then about (g2 + 1/g1) / 2 for section gains g1 and g2, which is above one wherever the sections lose gain, and more so where APF2 loses less than APF1. The inverter's tap to io2p is outside the loop, so its weight moves the mismatch without moving the oscillation: from the same probed taps, a weight w on it gives 1.20 % at w = 1, 0.13 % at 0.98 and -0.41 % at 0.97, 0.54 point for each per cent of w, while the quadrature error moves by 0.05 degree over that span. Without mismatch chain_ac gives 1.65 % at typ and 1.88 % at fast on the extracted core (by hand), so a weight near 0.97 would centre the typical corner. The weight cannot come from a narrower finger, which would bring back the finger-width error of the core notes, nor from whole fingers at this tap's four; a tap length about 3 % longer in the inverter alone (NMOS 4.12 um, PMOS 3.09 um) would give it. A device bench by hand (one diode and two copies at the same gate voltage, drain at 1 V from its rail, at 1, 4 and 12 uA and the four corners' process and temperature) gives 0.971 to 0.976 for NMOS 12/4.12 against 12/4 and 0.966 to 0.969 for PMOS 24/3.09 against 24/3, all four fingers each, so the weight holds to about 0.3 % over the corners and the swing. That weighting, or sections whose gain at the crossing is nearer one, is the third attempt, not made in this session.
 
 The per-block run of the first build put 3.84 of 3.88 % one sigma on the two iout buffers, whose gains rest on a current split between matched followers. What is left to try is a buffer whose gain comes from a mirror ratio but whose legs do not swing through the mirror poles: a class-A leg with its idle well above the signal, priced in DC and supply (iout notes).
 
