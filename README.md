@@ -120,4 +120,4 @@ The script differs from the kit's deck in two places. The deck's wide-spacing ch
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 4489e9c, with ../shared beside it, an empty HOME and on PATH only the system's folders, took 31 minutes 28 seconds on 8 cores and 227 CPU minutes (user and system time of all its processes, by /usr/bin/time), exit 0: SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/meaphase.toml, every miss on the pending list. That is 1.5 minutes over the 30 minutes that CI is allowed (signoff/pending, ci_time). The osc runs take most of it: at 50 steps a cycle each runs 5.5 to 9 minutes on one core, and the four at code 1, where range 4 bursts, 11.5 to 16.5 minutes. On 2 cores the same run needs at least 113 minutes, its CPU time over two, against the 100 allowed (ci_time). doc/datasheet.md and its plots were made by `make model` and `make datasheet` on the same clone after that run.
+`.ci/run` on a clean clone of commit 4489e9c, with ../shared beside it, an empty HOME and on PATH only the system's folders, took 31 minutes 28 seconds on 8 cores and 227 CPU minutes (user and system time of all its processes, by /usr/bin/time), exit 0: SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/meaphase.toml, every miss on the pending list. That is 1.5 minutes over the 30 minutes that CI is allowed (signoff/pending, ci_time). The osc runs take most of it: at 50 steps a cycle each runs 5.5 to 9 minutes on one core, and the four at code 1, where range 4 bursts, 11.5 to 16.5 minutes. The same commit on 2 cores (the clean clone's .ci/run under `taskset -c 0,1`, which sets its job count to 2, while the other cores were in use by other work) took 1 hour 44 minutes 46 seconds and 203 CPU minutes, exit 0, with the same figures, against the 100 minutes allowed (ci_time). doc/datasheet.md and its plots were made by `make model` and `make datasheet` on the same clone after that run.
