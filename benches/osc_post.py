@@ -23,14 +23,12 @@ def main(edge="v(en)"):
         print(f"osc_post: {error}", file=sys.stderr)
         return 1
 
-    # ngspice falls back to a transient for an operating point that newton does not find, and that
-    # snapshot is not the disabled state that the run must start from (vy was 0.56 v short at cold)
     try:
         log = (Path(folder) / "run.log").read_text()
     except OSError as error:
         print(f"osc_post: {folder}/run.log cannot be read ({error.strerror})", file=sys.stderr)
         return 1
-    if "Transient op started" in log:
+    if waveform.transient_op_started(log):
         print("osc_post: the disabled operating point came from ngspice's transient fallback, not from newton",
               file=sys.stderr)
         return 1

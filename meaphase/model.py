@@ -64,8 +64,8 @@ def model_lines(params):
 
 
 def measure_osc(folder):
-    # as osc_post: a disabled operating point from ngspice's transient fallback is not the state to start from
-    if "Transient op started" in (folder / "osc.log").read_text():
+    # as osc_post
+    if waveform.transient_op_started((folder / "osc.log").read_text()):
         raise RunError(f"{folder / 'osc.sp'}: the disabled operating point came from the transient fallback")
     plot = rawfile.read(folder / "osc.raw")
     vectors = plot.require("time", "i(vmio1p)", "i(vmio1n)", "i(vmio2p)", "i(vmio2n)", "i(vsup)", "v(en)")

@@ -15,6 +15,13 @@ class MeasurementError(Exception):
     pass
 
 
+def transient_op_started(log_text):
+    # ngspice's note when newton, gmin and source stepping all failed at the operating point: the transient
+    # snapshot it falls back to is not the disabled state that an osc run must start from (at cold it left
+    # vy 0.56 v short)
+    return "Transient op started" in log_text
+
+
 @dataclass
 class Oscillation:
     freq_khz: float
