@@ -42,6 +42,13 @@ WHERE = re.compile(r"^([A-Za-z0-9]+)((?: [A-Za-z_]\w*=[^ ,]+)*)(?:, (\w+) of (\d
 POINT_FOLDER = re.compile(r"^([A-Za-z0-9]+)_code_(\d+)$")
 SAMPLE_FOLDER = re.compile(r"_sample_(\d+)$")
 
+# a window whose peak passes twice its fundamental is no steady sine; a burst's cycles count from 2 ua
+BURST_RATIO = 2.0
+BURST_CYCLE_UA = 2.0
+NOMINAL_UA = 20.0
+TUNING_KHZ = (100, 400)
+PAIR = "(io1p - io1n)/2"
+
 INTRO = """\
 meaphase is a quadrature sinusoidal current source on IHP SG13G2 for a wearable bioimpedance chip. \
 Two current-mode all-pass sections and an inverting amplifier, each a current-controlled current \
@@ -52,9 +59,8 @@ loop gain at one and Io1 at 20 uA peak.
 
 Each output pin has its own buffer, fed by two core taps of the pin's own sign: Io1 and -Io1 from the \
 first section, Io2 and -Io2 from the second section less the inverter, so the four outputs stand at 0, \
-90, 180 and 270 degrees. A 5-bit code scales the bias of the two all-pass \
-sections and tunes the frequency over 100 to 400 kHz. The source runs from 3.0 to 3.6 V over -20 to \
-85 C. Every figure in this datasheet is untrimmed."""
+90, 180 and 270 degrees. The source runs from 3.0 to 3.6 V over -20 to 85 C. Every figure in this \
+datasheet is untrimmed."""
 
 DIAGRAM = """\
 ```
@@ -78,7 +84,7 @@ PINS = """\
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V |
-| iref | input | reference current, 10 uA sunk into the pin |
+| iref | input | reference current, 10 uA into the pin from a source with 10 MOhm to vss |
 | en | input | enable, active high |
 | code4 .. code0 | input | frequency code, code 0 holds the oscillator stopped |
 | io1p | output | Io1 |
@@ -86,7 +92,8 @@ PINS = """\
 | io2p | output | Io2, lagging Io1 by 90 degrees |
 | io2n | output | -Io2 |
 
-Each output is loaded with 1 kOhm parallel 10 pF returned to vdd/2."""
+Each output is loaded with 1 kOhm parallel 10 pF returned to vdd/2. The rows are met with the \
+reference given here, which is the source of the osc bench."""
 
 
 class DatasheetError(Exception):
@@ -98,6 +105,10 @@ class Spec:
     name: str
     bench: str
     about: str
+    figure: str = ""
+    low: float = None
+    high: float = None
+    stretch: bool = False
 
 
 @dataclass(frozen=True)
@@ -132,6 +143,7 @@ class Line:
     values: list = field(default_factory=list)
     view: str = ""
     run: str = ""
+    withdrawn: list = field(default_factory=list)
 
     @property
     def points(self):
@@ -178,6 +190,7 @@ class Inputs:
     sweep: dict
     model: list
     views: Views
+    readings: dict
 
     @property
     def corner_names(self):
@@ -194,6 +207,20 @@ def join_words(words):
     if len(words) < 2:
         return "".join(words)
     return ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def codes_text(codes):
+    # runs of three or more codes are written as a range
+    codes, runs = sorted(codes), []
+    for code in codes:
+        if runs and code == runs[-1][-1] + 1:
+            runs[-1].append(code)
+        else:
+            runs.append([code])
+    parts = []
+    for run in runs:
+        parts += [f"{run[0]} to {run[-1]}"] if len(run) > 2 else [str(code) for code in run]
+    return f"code{'s' if len(codes) > 1 else ''} {join_words(parts)}"
 
 
 def at_text(pairs):
@@ -267,7 +294,8 @@ def load_config(path):
             bench, dot, _ = entry.get("figure", "").partition(".")
             if not dot or "name" not in entry or "about" not in entry:
                 raise DatasheetError(f"{path}: a spec row lacks its name, bench figure or about")
-            specs[entry["about"]] = Spec(entry["name"], bench, entry["about"])
+            specs[entry["about"]] = Spec(entry["name"], bench, entry["about"], entry["figure"],
+                                         entry.get("min"), entry.get("max"), entry.get("stretch", False))
     return corners, specs
 
 
@@ -417,6 +445,7 @@ def gather(run, sweep_path, config_path):
     entries = read_table(run / "spec" / "table.md")
     values = read_values(run / "spec" / "values.csv", corners)
     views = Views(run)
+    readings = read_points(run, corners)
 
     lines = []
     for entry in entries:
@@ -441,16 +470,36 @@ def gather(run, sweep_path, config_path):
         line.view = " and ".join(sorted({views.of(bench, name) for point in line.points
                                          for name in point.folders()}))
         line.run = run_cell(bench, line.points, corners)
+        if bench == "osc":
+            line.withdrawn = [point for point in line.points if bursting(readings, point)]
 
-    return Inputs(run, Path(sweep_path), corner_table, lines, sweep, read_model(run, corners), views)
+    return Inputs(run, Path(sweep_path), corner_table, lines, sweep, read_model(run, corners), views, readings)
+
+
+def point_code(point):
+    codes = [value for key, value in point.at if key == "code"]
+    if len(codes) != 1:
+        raise DatasheetError(f"the osc point {point.stem} has no single code")
+    try:
+        return int(float(codes[0]))
+    except ValueError:
+        raise DatasheetError(f"the osc point {point.stem} has code {codes[0]!r}") from None
+
+
+def bursting(readings, point):
+    key = (point.corner, point_code(point))
+    if key not in readings:
+        raise DatasheetError(f"the signoff run has no osc folder {point.stem}")
+    return readings[key].bursts
 
 
 # tables
 def summary(line):
-    numbers = [value for _, value, _ in line.values]
+    kept = [(point, value) for point, value, _ in line.values if point not in line.withdrawn]
+    numbers = [value for _, value in kept]
     if not numbers:
         return "", "", ""
-    typical = [(point, value) for point, value, _ in line.values if point.corner == TYPICAL]
+    typical = [(point, value) for point, value in kept if point.corner == TYPICAL]
     typ = number(typical[0][1]) if len(typical) == 1 and not typical[0][0].statistic else ""
     return number(min(numbers)), typ, number(max(numbers))
 
@@ -464,7 +513,24 @@ def over(line, corners):
     statistics = {point.statistic for point in points if point.statistic}
     if statistics:
         parts.append(points[0].describe().split(", ")[-1])
-    return ", ".join(part for part in parts if part)
+    text = ", ".join(part for part in parts if part)
+    if line.withdrawn:
+        pairs = [(point.corner, point_code(point)) for point in line.withdrawn]
+        text += f", without {points_text(pairs, corners)}, which burst"
+    return text
+
+
+def points_text(pairs, corners):
+    # corners with the same codes are named together, in corner order
+    codes = {}
+    for corner, code in pairs:
+        codes.setdefault(corner, []).append(code)
+    groups = {}
+    for corner in corners:
+        if corner in codes:
+            groups.setdefault(tuple(sorted(codes[corner])), []).append(corner)
+    parts = [f"{join_words(names)} at {codes_text(key)}" for key, names in groups.items()]
+    return join_words(parts)
 
 
 def characteristics(inputs):
@@ -491,14 +557,209 @@ def unmet(inputs):
         for line in missed:
             entry = line.entry
             stretch = ", stretch" if line.status.endswith("(stretch)") else ""
-            table.append(f"| {line.spec.name}{stretch} | {entry['Worst']} {entry['Unit']} | {entry['Limit']} | "
-                         f"{parse_where(entry['Where']).describe()} | {line.view} |")
+            worst, where = f"{entry['Worst']} {entry['Unit']}", parse_where(entry["Where"]).describe()
+            if parse_where(entry["Where"]) in line.withdrawn:
+                pairs = [(point.corner, point_code(point)) for point in line.withdrawn]
+                worst, where = "bursts", points_text(pairs, inputs.corner_names)
+            table.append(f"| {line.spec.name}{stretch} | {worst} | {entry['Limit']} | {where} | {line.view} |")
         parts.append("\n".join(table))
     else:
         parts.append("Every measured row is met in this run.")
     if absent:
         parts.append(f"Not measured in this run: {join_words(absent)}.")
     return "\n\n".join(parts)
+
+
+# readings beside the rows
+def rows_of(inputs, figure):
+    return [line for line in inputs.lines if line.spec.figure == figure and not line.spec.stretch]
+
+
+def reading_at(inputs, corner, code):
+    if (corner, code) not in inputs.readings:
+        raise DatasheetError(f"the signoff run has no osc folder {corner}_code_{code}")
+    return inputs.readings[(corner, code)]
+
+
+def ordered(inputs, readings):
+    corners = inputs.corner_names
+    return sorted(readings, key=lambda reading: (corners.index(reading.corner), reading.code))
+
+
+def osc_view(inputs, readings):
+    return join_words(sorted({inputs.views.of("osc", reading.name) for reading in readings}))
+
+
+def distortion_section(inputs):
+    lines = rows_of(inputs, "osc.thd_pct")
+    if len(lines) != 1:
+        raise DatasheetError(f"the configuration has {len(lines)} THD rows on osc.thd_pct, one expected")
+    line = lines[0]
+    readings = ordered(inputs, [reading_at(inputs, point.corner, point_code(point)) for point in line.points])
+    if not readings:
+        return f"The {line.spec.name} row has no figure in this run."
+    single = len({reading.code for reading in readings}) == 1
+    labels = [reading.corner if single else f"{reading.corner}, code {reading.code}" for reading in readings]
+
+    rows = ["| Output | " + " | ".join(labels) + " |", "|---|" + "---|" * len(readings)]
+    for name in ("io1p", "io1n", PAIR):
+        label = f"{name} ({line.spec.name} row)" if name == "io1p" else name
+        rows.append(f"| {label} | " + " | ".join(f"{reading.thd_pct[name]:.2f}" for reading in readings) + " |")
+
+    over = []
+    for name in ("io1n", PAIR):
+        points = [reading for reading in readings if reading.thd_pct[name] > line.spec.high]
+        if points:
+            over.append(f"{name} at {points_text([(r.corner, r.code) for r in points], inputs.corner_names)}")
+    verdict = (f"THD exceeds the row's {line.spec.high:g} % for {join_words(over)}." if over
+               else f"Both stay within the row's {line.spec.high:g} %.")
+    return (f"The {line.spec.name} row is measured on io1p alone. Over the same last {waveform.WINDOW_CYCLES} "
+            f"cycles, io1n and {PAIR}, which is Io1 as the electrodes see it when driven from the pair, give "
+            f"the THD in % below (signoff run, spec/osc, {osc_view(inputs, readings)}). {verdict}\n\n"
+            + "\n".join(rows))
+
+
+def burst_section(inputs):
+    readings = ordered(inputs, [reading for reading in inputs.readings.values() if reading.bursts])
+    if not readings:
+        return ""
+    rows = ["| Point | Cycle frequency (kHz) | Largest cycle (uA) | Largest Io1 (uA) | Run |",
+            "|---|---|---|---|---|"]
+    for reading in readings:
+        rows.append(f"| {reading.corner}, code {reading.code} | {reading.cycle_freq_khz:.1f} | "
+                    f"{reading.largest_cycle_ua:.1f} | {reading.peak_ua:.1f} | signoff run, spec/osc/{reading.name} |")
+    ratios = sorted({f"{reading.largest_cycle_ua / NOMINAL_UA:.1f}" for reading in readings}, key=float)
+    ratio = ratios[0] if len(ratios) == 1 else f"{ratios[0]} to {ratios[-1]}"
+    where = points_text([(reading.corner, reading.code) for reading in readings], inputs.corner_names)
+    return (f"At {where} the output does not settle to a sine. It comes in bursts whose largest cycle is "
+            f"{ratio} times the {NOMINAL_UA:g} uA of the source, with gaps "
+            f"between them. The last {waveform.WINDOW_CYCLES} cycles that the measurement takes then span bursts "
+            "and gaps, so its frequency and amplitude there belong to no oscillation that is present, and these "
+            "points are left out of the rows above. A point is taken to burst when Io1 within those cycles "
+            f"reaches more than {BURST_RATIO:g} times the amplitude of their fundamental. Below, a cycle runs "
+            "from one rising crossing of Io1 to the next after the enable edge, its amplitude is half its "
+            f"peak-to-peak, and the cycle frequency is the median over the cycles larger than {BURST_CYCLE_UA:g} "
+            f"uA ({osc_view(inputs, readings)}).\n\n" + "\n".join(rows))
+
+
+def first_half_section(inputs):
+    lines = rows_of(inputs, "osc.overshoot_pct")
+    if not lines:
+        return ""
+    found = []
+    for line in lines:
+        if line.spec.high is None:
+            raise DatasheetError(f"the overshoot row {line.spec.name} has no upper limit")
+        for point, value, _ in line.values:
+            reading = reading_at(inputs, point.corner, point_code(point))
+            if not reading.bursts and reading.first_half_pct > max(line.spec.high, value):
+                found.append((reading, value, line.spec.name))
+    names = join_words(line.spec.name for line in lines)
+    text = (f"The overshoot rows ({names}) count cycles from the first rising crossing of Io1 after the enable "
+            "edge, so the half-cycle before it is not in their figures.")
+    if not found:
+        return text + " At no point of those rows does Io1 in that half-cycle pass the rows' limit."
+
+    corners = inputs.corner_names
+    found.sort(key=lambda item: (corners.index(item[0].corner), item[0].code))
+    rows = ["| Point | Largest Io1 before the first crossing (uA) | Final amplitude (uA) | Over final (%) | "
+            "Row figure (%) | Row |", "|---|---|---|---|---|---|"]
+    for reading, value, name in found:
+        rows.append(f"| {reading.corner}, code {reading.code} | {reading.first_half_ua:.1f} | "
+                    f"{reading.final_ua:.2f} | {reading.first_half_pct:.1f} | {number(value)} | {name} |")
+    twice = [(reading.corner, reading.code) for reading, _, _ in found
+             if reading.first_half_ua > 2 * reading.final_ua]
+    text += (" At the points below Io1 passes the rows' limit in that half-cycle, and the rows' figures do not "
+             f"show it (signoff run, spec/osc, {osc_view(inputs, [item[0] for item in found])}).")
+    if twice:
+        text += f" The first half-cycle exceeds twice the final amplitude at {points_text(twice, corners)}."
+    return text + "\n\n" + "\n".join(rows)
+
+
+def band(inputs):
+    lines = rows_of(inputs, "osc.amplitude_ua")
+    limits = {(line.spec.low, line.spec.high) for line in lines}
+    if len(limits) != 1:
+        raise DatasheetError(f"the amplitude rows on osc.amplitude_ua have {len(limits)} limits, one expected")
+    low, high = limits.pop()
+    corners = inputs.corner_names
+    codes = sorted({code for _, code in inputs.readings})
+    codes = [code for code in codes if all((corner, code) in inputs.readings for corner in corners)]
+
+    def holds(code):
+        return all(not reading.bursts and low <= reading.amplitude_ua <= high
+                   for reading in (inputs.readings[(corner, code)] for corner in corners))
+
+    start = None
+    for code in reversed(codes):
+        if not holds(code):
+            break
+        start = code
+    return low, high, codes, start
+
+
+def shortfall(inputs, code, low, high):
+    corners = inputs.corner_names
+    readings = [inputs.readings[(corner, code)] for corner in corners]
+    parts = []
+    burst = [reading.corner for reading in readings if reading.bursts]
+    if burst:
+        parts.append(f"bursts at {join_words(burst)}")
+    for reading in readings:
+        if not reading.bursts and not low <= reading.amplitude_ua <= high:
+            parts.append(f"gives {reading.amplitude_ua:.2f} uA at {reading.corner}")
+    return f"code {code} " + join_words(parts)
+
+
+def tuning(inputs):
+    low, high, codes, start = band(inputs)
+    corners = inputs.corner_names
+    text = "A 5-bit code scales the bias of the two all-pass sections and so sets the frequency."
+    if start is None:
+        return (text + f" No code of the signoff run holds {NOMINAL_UA:g} uA ({low:g} to {high:g} uA) at every "
+                f"corner, so the tuning band of {TUNING_KHZ[0]} to {TUNING_KHZ[1]} kHz is not delivered yet.")
+
+    def frequencies(code):
+        return join_words(f"{inputs.readings[(corner, code)].freq_khz:.0f} kHz ({corner})" for corner in corners)
+
+    top = codes[-1]
+    readings = [inputs.readings[(corner, code)] for corner in corners for code in (start, top)]
+    text += (f" The output holds its {NOMINAL_UA:g} uA ({low:g} to {high:g} uA) at every corner from code {start} "
+             f"upward, at {codes_text(code for code in codes if code >= start)} of the signoff run.")
+    if top == start:
+        text += f" The frequency there is {frequencies(start)}"
+    else:
+        text += (f" The frequency there runs from {frequencies(start)} at code {start} to {frequencies(top)} "
+                 f"at code {top}")
+    text += f" (signoff run, spec/osc, {osc_view(inputs, readings)})."
+    short = [corner for corner in corners if inputs.readings[(corner, top)].freq_khz < TUNING_KHZ[1]]
+    if short:
+        text += f" That falls short of {TUNING_KHZ[1]} kHz at {join_words(short)}."
+    below = [code for code in codes if code < start]
+    if below:
+        unrun = [code for code in range(1, start) if code not in codes]
+        text += (f" Below code {start} the source does not deliver {NOMINAL_UA:g} uA yet, so the band from "
+                 f"{TUNING_KHZ[0]} kHz up to the code-{start} frequency is not delivered: "
+                 + join_words(shortfall(inputs, code, low, high) for code in below))
+        if unrun:
+            text += f", and the signoff run does not run {codes_text(unrun)}"
+        text += "."
+    return text
+
+
+def sweep_note(inputs):
+    _, _, codes, start = band(inputs)
+    swept = sorted({code for _, code in inputs.sweep})
+    below = [code for code in swept if start is None or code < start]
+    if not below:
+        return ""
+    if start is None:
+        return (f"No code of the signoff run holds {NOMINAL_UA:g} uA at every corner on the transistors, so the "
+                "sweep is not what the transistors give (Electrical characteristics, Unmet rows).")
+    span, verb = (f"code {below[0]} lies", "is") if len(below) == 1 else (f"codes {below[0]} to {below[-1]} lie", "are")
+    return (f"The sweep's {span} below code {start}, the lowest code of the signoff run from which the "
+            f"transistors hold {NOMINAL_UA:g} uA at every corner, and {verb} not what the transistors give "
+            "(Electrical characteristics, Unmet rows).")
 
 
 def conditions(inputs):
@@ -579,6 +840,95 @@ def read_osc(folder):
         raise DatasheetError(f"{path}: only {max(len(crossings) - 1, 0)} whole cycles of Io1 after enable, "
                              f"{waveform.WINDOW_CYCLES} needed")
     return vectors, enable, crossings
+
+
+# waveform readings at each osc point
+@dataclass
+class Reading:
+    corner: str
+    code: int
+    freq_khz: float
+    amplitude_ua: float
+    final_ua: float
+    window_peak_ua: float
+    first_half_ua: float
+    thd_pct: dict
+    cycle_freq_khz: float = math.nan
+    largest_cycle_ua: float = math.nan
+    peak_ua: float = math.nan
+
+    @property
+    def bursts(self):
+        return self.window_peak_ua > BURST_RATIO * self.amplitude_ua
+
+    @property
+    def first_half_pct(self):
+        return 100 * (self.first_half_ua / self.final_ua - 1)
+
+    @property
+    def name(self):
+        return f"{self.corner}_code_{self.code}"
+
+
+def read_point(folder, corner, code):
+    log = folder / "post.log"
+    if not log.is_file():
+        raise DatasheetError(f"{log}: the osc point has no post log")
+    figures = read_figures(log)
+    missing = [name for name in ("freq_khz", "amplitude_ua", "thd_pct") if name not in figures]
+    if missing:
+        raise DatasheetError(f"{log}: no {join_words(missing)}")
+
+    vectors, enable, crossings = read_osc(folder)
+    time, io1, io1n = vectors["time"], vectors["i(vmio1p)"], vectors["i(vmio1n)"]
+    cycles = waveform.WINDOW_CYCLES
+    start, stop = crossings[-cycles - 1], crossings[-1]
+
+    # distortion over the measurement's own window
+    signals = {"io1p": io1, "io1n": io1n, PAIR: (io1 - io1n) / 2}
+    thd = {name: waveform.distortion(waveform.spectrum(time, signal, start, stop, cycles), cycles)[2]
+           for name, signal in signals.items()}
+    if abs(thd["io1p"] - figures["thd_pct"]) > 1e-3:
+        raise DatasheetError(f"{folder}: THD of io1p is {thd['io1p']:.4f} % over the window read here and "
+                             f"{figures['thd_pct']} % in the post log, so the windows differ")
+
+    window = (time >= start) & (time <= stop)
+    before = (time >= enable) & (time <= crossings[0])
+    amplitudes = waveform.cycle_amplitudes(time, io1, crossings)
+    reading = Reading(corner, code, figures["freq_khz"], figures["amplitude_ua"],
+                      amplitudes[-cycles:].mean() * 1e6, np.abs(io1[window]).max() * 1e6,
+                      np.abs(io1[before]).max() * 1e6, thd)
+    if reading.bursts:
+        burst_cycles(reading, time, io1, enable, folder)
+    return reading
+
+
+def burst_cycles(reading, time, io1, enable, folder):
+    after = time >= enable
+    peak = np.abs(io1[after]).max()
+    marks = waveform.rising_crossings(time, io1, 0.02 * peak)
+    marks = marks[marks > enable]
+    if len(marks) < 2:
+        raise DatasheetError(f"{folder}: Io1 bursts, and has no whole cycle after enable")
+    amplitudes = waveform.cycle_amplitudes(time, io1, marks)
+    large = amplitudes > BURST_CYCLE_UA * 1e-6
+    if not large.any():
+        raise DatasheetError(f"{folder}: Io1 bursts, and has no cycle over {BURST_CYCLE_UA:g} uA")
+    reading.cycle_freq_khz = 1e-3 / np.median(np.diff(marks)[large])
+    reading.largest_cycle_ua = amplitudes.max() * 1e6
+    reading.peak_ua = peak * 1e6
+
+
+def read_points(run, corners):
+    readings = {}
+    for path in sorted((Path(run) / "spec" / "osc").glob("*")):
+        match = POINT_FOLDER.match(path.name)
+        if path.is_dir() and match and match.group(1) in corners:
+            corner, code = match.group(1), int(match.group(2))
+            readings[(corner, code)] = read_point(path, corner, code)
+    if not readings:
+        raise DatasheetError(f"{run}: the signoff run holds no osc point")
+    return readings
 
 
 def plot_outputs(vectors, crossings, path):
@@ -765,6 +1115,10 @@ def plots(inputs, out, folder):
 
 
 # document
+def optional(title, text):
+    return [title, text] if text else []
+
+
 def document(inputs, out, plot_folder):
     figures = plots(inputs, out, plot_folder)
     parts = [
@@ -772,6 +1126,7 @@ def document(inputs, out, plot_folder):
         f"{shown(inputs.sweep_path)}; do not edit by hand -->",
         "# meaphase quadrature current source",
         INTRO,
+        tuning(inputs),
         "## Block diagram",
         DIAGRAM,
         "## Pins",
@@ -787,17 +1142,21 @@ def document(inputs, out, plot_folder):
         "C1, C2 and Ra) is extracted with capacitance only and the other blocks are schematics. The table "
         "of the signoff run calls every whole-circuit figure schematic, and that label is not used here.",
         characteristics(inputs),
+        "### THD of each output",
+        distortion_section(inputs),
         "### Unmet rows",
         unmet(inputs),
+        *optional("### Bursts", burst_section(inputs)),
+        *optional("### First half-cycle after enable", first_half_section(inputs)),
         "## Typical performance",
         "\n\n".join(figures),
         "## Verilog-A model",
         "### Agreement with the transistors",
         model_section(inputs),
         "### Model sweep",
-        "These figures come from the Verilog-A model, not from the transistors "
-        f"({shown(inputs.sweep_path)}). f is the frequency in kHz, A the peak amplitude of Io1 in uA and THD "
-        "that of Io1 in %.",
+        " ".join(filter(None, ["These figures come from the Verilog-A model, not from the transistors "
+                               f"({shown(inputs.sweep_path)}). f is the frequency in kHz, A the peak amplitude of "
+                               "Io1 in uA and THD that of Io1 in %.", sweep_note(inputs)])),
         sweep_table(inputs),
         "## Layout",
         f"![core layout]({link(ROOT / 'doc' / 'layout_core.png', out)})",

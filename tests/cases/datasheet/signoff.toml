@@ -54,6 +54,14 @@ unit = "%"
 about = "THD of Io1"
 
 [[spec]]
+name = "overshoot"
+figure = "osc.overshoot_pct"
+at = {code = 1}
+max = 20
+unit = "%"
+about = "largest cycle amplitude over the final one, less one"
+
+[[spec]]
 name = "quadrature_error"
 figure = "chain_ac.quad_error_deg"
 at = {code = 16}
