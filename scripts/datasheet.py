@@ -642,7 +642,7 @@ def burst_section(inputs):
             f"uA ({osc_view(inputs, readings)}).\n\n" + "\n".join(rows))
 
 
-def first_half_section(inputs):
+def overshoot_section(inputs):
     lines = rows_of(inputs, "osc.overshoot_pct")
     if not lines:
         return ""
@@ -652,27 +652,33 @@ def first_half_section(inputs):
             raise DatasheetError(f"the overshoot row {line.spec.name} has no upper limit")
         for point, value, _ in line.values:
             reading = reading_at(inputs, point.corner, point_code(point))
-            if not reading.bursts and reading.first_half_pct > max(line.spec.high, value):
+            if not reading.bursts and reading.peak_pct > max(line.spec.high, value):
                 found.append((reading, value, line.spec.name))
     names = join_words(line.spec.name for line in lines)
-    text = (f"The overshoot rows ({names}) count cycles from the first rising crossing of Io1 after the enable "
-            "edge, so the half-cycle before it is not in their figures.")
+    text = (f"The overshoot rows ({names}) take each cycle's amplitude as half its peak-to-peak, from the first "
+            "rising crossing of Io1 after the enable edge. The half-cycle before that crossing is not in their "
+            "figures, and an excursion to one side within a cycle counts only by half its sum with the other "
+            "side.")
     if not found:
-        return text + " At no point of those rows does Io1 in that half-cycle pass the rows' limit."
+        return text + " At no point of those rows does the largest Io1 after enable pass the rows' limit."
 
     corners = inputs.corner_names
     found.sort(key=lambda item: (corners.index(item[0].corner), item[0].code))
-    rows = ["| Point | Largest Io1 before the first crossing (uA) | Final amplitude (uA) | Over final (%) | "
-            "Row figure (%) | Row |", "|---|---|---|---|---|---|"]
+    rows = ["| Point | Final amplitude (uA) | Largest Io1 in the first half-cycle (uA) | Largest Io1 after enable "
+            "(uA) | Over final (%) | Row figure (%) | Row |", "|---|---|---|---|---|---|---|"]
     for reading, value, name in found:
-        rows.append(f"| {reading.corner}, code {reading.code} | {reading.first_half_ua:.1f} | "
-                    f"{reading.final_ua:.2f} | {reading.first_half_pct:.1f} | {number(value)} | {name} |")
-    twice = [(reading.corner, reading.code) for reading, _, _ in found
+        rows.append(f"| {reading.corner}, code {reading.code} | {reading.final_ua:.2f} | "
+                    f"{reading.first_half_ua:.1f} | {reading.peak_ua:.1f} | {reading.peak_pct:.1f} | "
+                    f"{number(value)} | {name} |")
+    text += (" At the points below the largest Io1 after enable passes the rows' limit over the final amplitude, "
+             "and their figure does not show it. The first half-cycle runs from the enable edge to the first "
+             f"rising crossing (signoff run, spec/osc, {osc_view(inputs, [item[0] for item in found])}).")
+    twice = [(reading.corner, reading.code) for reading, _, _ in found if reading.peak_ua > 2 * reading.final_ua]
+    first = [(reading.corner, reading.code) for reading, _, _ in found
              if reading.first_half_ua > 2 * reading.final_ua]
-    text += (" At the points below Io1 passes the rows' limit in that half-cycle, and the rows' figures do not "
-             f"show it (signoff run, spec/osc, {osc_view(inputs, [item[0] for item in found])}).")
     if twice:
-        text += f" The first half-cycle exceeds twice the final amplitude at {points_text(twice, corners)}."
+        text += f" Io1 exceeds twice the final amplitude at {points_text(twice, corners)}"
+        text += f", in the first half-cycle at {points_text(first, corners)}." if first else "."
     return text + "\n\n" + "\n".join(rows)
 
 
@@ -852,18 +858,18 @@ class Reading:
     final_ua: float
     window_peak_ua: float
     first_half_ua: float
+    peak_ua: float
     thd_pct: dict
     cycle_freq_khz: float = math.nan
     largest_cycle_ua: float = math.nan
-    peak_ua: float = math.nan
 
     @property
     def bursts(self):
         return self.window_peak_ua > BURST_RATIO * self.amplitude_ua
 
     @property
-    def first_half_pct(self):
-        return 100 * (self.first_half_ua / self.final_ua - 1)
+    def peak_pct(self):
+        return 100 * (self.peak_ua / self.final_ua - 1)
 
     @property
     def name(self):
@@ -894,19 +900,18 @@ def read_point(folder, corner, code):
 
     window = (time >= start) & (time <= stop)
     before = (time >= enable) & (time <= crossings[0])
+    after = time >= enable
     amplitudes = waveform.cycle_amplitudes(time, io1, crossings)
     reading = Reading(corner, code, figures["freq_khz"], figures["amplitude_ua"],
                       amplitudes[-cycles:].mean() * 1e6, np.abs(io1[window]).max() * 1e6,
-                      np.abs(io1[before]).max() * 1e6, thd)
+                      np.abs(io1[before]).max() * 1e6, np.abs(io1[after]).max() * 1e6, thd)
     if reading.bursts:
         burst_cycles(reading, time, io1, enable, folder)
     return reading
 
 
 def burst_cycles(reading, time, io1, enable, folder):
-    after = time >= enable
-    peak = np.abs(io1[after]).max()
-    marks = waveform.rising_crossings(time, io1, 0.02 * peak)
+    marks = waveform.rising_crossings(time, io1, 0.02 * reading.peak_ua * 1e-6)
     marks = marks[marks > enable]
     if len(marks) < 2:
         raise DatasheetError(f"{folder}: Io1 bursts, and has no whole cycle after enable")
@@ -916,7 +921,6 @@ def burst_cycles(reading, time, io1, enable, folder):
         raise DatasheetError(f"{folder}: Io1 bursts, and has no cycle over {BURST_CYCLE_UA:g} uA")
     reading.cycle_freq_khz = 1e-3 / np.median(np.diff(marks)[large])
     reading.largest_cycle_ua = amplitudes.max() * 1e6
-    reading.peak_ua = peak * 1e6
 
 
 def read_points(run, corners):
@@ -1147,7 +1151,7 @@ def document(inputs, out, plot_folder):
         "### Unmet rows",
         unmet(inputs),
         *optional("### Bursts", burst_section(inputs)),
-        *optional("### First half-cycle after enable", first_half_section(inputs)),
+        *optional("### Overshoot after enable", overshoot_section(inputs)),
         "## Typical performance",
         "\n\n".join(figures),
         "## Verilog-A model",

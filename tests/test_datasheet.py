@@ -237,14 +237,29 @@ def test_band_starts_above_the_lowest_failing_code(run, corner):
 
 
 @pytest.mark.parametrize("corner", ["cold", "typ"])
-def test_first_half_cycle_over_the_limit_is_listed(run, tmp_path, corner):
-    assert "At no point of those rows" in datasheet.first_half_section(gather(run))
+def test_overshoot_after_enable_is_listed(run, corner):
+    assert "At no point of those rows" in datasheet.overshoot_section(gather(run))
 
     replace_point(run, corner, 1, kick())
-    text = datasheet.first_half_section(gather(run))
-    assert f"| {corner}, code 1 | 48.0 | 20.00 | 140.0 |" in text
-    assert f"exceeds twice the final amplitude at {corner} at code 1." in text
+    text = datasheet.overshoot_section(gather(run))
+    assert f"| {corner}, code 1 | 20.00 | 48.0 | 48.0 | 140.0 |" in text
+    assert (f"exceeds twice the final amplitude at {corner} at code 1, in the first half-cycle at {corner} "
+            "at code 1.") in text
     assert text.count("| overshoot |") == 1
+
+
+def test_one_sided_excursion_is_listed(run):
+    # one negative half-cycle of -38 uA in the fifth cycle, which a cycle's half peak-to-peak reads as 29 uA
+    vectors = kick()
+    time, io1 = vectors["time"], vectors["i(vmio1p)"]
+    started = time - 10e-6 - PERIOD / 2
+    excursion = (started >= 4.5 * PERIOD) & (started < 5 * PERIOD)
+    io1[excursion] *= 1.9
+    io1[(time > 10e-6) & (time < 10e-6 + PERIOD / 2)] *= 0.5
+    replace_point(run, "slow", 1, vectors)
+    text = datasheet.overshoot_section(gather(run))
+    assert "| slow, code 1 | 20.00 | 24.0 | 38.0 | 90.0 |" in text
+    assert "exceeds twice" not in text
 
 
 @pytest.mark.parametrize("corner", ["slow", "cold"])
