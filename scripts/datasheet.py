@@ -670,9 +670,9 @@ def overshoot_section(inputs):
         rows.append(f"| {reading.corner}, code {reading.code} | {reading.final_ua:.2f} | "
                     f"{reading.first_half_ua:.1f} | {reading.peak_ua:.1f} | {reading.peak_pct:.1f} | "
                     f"{number(value)} | {name} |")
-    text += (" At the points below the largest Io1 after enable passes the rows' limit over the final amplitude, "
-             "and their figure does not show it. The first half-cycle runs from the enable edge to the first "
-             f"rising crossing (signoff run, spec/osc, {osc_view(inputs, [item[0] for item in found])}).")
+    text += (" At the points below, the largest Io1 after enable passes the final amplitude by more than the "
+             "rows' limit and by more than the row figure. The first half-cycle runs from the enable edge to the "
+             f"first rising crossing (signoff run, spec/osc, {osc_view(inputs, [item[0] for item in found])}).")
     twice = [(reading.corner, reading.code) for reading, _, _ in found if reading.peak_ua > 2 * reading.final_ua]
     first = [(reading.corner, reading.code) for reading, _, _ in found
              if reading.first_half_ua > 2 * reading.final_ua]
