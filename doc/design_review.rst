@@ -458,7 +458,7 @@ The output path was rebuilt after a review of the landed circuits, whose linear 
      - For the servo: stated in the datasheet, or the outputs held until it settles.
      - Open with the servo.
 
-The first signoff run of the output path on the extracted core (commit fd9954f) found the three cases below. They came from simulation, not from a review, and change no part of the plan, so they had no review by reading.
+The first signoff run of the output path on the extracted core (commit fd9954f) found cases 65 to 67 below, and a reading of the osc bench's waveforms case 68. They came from simulation, not from a review, and change no part of the plan, so they had no review by reading.
 
 .. list-table::
    :header-rows: 1
@@ -484,6 +484,11 @@ The first signoff run of the output path on the extracted core (commit fd9954f) 
      - serious
      - None in this step. A range-4 set point of 1.1 of the range-1 scaling still burst at typ (0.77 uA) and gave 20.6 uA with 19 % THD at cold; at 1.25 it held near 27 uA at the pins. The set point, gain and Ra of range 4 go with the lower ranges.
      - Open with the lower ranges (signoff/pending, amplitude_code1, overshoot_code1_4_8; doc/notes/open_items.md, attempts 6 and 7).
+   * - 68
+     - Documents: code-1 and code-4 figures read from bursts or without the first half-cycle, THD given for io1p alone, iref without its source.
+     - moderate
+     - The datasheet generator reads the osc waveforms.
+     - ``make datasheet`` on the signoff run of commit f67b651.
 
 Logic and model
 ---------------

@@ -1,6 +1,6 @@
 # meaphase
 
-meaphase is a quadrature sinusoidal current source for a wearable bioimpedance chip on IHP SG13G2. It delivers 20 uA peak at 0, 90, 180 and 270 degrees from a 3.0 to 3.6 V supply over -20 to 85 C, tunable from 100 to 400 kHz by a 5-bit code. Io1 (io1p, io1n) drives the electrodes and its quadrature copy Io2 (io2p, io2n) feeds the I/Q demodulator. The oscillator is two resistor-less current-mode all-pass sections, each a current-controlled current differencing unit (CCDU) with a grounded cap_cmim capacitor, closed by a CCDU current-inverting amplifier with an rppd resistor. An amplitude loop (full-wave current rectifier, five-transistor OTA) sets the inverter's bias. Every device is sg13_hv_nmos, sg13_hv_pmos, rppd or cap_cmim, and every figure is untrimmed.
+meaphase is a quadrature sinusoidal current source for a wearable bioimpedance chip on IHP SG13G2. It delivers 20 uA peak at 0, 90, 180 and 270 degrees from a 3.0 to 3.6 V supply over -20 to 85 C, at a frequency set by a 5-bit code. The code is to tune it from 100 to 400 kHz, and 20 uA holds from code 4 upward, so the band below the code-4 frequency is not delivered yet (Results). Io1 (io1p, io1n) drives the electrodes and its quadrature copy Io2 (io2p, io2n) feeds the I/Q demodulator. The oscillator is two resistor-less current-mode all-pass sections, each a current-controlled current differencing unit (CCDU) with a grounded cap_cmim capacitor, closed by a CCDU current-inverting amplifier with an rppd resistor. An amplitude loop (full-wave current rectifier, five-transistor OTA) sets the inverter's bias. Every device is sg13_hv_nmos, sg13_hv_pmos, rppd or cap_cmim, and every figure is untrimmed.
 
 ```
  iref, en, code[4:0]
@@ -24,28 +24,37 @@ Taps A and B of a CCDU give +Iz and its crossed taps C and D give -Iz. io1p take
 
 ## Results
 
-Every figure in this table comes from the `signoff run signoff/meaphase.toml` that `.ci/run` made on a clean clone of commit 4489e9c (section Run time). That run simulates the extracted netlist of the drawn core (APF1, APF2, INV, C1, C2 and Ra, capacitance only) and the schematics of the other blocks, so freq_code1, freq_code31 and thd are judged on the extracted core, as the specification asks. signoff's own table labels these figures 'schematic', because the other blocks are schematics (signoff/pending, view_label). The core's layout figures below come from `signoff run signoff/core.toml`.
+Every figure in this table comes from the `signoff run signoff/meaphase.toml` that `.ci/run` made on a clean clone of commit f67b651 (section Run time), whose row figures are those of the run of commit 4489e9c. The figures marked below as read from the waveforms were taken by `make datasheet` from the osc runs of the same signoff run (doc/datasheet.md). That run simulates the extracted netlist of the drawn core (APF1, APF2, INV, C1, C2 and Ra, capacitance only) and the schematics of the other blocks, so freq_code1, freq_code31 and thd are judged on the extracted core, as the specification asks. signoff's own table labels these figures 'schematic', because the other blocks are schematics (signoff/pending, view_label). The core's layout figures below come from `signoff run signoff/core.toml`.
 
 | figure | limit | typ | slow | fast | cold |
 |---|---|---|---|---|---|
-| frequency at code 1 (kHz) | at most 100 | 12.3 | 11.9 | 21.8 | 55.1 |
+| frequency at code 1 (kHz) | at most 100 | bursts | bursts | bursts | 55.1 |
+| frequency at code 4 (kHz) |  | 155.7 | 124.7 | 192.4 | 152.9 |
 | frequency at code 16 (kHz) |  | 373.6 | 300.8 | 458.9 | 363.0 |
 | frequency at code 31 (kHz) | at least 400 | 543.8 | 437.2 | 668.3 | 526.6 |
 | phase error at code 16 (deg) | at most 1.5 at typ | 0.67 | 0.60 | 0.76 | 0.61 |
 | amplitude of Io1 at code 16 (uA) | 18 to 22 | 19.11 | 19.02 | 19.18 | 19.06 |
-| THD of Io1 at code 16 (%) | at most 1 | 0.72 | 0.93 | 0.90 | 0.77 |
+| THD of Io1 at code 16, io1p (%) | at most 1 | 0.72 | 0.93 | 0.90 | 0.77 |
+| THD at code 16, io1n, from the waveforms (%) |  | 1.15 | 1.46 | 0.93 | 0.95 |
+| THD at code 16, (io1p - io1n)/2, from the waveforms (%) |  | 0.91 | 1.19 | 0.86 | 0.83 |
 | settling at code 16 (cycles) | at most 100 | 14.1 | 17.7 | 15.5 | 20.0 |
-| overshoot at code 31 (%) | at most 20 | 0.02 | 0.23 | 9.75 | 0.07 |
+| overshoot at code 31, first half-cycle counted (%) | at most 20 | 0.02 | 4.7 | 9.75 | 9.7 |
 | supply current at code 16 (uA) | at most 500 at typ | 475 | 467 | 488 | 439 |
 | supply current at code 31 (uA) |  | 611 | 597 | 631 | 564 |
 | largest pin current with en low (nA) | at most 10 | 0.0016 | 0.0034 | 0.0015 | 0.0015 |
 | amplitude of Io1 at code 4 (uA) | 18 to 22 | 18.86 | 18.78 | 18.93 | 18.82 |
 | amplitude of Io1 at code 8 (uA) | 18 to 22 | 18.99 | 18.89 | 19.06 | 18.95 |
-| amplitude of Io1 at code 1 (uA) | 18 to 22 | 0.28 | 0.08 | 0.46 | 18.72 |
-| overshoot at codes 1, 4 and 8 (%) | at most 20 | 89.2, 13.0, 0.05 | 88.8, 13.2, 0.02 | 167.5, 13.1, 0.08 | 325.9, 149.2, 0.69 |
+| amplitude of Io1 at code 1 (uA) | 18 to 22 | bursts | bursts | bursts | 18.72 |
+| overshoot at codes 1, 4 and 8, first half-cycle counted (%) | at most 20 | bursts, 13.0, 0.05 | bursts, 139.6, 15.8 | bursts, 13.1, 0.08 | 325.9, 149.2, 52.9 |
 | model frequency against the transistors at code 16 (%) | -3 to 3 | 1.11 | 1.15 | 0.19 | 1.06 |
 
-Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op, same run, extracted core), the quadrature error is 1.27 degrees at mean plus three sigma (limit 3, stretch 1), the amplitude mismatch of Io2 against Io1 3.34 % (limit 3 %, mean 1.57 %, sigma 0.59 %) and the DC of the pins 1.92 (io1p), 2.48 (io1n), 1.81 (io2p) and 1.70 uA (io2n) (limit 1 uA), against 4.02 % and 2.24 to 5.02 uA on the first draw of the crossed taps. That draw split a device and its ratioed copy into fingers of different widths, and the kit's models are not linear in finger width, which put a systematic offset of up to 2.5 uA on the pins with crossed taps; every CCDU device now carries its drawn finger count in the schematic, and the layout takes it from there (doc/notes/core.md). What is left of the DC is random and comes from the CCDUs' line devices, which the DC servo is to take out; the amplitude mismatch's mean is the sections' gain below one at the crossing (doc/notes/open_items.md). At codes 15 and 31 the DC reaches 4.44 and 3.33 uA (io1n), and codes 3 and 7 have no figure, since chain_op has no Newton point in ranges 3 and 4. The osc bench now finds its disabled operating point by Newton at every corner, which brought the code-31 overshoot at cold from 22.4 to 0.07 %. Range 4 (codes 1 to 3) still bursts and dies at three corners; its set point and gain are the work of the lower ranges (signoff/pending).
+Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op, same run, extracted core), the quadrature error is 1.27 degrees at mean plus three sigma (limit 3, stretch 1), the amplitude mismatch of Io2 against Io1 3.34 % (limit 3 %, mean 1.57 %, sigma 0.59 %) and the DC of the pins 1.92 (io1p), 2.48 (io1n), 1.81 (io2p) and 1.70 uA (io2n) (limit 1 uA), against 4.02 % and 2.24 to 5.02 uA on the first draw of the crossed taps. That draw split a device and its ratioed copy into fingers of different widths, and the kit's models are not linear in finger width, which put a systematic offset of up to 2.5 uA on the pins with crossed taps; every CCDU device now carries its drawn finger count in the schematic, and the layout takes it from there (doc/notes/core.md). What is left of the DC is random and comes from the CCDUs' line devices, which the DC servo is to take out; the amplitude mismatch's mean is the sections' gain below one at the crossing (doc/notes/open_items.md). At codes 15 and 31 the DC reaches 4.44 and 3.33 uA (io1n), and codes 3 and 7 have no figure, since chain_op has no Newton point in ranges 3 and 4. The osc bench now finds its disabled operating point by Newton at every corner, which brought the code-31 overshoot at cold from 22.4 to 0.07 %.
+
+The output holds 20 uA at every corner from code 4 upward. Code 4 runs at 155.7 (typ), 124.7 (slow), 192.4 (fast) and 152.9 kHz (cold), and no code delivers 20 uA yet between 100 kHz and that frequency. At typ, slow and fast the output at code 1 comes in bursts of several times the 20 uA, with gaps between them. Read from the waveforms, the cycles within a burst run at 57.2, 45.3 and 73.8 kHz, and the largest cycle is 117.0, 107.2 and 142.9 uA (half its peak-to-peak), with Io1 up to 150.7, 137.0 and 179.4 uA. The measurement's last 20 cycles then span bursts and gaps, so its frequency and amplitude there belong to no oscillation that is present, and the table gives none. Codes 2 and 3 fail in the same way. Run by hand with `signoff sim signoff/meaphase.toml osc` at commit cc22f41, whose circuits are those of f67b651, code 2 at typ and code 3 at typ, slow and fast burst, with largest cycles of 127.9 uA (code 2) and 128.5, 116.6 and 135.5 uA (code 3) and Io1 up to 154.2, 220.3, 190.2 and 271.7 uA. Code 2 at slow, fast and cold and code 3 at cold were not run. The set point and gain of range 4 (codes 1 to 3) are the work of the lower ranges (signoff/pending).
+
+signoff's overshoot figure takes half of each cycle's peak-to-peak from the first rising crossing of Io1 after the enable edge, so the half-cycle before that crossing is not in it. The two overshoot rows above count that half-cycle as its largest Io1 over the final amplitude, read from the waveforms, and give signoff's figure where it is larger. At slow, code 4, Io1 reaches 44.5 uA in that half-cycle, 2.4 times its final 18.6 uA, and at cold, code 8, 28.7 uA (1.5 times). An excursion to one side within a counted cycle also reads low. At cold, code 4, Io1 reaches 62.7 uA, 3.4 times its final amplitude, in its first counted cycle, and at fast, code 4, 24.7 uA (1.3 times), where signoff reads 149.2 and 13.1 % (datasheet, Overshoot after enable).
+
+The thd row is measured on io1p alone. Over the same 20 cycles io1n has more second harmonic than io1p and exceeds 1 % at typ and slow, and the pair (io1p - io1n)/2 exceeds it at slow, so an electrode driven from io1n, or the electrodes driven from the pair, see more than the 1 % of the row.
 
 The model row compares the Verilog-A model, fitted from the CCDU block benches at each corner, with the transistors (the extracted core and the other blocks as schematics) from the same enable edge at code 16. The planted fault ccdu_loop_diode, the p-loop diode of the CCDU schematic at half width, moves the model 21.9 to 22.7 % away from the transistors (signoff run of commit 4489e9c) and is caught by model_frequency. doc/notes/model.md gives the model's equations, its fit and its sweep over all 32 codes.
 
@@ -98,7 +107,7 @@ The script differs from the kit's deck in two places. The deck's wide-spacing ch
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V |
-| iref | input | 10 uA reference current into the pin |
+| iref | input | 10 uA reference current into the pin, from a source with 10 MOhm to vss, with which the rows are met (the osc bench's source) |
 | en | input | enable, active high |
 | code4 .. code0 | input | frequency code, code 0 holds the oscillator stopped |
 | io1p, io1n | output | Io1 and -Io1, 20 uA peak into 1 kOhm parallel 10 pF at vdd/2 |
@@ -120,4 +129,4 @@ The script differs from the kit's deck in two places. The deck's wide-spacing ch
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 4489e9c, with ../shared beside it, an empty HOME and on PATH only the system's folders, took 31 minutes 28 seconds on 8 cores and 227 CPU minutes (user and system time of all its processes, by /usr/bin/time), exit 0: SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/meaphase.toml, every miss on the pending list. That is 1.5 minutes over the 30 minutes that CI is allowed (signoff/pending, ci_time). The osc runs take most of it: at 50 steps a cycle each runs 5.5 to 9 minutes on one core, and the four at code 1, where range 4 bursts, 11.5 to 16.5 minutes. The same commit on 2 cores (the clean clone's .ci/run under `taskset -c 0,1`, which sets its job count to 2, while the other cores were in use by other work) took 1 hour 44 minutes 46 seconds and 203 CPU minutes, exit 0, with the same figures, against the 100 minutes allowed (ci_time). doc/datasheet.md and its plots were made by `make model` and `make datasheet` on the same clone after that run.
+`.ci/run` on a clean clone of commit f67b651, with ../shared beside it and an empty HOME, took 26 minutes 44 seconds on 8 cores and 195 CPU minutes (user and system time of all its processes, by /usr/bin/time), exit 0: SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/meaphase.toml, every miss on the pending list. The same script on commit 4489e9c, with the same circuits and figures, took 31 minutes 28 seconds and 227 CPU minutes on 8 cores. In that run the osc runs took most of the time: at 50 steps a cycle each ran 5.5 to 9 minutes on one core, and the four at code 1, where range 4 bursts, 11.5 to 16.5 minutes. Commit 4489e9c on 2 cores (the clean clone's .ci/run under `taskset -c 0,1`, which sets its job count to 2, while the other cores were in use by other work) took 1 hour 44 minutes 46 seconds and 203 CPU minutes, exit 0, with the same figures, against the 100 minutes allowed (signoff/pending, ci_time). It was not run on 2 cores at commit f67b651. doc/datasheet.md was made by `make model` and `make datasheet` on the clone of f67b651 after its run, with the generator of commit 5552041; its plots came out unchanged.

@@ -4,7 +4,9 @@
 
 meaphase is a quadrature sinusoidal current source on IHP SG13G2 for a wearable bioimpedance chip. Two current-mode all-pass sections and an inverting amplifier, each a current-controlled current differencing unit (CCDU), form a loop that oscillates where the two sections give 180 degrees. The all-pass sections have grounded capacitors (C1, C2) and the inverter a resistor (Ra). An amplitude loop (a full-wave current rectifier and a five-transistor OTA) sets the inverter's bias, which holds the loop gain at one and Io1 at 20 uA peak.
 
-Each output pin has its own buffer, fed by two core taps of the pin's own sign: Io1 and -Io1 from the first section, Io2 and -Io2 from the second section less the inverter, so the four outputs stand at 0, 90, 180 and 270 degrees. A 5-bit code scales the bias of the two all-pass sections and tunes the frequency over 100 to 400 kHz. The source runs from 3.0 to 3.6 V over -20 to 85 C. Every figure in this datasheet is untrimmed.
+Each output pin has its own buffer, fed by two core taps of the pin's own sign: Io1 and -Io1 from the first section, Io2 and -Io2 from the second section less the inverter, so the four outputs stand at 0, 90, 180 and 270 degrees. The source runs from 3.0 to 3.6 V over -20 to 85 C. Every figure in this datasheet is untrimmed.
+
+A 5-bit code scales the bias of the two all-pass sections and so sets the frequency. The output holds its 20 uA (18 to 22 uA) at every corner from code 4 upward, at codes 4, 8, 16 and 31 of the signoff run. The frequency there runs from 156 kHz (typ), 125 kHz (slow), 192 kHz (fast) and 153 kHz (cold) at code 4 to 544 kHz (typ), 437 kHz (slow), 668 kHz (fast) and 527 kHz (cold) at code 31 (signoff run, spec/osc, extracted core). Below code 4 the source does not deliver 20 uA yet, so the band from 100 kHz up to the code-4 frequency is not delivered: code 1 bursts at typ, slow and fast, and the signoff run does not run codes 2 and 3.
 
 ## Block diagram
 
@@ -30,7 +32,7 @@ Each output pin has its own buffer, fed by two core taps of the pin's own sign: 
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V |
-| iref | input | reference current, 10 uA sunk into the pin |
+| iref | input | reference current, 10 uA into the pin from a source with 10 MOhm to vss |
 | en | input | enable, active high |
 | code4 .. code0 | input | frequency code, code 0 holds the oscillator stopped |
 | io1p | output | Io1 |
@@ -38,7 +40,7 @@ Each output pin has its own buffer, fed by two core taps of the pin's own sign: 
 | io2p | output | Io2, lagging Io1 by 90 degrees |
 | io2n | output | -Io2 |
 
-Each output is loaded with 1 kOhm parallel 10 pF returned to vdd/2.
+Each output is loaded with 1 kOhm parallel 10 pF returned to vdd/2. The rows are met with the reference given here, which is the source of the osc bench.
 
 ## Operating conditions
 
@@ -59,7 +61,7 @@ The figures come from the signoff run build/signoff/meaphase. Min and Max are ta
 
 | Parameter | Limit | Min | Typ | Max | Unit | Taken over | View | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| oscillation frequency at code 1, extracted core (freq_code1) | at most 100 | 11.94 | 12.26 | 55.07 | kHz | typ, slow, fast and cold, code 1 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_1 | met |
+| oscillation frequency at code 1, extracted core (freq_code1) | at most 100 | 55.07 |  | 55.07 | kHz | typ, slow, fast and cold, code 1, without typ, slow and fast at code 1, which burst | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_1 | met |
 | oscillation frequency at code 31, extracted core (freq_code31) | at least 400 | 437.2 | 543.8 | 668.3 | kHz | typ, slow, fast and cold, code 31 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_31 | met |
 | phase of Io2 against Io1 less 90 degrees at the loop's 180-degree frequency, mean plus and minus three sigma (quadrature_error) | at least -3, at most 3 | -0.7319 |  | 1.275 | deg | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_ac/typ_code_16_sample_{1..30} | met |
 | stretch: quadrature error of 1 degree (quadrature_error_stretch) | at least -1, at most 1 | -0.7319 |  | 1.275 | deg | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core | signoff run, spec/chain_ac/typ_code_16_sample_{1..30} | missed (stretch) |
@@ -76,15 +78,25 @@ The figures come from the signoff run build/signoff/meaphase. Min and Max are ta
 | worst distance of -Io1, Io2 and -Io2 from 180, -90 and 90 degrees against Io1, at the typical corner (phase_error_typ) | at most 1.5 | 0.6688 | 0.6688 | 0.6688 | deg | typ, code 16 | extracted core | signoff run, spec/osc/typ_code_16 | met |
 | largest cycle amplitude of Io1 after enable over its final amplitude, less one (amplitude_overshoot) | at most 20 | 0.0232 | 0.0232 | 9.749 | % | typ, slow, fast and cold, code 31 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_31 | met |
 | frequency of the Verilog-A model, fitted at the same corner, against the transistors (model_frequency) | at least -3, at most 3 | 0.19 | 1.112 | 1.153 | % | typ, slow, fast and cold, code 16 | model against extracted core | signoff run, spec/model/{typ,slow,fast,cold}_code_16 | met |
-| peak amplitude of Io1 at code 1 (amplitude_code1) | at least 18, at most 22 | 0.0817 | 0.2802 | 18.72 | uA | typ, slow, fast and cold, code 1 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_1 | missed |
+| peak amplitude of Io1 at code 1 (amplitude_code1) | at least 18, at most 22 | 18.72 |  | 18.72 | uA | typ, slow, fast and cold, code 1, without typ, slow and fast at code 1, which burst | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_1 | missed |
 | peak amplitude of Io1 at code 4 (amplitude_code4) | at least 18, at most 22 | 18.78 | 18.86 | 18.93 | uA | typ, slow, fast and cold, code 4 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_4 | met |
 | peak amplitude of Io1 at code 8 (amplitude_code8) | at least 18, at most 22 | 18.89 | 18.99 | 19.06 | uA | typ, slow, fast and cold, code 8 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_8 | met |
-| largest cycle amplitude of Io1 after enable over its final amplitude, less one, codes 1, 4 and 8 (overshoot_code1_4_8) | at most 20 | 0.0188 |  | 325.9 | % | typ, slow, fast and cold, codes 1, 4 and 8 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_{1,4,8} | missed |
+| largest cycle amplitude of Io1 after enable over its final amplitude, less one, codes 1, 4 and 8 (overshoot_code1_4_8) | at most 20 | 0.0188 |  | 325.9 | % | typ, slow, fast and cold, codes 1, 4 and 8, without typ, slow and fast at code 1, which burst | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_{1,4,8} | missed |
 | DC current of output io1p at the top code of each range and code 31, mean plus and minus three sigma (dc_io1p_codes) | at least -1, at most 1 |  |  |  | uA |  |  |  | not measured |
 | DC current of output io1n at the top code of each range and code 31, mean plus and minus three sigma (dc_io1n_codes) | at least -1, at most 1 |  |  |  | uA |  |  |  | not measured |
 | DC current of output io2p at the top code of each range and code 31, mean plus and minus three sigma (dc_io2p_codes) | at least -1, at most 1 |  |  |  | uA |  |  |  | not measured |
 | DC current of output io2n at the top code of each range and code 31, mean plus and minus three sigma (dc_io2n_codes) | at least -1, at most 1 |  |  |  | uA |  |  |  | not measured |
 | largest pin current with en low, from the operating point that the osc run starts from, since a disabled source must not drive the patient (disabled_current) | at most 10 | 0.001501 | 0.001636 | 0.003391 | nA | typ, slow, fast and cold, code 16 | extracted core | signoff run, spec/osc/{typ,slow,fast,cold}_code_16 | met |
+
+### THD of each output
+
+The thd row is measured on io1p alone. Over the same last 20 cycles, io1n and (io1p - io1n)/2, which is Io1 as the electrodes see it when driven from the pair, give the THD in % below (signoff run, spec/osc, extracted core). THD exceeds the row's 1 % for io1n at typ and slow at code 16 and (io1p - io1n)/2 at slow at code 16.
+
+| Output | typ | slow | fast | cold |
+|---|---|---|---|---|
+| io1p (thd row) | 0.72 | 0.93 | 0.90 | 0.77 |
+| io1n | 1.15 | 1.46 | 0.93 | 0.95 |
+| (io1p - io1n)/2 | 0.91 | 1.19 | 0.86 | 0.83 |
 
 ### Unmet rows
 
@@ -99,10 +111,32 @@ The figures come from the signoff run build/signoff/meaphase. Min and Max are ta
 | dc_io2p | 1.8054 uA | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
 | dc_io2n | -1.6984 uA | at least -1, at most 1 | typ, code 16, mean plus and minus 3 sigma of 30 samples | extracted core |
 | thd_stretch, stretch | 0.9341 % | at most 0.3 | slow, code 16 | extracted core |
-| amplitude_code1 | 0.0817 uA | at least 18, at most 22 | slow, code 1 | extracted core |
+| amplitude_code1 | bursts | at least 18, at most 22 | typ, slow and fast at code 1 | extracted core |
 | overshoot_code1_4_8 | 325.89 % | at most 20 | cold, code 1 | extracted core |
 
 Not measured in this run: dc_io1p_codes, dc_io1n_codes, dc_io2p_codes and dc_io2n_codes.
+
+### Bursts
+
+At typ, slow and fast at code 1 the output does not settle to a sine. It comes in bursts whose largest cycle is 5.4 to 7.1 times the 20 uA of the source, with gaps between them. The last 20 cycles that the measurement takes then span bursts and gaps, so its frequency and amplitude there belong to no oscillation that is present, and these points are left out of the rows above. A point is taken to burst when Io1 within those cycles reaches more than 2 times the amplitude of their fundamental. Below, a cycle runs from one rising crossing of Io1 to the next after the enable edge, its amplitude is half its peak-to-peak, and the cycle frequency is the median over the cycles larger than 2 uA (extracted core).
+
+| Point | Cycle frequency (kHz) | Largest cycle (uA) | Largest Io1 (uA) | Run |
+|---|---|---|---|---|
+| typ, code 1 | 57.2 | 117.0 | 150.7 | signoff run, spec/osc/typ_code_1 |
+| slow, code 1 | 45.3 | 107.2 | 137.0 | signoff run, spec/osc/slow_code_1 |
+| fast, code 1 | 73.8 | 142.9 | 179.4 | signoff run, spec/osc/fast_code_1 |
+
+### Overshoot after enable
+
+The overshoot rows (amplitude_overshoot and overshoot_code1_4_8) take each cycle's amplitude as half its peak-to-peak, from the first rising crossing of Io1 after the enable edge. The half-cycle before that crossing is not in their figures, and an excursion to one side within a cycle counts only by half its sum with the other side. At the points below, the largest Io1 after enable passes the final amplitude by more than the rows' limit and by more than the row figure. The first half-cycle runs from the enable edge to the first rising crossing (signoff run, spec/osc, extracted core). Io1 exceeds twice the final amplitude at slow at code 4 and cold at codes 1 and 4, in the first half-cycle at slow at code 4.
+
+| Point | Final amplitude (uA) | Largest Io1 in the first half-cycle (uA) | Largest Io1 after enable (uA) | Over final (%) | Row figure (%) | Row |
+|---|---|---|---|---|---|---|
+| slow, code 4 | 18.59 | 44.5 | 44.5 | 139.6 | 13.25 | overshoot_code1_4_8 |
+| fast, code 4 | 18.72 | 0.7 | 24.7 | 32.1 | 13.14 | overshoot_code1_4_8 |
+| cold, code 1 | 20.49 | 1.8 | 117.1 | 471.5 | 325.9 | overshoot_code1_4_8 |
+| cold, code 4 | 18.59 | 0.3 | 62.7 | 237.2 | 149.2 | overshoot_code1_4_8 |
+| cold, code 8 | 18.79 | 28.7 | 28.7 | 52.9 | 0.6929 | overshoot_code1_4_8 |
 
 ## Typical performance
 
@@ -141,7 +175,7 @@ The model is fitted at each corner, and its frequency is compared with that of t
 
 ### Model sweep
 
-These figures come from the Verilog-A model, not from the transistors (build/model/sweep.csv). f is the frequency in kHz, A the peak amplitude of Io1 in uA and THD that of Io1 in %.
+These figures come from the Verilog-A model, not from the transistors (build/model/sweep.csv). f is the frequency in kHz, A the peak amplitude of Io1 in uA and THD that of Io1 in %. The sweep's codes 1 to 3 lie below code 4, the lowest code of the signoff run from which the transistors hold 20 uA at every corner, and are not what the transistors give (Electrical characteristics, Unmet rows).
 
 | Code | f typ | f slow | f fast | f cold | A typ | A slow | A fast | A cold | THD typ | THD slow | THD fast | THD cold |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
