@@ -486,11 +486,18 @@ def point_code(point):
         raise DatasheetError(f"the osc point {point.stem} has code {codes[0]!r}") from None
 
 
+def reading_at(readings, corner, code):
+    if (corner, code) not in readings:
+        raise DatasheetError(f"the signoff run has no osc folder {corner}_code_{code}")
+    return readings[(corner, code)]
+
+
 def bursting(readings, point):
-    key = (point.corner, point_code(point))
-    if key not in readings:
-        raise DatasheetError(f"the signoff run has no osc folder {point.stem}")
-    return readings[key].bursts
+    return reading_at(readings, point.corner, point_code(point)).bursts
+
+
+def withdrawn_text(line, corners):
+    return points_text([(point.corner, point_code(point)) for point in line.withdrawn], corners)
 
 
 # tables
@@ -515,8 +522,7 @@ def over(line, corners):
         parts.append(points[0].describe().split(", ")[-1])
     text = ", ".join(part for part in parts if part)
     if line.withdrawn:
-        pairs = [(point.corner, point_code(point)) for point in line.withdrawn]
-        text += f", without {points_text(pairs, corners)}, which burst"
+        text += f", without {withdrawn_text(line, corners)}, which burst"
     return text
 
 
@@ -559,8 +565,7 @@ def unmet(inputs):
             stretch = ", stretch" if line.status.endswith("(stretch)") else ""
             worst, where = f"{entry['Worst']} {entry['Unit']}", parse_where(entry["Where"]).describe()
             if parse_where(entry["Where"]) in line.withdrawn:
-                pairs = [(point.corner, point_code(point)) for point in line.withdrawn]
-                worst, where = "bursts", points_text(pairs, inputs.corner_names)
+                worst, where = "bursts", withdrawn_text(line, inputs.corner_names)
             table.append(f"| {line.spec.name}{stretch} | {worst} | {entry['Limit']} | {where} | {line.view} |")
         parts.append("\n".join(table))
     else:
@@ -573,12 +578,6 @@ def unmet(inputs):
 # readings beside the rows
 def rows_of(inputs, figure):
     return [line for line in inputs.lines if line.spec.figure == figure and not line.spec.stretch]
-
-
-def reading_at(inputs, corner, code):
-    if (corner, code) not in inputs.readings:
-        raise DatasheetError(f"the signoff run has no osc folder {corner}_code_{code}")
-    return inputs.readings[(corner, code)]
 
 
 def ordered(inputs, readings):
@@ -595,7 +594,7 @@ def distortion_section(inputs):
     if len(lines) != 1:
         raise DatasheetError(f"the configuration has {len(lines)} THD rows on osc.thd_pct, one expected")
     line = lines[0]
-    readings = ordered(inputs, [reading_at(inputs, point.corner, point_code(point)) for point in line.points])
+    readings = ordered(inputs, [reading_at(inputs.readings, point.corner, point_code(point)) for point in line.points])
     if not readings:
         return f"The {line.spec.name} row has no figure in this run."
     single = len({reading.code for reading in readings}) == 1
@@ -651,7 +650,7 @@ def overshoot_section(inputs):
         if line.spec.high is None:
             raise DatasheetError(f"the overshoot row {line.spec.name} has no upper limit")
         for point, value, _ in line.values:
-            reading = reading_at(inputs, point.corner, point_code(point))
+            reading = reading_at(inputs.readings, point.corner, point_code(point))
             if not reading.bursts and reading.peak_pct > max(line.spec.high, value):
                 found.append((reading, value, line.spec.name))
     names = join_words(line.spec.name for line in lines)
