@@ -989,21 +989,6 @@ def plot_enable(vectors, enable, crossings, path):
     save(figure, path)
 
 
-def transistor_frequencies(run, corners):
-    points, absent = {}, []
-    for path in sorted((Path(run) / "spec" / "osc").glob("*")):
-        match = POINT_FOLDER.match(path.name)
-        if not path.is_dir() or not match or match.group(1) not in corners:
-            continue
-        log = path / "post.log"
-        figures = read_figures(log) if log.is_file() else {}
-        if "freq_khz" in figures:
-            points.setdefault(match.group(1), []).append((int(match.group(2)), figures["freq_khz"]))
-        else:
-            absent.append(path.name)
-    return {corner: sorted(values) for corner, values in points.items()}, absent
-
-
 def plot_frequency(inputs, points, path):
     figure, axes = new_figure()
     for corner, color in zip(inputs.corner_names, COLORS):
@@ -1085,13 +1070,13 @@ def plots(inputs, out, folder):
           "relative to the fundamental", osc_source)
 
     # tuning
-    points, absent = transistor_frequencies(inputs.run, inputs.corner_names)
+    # every osc point has its frequency, since gather reads each one's post log and fails without it
+    points = {}
+    for reading in ordered(inputs, inputs.readings.values()):
+        points.setdefault(reading.corner, []).append((reading.code, reading.freq_khz))
     plot_frequency(inputs, points, folder / "frequency.png")
-    osc_views = {views.of("osc", f"{corner}_code_{code}") for corner in points for code, _ in points[corner]}
     source = (f"lines from the Verilog-A model sweep {shown(inputs.sweep_path)}, markers from the signoff run, "
-              f"spec/osc/*_code_*, {join_words(sorted(osc_views))}")
-    if absent:
-        source += f", with no frequency from {join_words(absent)}"
+              f"spec/osc/*_code_*, {osc_view(inputs, inputs.readings.values())}")
     embed("frequency.png", "frequency against code", "Frequency against code at the four corners", source)
 
     # start-up
