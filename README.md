@@ -50,7 +50,7 @@ Every figure in this table comes from the `signoff run signoff/meaphase.toml` th
 
 Under 30 fixed mismatch seeds at the typical corner and code 16 (chain_ac and chain_op, same run, extracted core), the quadrature error is 1.27 degrees at mean plus three sigma (limit 3, stretch 1), the amplitude mismatch of Io2 against Io1 3.34 % (limit 3 %, mean 1.57 %, sigma 0.59 %) and the DC of the pins 1.92 (io1p), 2.48 (io1n), 1.81 (io2p) and 1.70 uA (io2n) (limit 1 uA), against 4.02 % and 2.24 to 5.02 uA on the first draw of the crossed taps. That draw split a device and its ratioed copy into fingers of different widths, and the kit's models are not linear in finger width, which put a systematic offset of up to 2.5 uA on the pins with crossed taps; every CCDU device now carries its drawn finger count in the schematic, and the layout takes it from there (doc/notes/core.md). What is left of the DC is random and comes from the CCDUs' line devices, which the DC servo is to take out; the amplitude mismatch's mean is the sections' gain below one at the crossing (doc/notes/open_items.md). At codes 15 and 31 the DC reaches 4.44 and 3.33 uA (io1n), and codes 3 and 7 have no figure, since chain_op has no Newton point in ranges 3 and 4. The osc bench now finds its disabled operating point by Newton at every corner, which brought the code-31 overshoot at cold from 22.4 to 0.07 %.
 
-The output holds 20 uA at every corner from code 4 upward. Code 4 runs at 155.7 (typ), 124.7 (slow), 192.4 (fast) and 152.9 kHz (cold), and no code delivers 20 uA yet between 100 kHz and that frequency. At typ, slow and fast the output at code 1 comes in bursts of several times the 20 uA, with gaps between them. Read from the waveforms, the cycles within a burst run at 57.2, 45.3 and 73.8 kHz, and the largest cycle is 117.0, 107.2 and 142.9 uA (half its peak-to-peak), with Io1 up to 150.7, 137.0 and 179.4 uA. The measurement's last 20 cycles then span bursts and gaps, so its frequency and amplitude there belong to no oscillation that is present, and the table gives none. Codes 2 and 3 fail in the same way. Run by hand with `signoff sim signoff/meaphase.toml osc` at commit cc22f41, whose circuits are those of f67b651, code 2 at typ and code 3 at typ, slow and fast burst, with largest cycles of 127.9 uA (code 2) and 128.5, 116.6 and 135.5 uA (code 3) and Io1 up to 154.2, 220.3, 190.2 and 271.7 uA. Code 2 at slow, fast and cold and code 3 at cold were not run. The set point and gain of range 4 (codes 1 to 3) are the work of the lower ranges (signoff/pending).
+The output holds 20 uA at every corner from code 4 upward. Code 4 runs at 155.7 (typ), 124.7 (slow), 192.4 (fast) and 152.9 kHz (cold), and no code delivers 20 uA yet between 100 kHz and that frequency. At typ, slow and fast the output at code 1 comes in bursts of several times the 20 uA, with gaps between them. Read from the waveforms, the cycles within a burst run at 57.2, 45.3 and 73.8 kHz, and the largest cycle is 117.0, 107.2 and 142.9 uA (half its peak-to-peak), with Io1 up to 150.7, 137.0 and 179.4 uA. The measurement's last 20 cycles then span bursts and gaps, so its frequency and amplitude there belong to no oscillation that is present, and the table gives none. Codes 2 and 3 fail in the same way. Run by hand with `signoff sim signoff/meaphase.toml osc` at commit cc22f41, whose circuits are those of f67b651 (extracted core, other blocks as schematics), code 2 at typ and code 3 at typ, slow and fast burst, with largest cycles of 127.9 uA (code 2) and 128.5, 116.6 and 135.5 uA (code 3) and Io1 up to 154.2, 220.3, 190.2 and 271.7 uA. Code 2 at slow, fast and cold and code 3 at cold were not run. The set point and gain of range 4 (codes 1 to 3) are the work of the lower ranges (signoff/pending).
 
 signoff's overshoot figure takes half of each cycle's peak-to-peak from the first rising crossing of Io1 after the enable edge, so the half-cycle before that crossing is not in it. The two overshoot rows above count that half-cycle as its largest Io1 over the final amplitude, read from the waveforms, and give signoff's figure where it is larger. At slow, code 4, Io1 reaches 44.5 uA in that half-cycle, 2.4 times its final 18.6 uA, and at cold, code 8, 28.7 uA (1.5 times). An excursion to one side within a counted cycle also reads low. At cold, code 4, Io1 reaches 62.7 uA, 3.4 times its final amplitude, in its first counted cycle, and at fast, code 4, 24.7 uA (1.3 times), where signoff reads 149.2 and 13.1 % (datasheet, Overshoot after enable).
 
